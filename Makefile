@@ -1,7 +1,7 @@
 CONFIG := signoff/zander.toml
 PYTHON ?= python3
 
-.PHONY: all rtl product gmid python test clean
+.PHONY: all rtl product gmid sweeps python test clean
 
 all: product
 
@@ -17,12 +17,19 @@ product: rtl
 gmid: python
 	$(PYTHON) benches/gmid.py
 
+sweeps: rtl python
+	$(PYTHON) benches/sweeps.py
+
 python:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: rtl python
 	$(PYTHON) -m pytest -q tests
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

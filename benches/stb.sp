@@ -7,9 +7,10 @@ VIN VINS 0 {vin}
 RL VOUT 0 200
 CL VOUT 0 20p
 
-* probe: VFB = VOUT + VZ, IZ injects into VFB
-VZ VFB VOUT DC 0 AC 1
-IZ 0 VFB DC 0 AC 0
+.control
+set levels = ( "035" "130" "090" )
+.endc
+.include loop_gain.inc
 
 * replicas of the two tail devices, read at the operating point
 BSD SDC 0 V = v(xdut.xcore.xinput.sd)
@@ -21,31 +22,7 @@ VPTAIL TPC TPR 0
 XPTAIL TPR PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=6 ad=20.9 as=20.9 pd=151 ps=151
 
 .control
-save v(vout) v(vfb) i(vz) i(vntail) i(vptail)
-foreach level 035 130 090
-  let vin_level = $level/100
-  alterparam vin = $&vin_level
-  reset
-  alter vz acmag=1
-  alter iz acmag=0
-  ac dec 40 10k 1g
-  let tv = -v(vout)/v(vfb)
-  set voltage_plot = $curplot
-  alter vz acmag=0
-  alter iz acmag=1
-  ac dec 40 10k 1g
-  let ti = i(vz)/(1 - i(vz))
-  let tloop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
-  let tloop_db = db(tloop)
-  let tloop_deg = 180/pi*cph(tloop)
-  meas ac fu when tloop_db=0
-  meas ac phase_fu find tloop_deg at=fu
-  let pm = 180 + phase_fu
-  let fu_mhz = fu/1e6
-  echo pm_{$level}_deg = $&pm
-  echo fu_{$level}_mhz = $&fu_mhz
-end
-
+save i(vntail) i(vptail)
 * tail shares at 0.9 V
 op
 let share_n = i(vntail)/i(vptail)

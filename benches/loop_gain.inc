@@ -1,0 +1,31 @@
+* loop gain broken at VFB by a Middlebrook double injection, at each level of $levels
+* probe: VFB = VOUT + VZ, IZ injects into VFB
+VZ VFB VOUT DC 0 AC 1
+IZ 0 VFB DC 0 AC 0
+
+.control
+save v(vout) v(vfb) i(vz)
+foreach level $levels
+  let vin_level = $level/100
+  alterparam vin = $&vin_level
+  reset
+  alter vz acmag=1
+  alter iz acmag=0
+  ac dec 40 10k 1g
+  let tv = -v(vout)/v(vfb)
+  set voltage_plot = $curplot
+  alter vz acmag=0
+  alter iz acmag=1
+  ac dec 40 10k 1g
+  let ti = i(vz)/(1 - i(vz))
+  let tloop = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  let tloop_db = db(tloop)
+  let tloop_deg = 180/pi*cph(tloop)
+  meas ac fu when tloop_db=0
+  meas ac phase_fu find tloop_deg at=fu
+  let pm = 180 + phase_fu
+  let fu_mhz = fu/1e6
+  echo pm_{$level}_deg = $&pm
+  echo fu_{$level}_mhz = $&fu_mhz
+end
+.endc
