@@ -147,7 +147,7 @@ class Array:
     """
 
     def __init__(self, name, channel, lvt, length, finger_width, islands, rail,
-                 straps=None, strap_widths=None, pins=None, gate_rows=None):
+                 straps=None, strap_widths=None, strap_spaces=None, pins=None, gate_rows=None, lead=0.0):
         self.name, self.channel, self.lvt = name, channel, lvt
         self.length, self.width = length, finger_width
         self.islands, self.rail = islands, rail
@@ -164,6 +164,8 @@ class Array:
         self.straps = straps or nets
         assert set(self.straps) == set(nets), (name, self.straps, nets)
         self.strap_widths = strap_widths or {}
+        self.strap_spaces = strap_spaces or {}
+        self.lead = lead
         gates = []
         for island in islands:
             for finger in island:
@@ -171,7 +173,7 @@ class Array:
                     gates.append(finger.gate)
         self.gate_rows = gate_rows or gates
         assert len(self.gate_rows) <= len(PAD_ROW), name
-        self.pin_order = pins or self.straps + [g for g in self.gate_rows if g not in self.straps]
+        self.pin_order = pins or self.straps + [f"{g}/gate" for g in self.gate_rows]
         self.layout()
 
     def layout(self):
@@ -198,12 +200,13 @@ class Array:
         self.strap_y = {}
         for net in self.straps:
             width = self.strap_widths.get(net, STRAP_WIDTH)
+            y += self.strap_spaces.get(net, 0.0)
             self.strap_y[net] = (y, y + width)
             y += width + STRAP_SPACE
         self.top = max(y - STRAP_SPACE, self.width + 0.5)
         needed = SLOT * len(self.pin_order) + 0.4
-        self.pad_left = max(0.5, (needed - self.diff_width) / 2)
-        self.footprint = self.diff_width + 2 * self.pad_left
+        self.pad_left = max(0.5, (needed - self.diff_width) / 2) + self.lead
+        self.footprint = self.diff_width + 2 * self.pad_left - self.lead
 
     def draw(self, drawing, x0):
         """Draws with the footprint's left edge at x0 and returns the pins."""
@@ -286,10 +289,11 @@ class Array:
         pins = []
         for i, net in enumerate(self.pin_order):
             x = left + 0.6 + i * SLOT
-            if net in self.strap_y:
+            if not net.endswith("/gate"):
                 y0, y1 = self.strap_y[net]
                 pins.append((net, x, (y0 + y1) / 2, "m2"))
             else:
+                net = net[:-5]
                 yc = PAD_ROW[rows[net]]
                 d.via1(x, yc)
                 pins.append((net, x, yc, "m2"))
@@ -400,8 +404,8 @@ class Cells:
         self.output_order = "".join("R" if owner is r else "O" for owner in owners)
         islands = with_dummies([fingers], o["b"], o["b"])
         return Array(f"{main}_{replica}", "p", o["lvt"], o["l"], o["finger"], islands, o["b"],
-                     straps=[r["d"], o["s"], o["d"]],
-                     strap_widths={o["s"]: 2.4, o["d"]: 2.4}, pins=[r["d"], o["g"]])
+                     straps=[r["d"], o["s"], o["d"]], strap_widths={o["s"]: 4.0, o["d"]: 4.0},
+                     strap_spaces={o["s"]: 0.1, o["d"]: 1.4}, pins=[r["d"], o["g"] + "/gate"], lead=2.0)
 
 
 # resistor string
@@ -447,30 +451,31 @@ class Resistors:
                     d.rect("m1", x - 0.03, y0 + 0.09, x + 0.38, y1 - 0.09)
                 # the segment's first end is at the bottom on even segments
                 bottom_net, top_net = (nets[i], nets[i + 1]) if index % 2 == 0 else (nets[i + 1], nets[i])
-                ends.append((x, bottom_net, top_net))
+                ends.append((x, bottom_net, top_net, high))
                 x += self.PITCH
                 index += 1
         # joints between neighbouring segments
-        for (xa, bottom_a, top_a), (xb, bottom_b, top_b) in zip(ends, ends[1:]):
+        for (xa, bottom_a, top_a, high_a), (xb, bottom_b, top_b, high_b) in zip(ends, ends[1:]):
             if top_a == top_b:
-                y = self.bottom + self.body + self.HEAD - 0.6
+                assert high_a == high_b
+                y = high_a + self.HEAD - 0.6
             else:
                 assert bottom_a == bottom_b
                 y = self.bottom - self.HEAD + 0.1
             d.rect("m1", xa - 0.03, y, xb + 0.38, y + 0.5)
         # terminals
         terminals = {}
-        for x, bottom_net, top_net in ends:
-            for net, y in ((bottom_net, self.bottom - 1.0), (top_net, self.bottom + self.body + 1.0)):
+        for xe, bottom_net, top_net, high in ends:
+            for net, y in ((bottom_net, self.bottom - 1.0), (top_net, high + 1.0)):
                 if "_" not in net and net not in terminals:
-                    terminals[net] = (x + self.WIDTH / 2, y)
-        for net, (x, y) in terminals.items():
-            d.via1(x, y)
-            pins.append((net, x, y, "m2"))
-        first_x = x0 + 1.0 + (self.PITCH - self.WIDTH) / 2
+                    terminals[net] = (xe + self.WIDTH / 2, y)
+        for net, (xt, yt) in terminals.items():
+            d.via1(xt, yt)
+            pins.append((net, xt, yt, "m2"))
+        first_x, last_x = ends[0][0], ends[-1][0]
         low, high = self.bottom - self.HEAD, self.bottom + self.body + self.HEAD
         for layer, grow in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.1)):
-            d.rect(layer, first_x - grow, low - grow, x - self.PITCH + self.WIDTH + grow, high + grow)
+            d.rect(layer, first_x - grow, low - grow, last_x + self.WIDTH + grow, high + grow)
         return pins
 
 
@@ -526,10 +531,10 @@ def floorplan(cells):
 
 # tracks on metal4 from bottom to top; the capacitor nets sit where their plates are
 TRACKS = [
-    "VSS", "VREF", "VDD", "EN", "PRE", "PREB", "INP", "INN", "NB", "PB", "NC", "PC",
+    "VDD", "GP", "EN", "PRE", "PREB", "INP", "INN", "NB", "PB", "NC", "PC",
     "TP", "TN", "SD", "BR", "BL", "FR", "FL", "CD", "LT", "LB", "VFP", "VFN", "Q1", "Q2",
-    "VRD", "VRE", "P1", "N1", "IABP", "IABN", "CAL", "CALB", "IREP", "RD", "VOUT", "VDDO",
-    "GN", "GP",
+    "VRD", "VRE", "P1", "N1", "IABP", "IABN", "CAL", "CALB", "IREP", "RD", "VOUT",
+    "GN", "VSS", "VREF",
 ]
 WIDE = {"VSS": 1.2, "VDD": 1.2, "VOUT": 1.6}
 PORTS = ["VDD", "VDDO", "VSS", "EN", "PRE", "INP", "INN", "NB", "PB", "NC", "PC", "VOUT",
@@ -607,27 +612,129 @@ def main():
         rail_pins = []
         x += 2.0 - ARRAY_GAP + 0.8
 
-    row_end = x
-    output, output_x = placed["XMPO_XMPR"]
+    output, output_left = placed["XMPO_XMPR"]
     print("output stage order (O = MPO pair, R = MPR pair):", cells.output_order)
+    ox = output_left + output.pad_left
+    columns = (ox - 0.2, ox + output.diff_width + 0.2)
+    vddo_strap, vout_strap = output.strap_y["VDDO"], output.strap_y["VOUT"]
+    bottom = RAIL_Y[0] - 0.6
+
+    # output straps: metal2 to metal5 over the finger columns
+    for y0, y1 in (vddo_strap, vout_strap):
+        d.rect("m3", columns[0], y0, columns[1], y1)
+        d.rect("m4", columns[0], y0, columns[1], y1)
+        d.rect("m5", columns[0], y0, columns[1], y1)
+        cuts = {}
+        cuts["via2"] = d.cuts("via2", columns[0], y0, columns[1], y1, 0.2, 0.2, 0.1)
+        cuts["via3"] = d.cuts("via3", columns[0], y0, columns[1], y1, 0.2, 0.2, 0.1)
+        cuts["via4"] = d.cuts("via4", columns[0], y0, columns[1], y1, 0.8, 0.8, 0.32)
+    strap_cuts = cuts
+
+    # VDDO: one metal5 plate from the lower edge over the output group
+    d.rect("m5", o_start - 1.2, bottom, o_end + 1.2, vddo_strap[1])
+    yc = (TAP_Y[0] + TAP_Y[1]) / 2
+    for xs in (o_start - 0.4, output_left - ARRAY_GAP / 2, o_end + 0.4):
+        stack_to_m5(d, xs, yc, 0.6)
+    for net, px, py, layer in list(pins):
+        if net == "VDDO":
+            pins.remove((net, px, py, layer))
+            d.via2(px, py)
+            d.via3(px, py)
+            d.rect("m3", px - 0.3, py - 0.3, px + 0.3, py + 0.3)
+            d.rect("m4", px - 0.6, py - 0.6, px + 0.6, py + 0.6)
+            d.rect("via4", px - 0.4, py - 0.4, px + 0.4, py + 0.4)
+    d.label("m5", "VDDO", (columns[0] + columns[1]) / 2, bottom + 0.5)
 
     # tracks
     y = top + 2.0
     track_y = {}
     for net in TRACKS:
         width = WIDE.get(net, TRACK_WIDTH)
+        if net == "GN":
+            # the upper nets pass over the Miller capacitor of GP to reach their own plates
+            gp_top = vout_strap[1] + 1.0 + cells.devices["XCCP"]["l"]
+            y = max(y, gp_top + 0.5)
+        if net == "VSS":
+            y += 1.0
         track_y[net] = y + width / 2
         y += width + TRACK_PITCH - TRACK_WIDTH
     tracks_top = y
 
+    # miller capacitors over the output stage, the reference capacitor beside them
+    ccp, ccn, cr = (cells.devices[name] for name in ("XCCP", "XCCN", "XCR"))
+    ccp_box = (ox + 2.0, vout_strap[1] + 1.0, ox + 2.0 + ccp["w"], vout_strap[1] + 1.0 + ccp["l"])
+    assert ccp_box[2] < columns[1] and track_y["GP"] < ccp_box[3] - 0.5 and track_y["GP"] > ccp_box[1] + 0.5
+    ccn_top = track_y["GN"] + 0.5
+    ccn_box = (ccp_box[2] + 2.5, ccn_top - ccn["l"], ccp_box[2] + 2.5 + ccn["w"], ccn_top)
+    cr_top = track_y["VREF"] + 0.5
+    cr_box = (ccn_box[2] + 4.0, cr_top - cr["l"], ccn_box[2] + 4.0 + cr["w"], cr_top)
+    for box in (ccp_box, ccn_box, cr_box):
+        draw_mim(d, *box[:2], box[2] - box[0], box[3] - box[1])
+    # shared lower plate of the two Miller capacitors, joined to the VOUT strap
+    d.rect("m3", columns[0], vout_strap[0], ccp_box[2] + 0.14, ccp_box[1])
+    d.rect("m3", ccp_box[2], max(ccp_box[1], ccn_box[1]) - 0.14, ccn_box[0], min(ccp_box[3], ccn_box[3]) - 0.14 - 1.0)
+
+    # VOUT: metal5 from the strap to the upper edge over the output stage
+    block_top = max(tracks_top, cr_box[3], ccn_box[3], ccp_box[3]) + 1.0
+    d.rect("m5", ox - 1.2, vout_strap[0], columns[1], block_top)
+    d.label("m5", "VOUT", (columns[0] + columns[1]) / 2, block_top - 0.5)
+    block_right = cr_box[2] + 1.0
+
+    # risers from each pin to its track
     nets = {}
     for net, px, py, layer in pins:
-        nets.setdefault(net, []).append((px, py, layer))
-    missing = set(nets) - set(TRACKS) - {"VDDO"}
+        nets.setdefault(net, []).append((px, py))
+    missing = set(nets) - set(TRACKS)
     assert not missing, missing
+    risers = []
+    for net, places in nets.items():
+        if len(places) == 1 and net not in PORTS:
+            continue
+        ty = track_y[net]
+        for px, py in places:
+            d.via2(px, py)
+            d.rect("m3", px - 0.2, py - 0.2, px + 0.2, ty + 0.2)
+            d.via3(px, ty)
+            risers.append((net, px, py, ty))
+    clashes = [(a, b) for i, a in enumerate(risers) for b in risers[i + 1:]
+               if a[0] != b[0] and abs(a[1] - b[1]) < 0.7 and min(a[3], b[3]) > max(a[2], b[2]) - 0.7]
+    assert not clashes, clashes[:5]
+
+    # tracks
+    ends = {
+        "GP": ccp_box[0] + 0.5, "GN": ccn_box[0] + 0.5, "VREF": cr_box[0] + 0.5,
+        "VSS": cr_box[0] - 1.0, "VOUT": ox + 0.2,
+    }
+    for net in TRACKS:
+        if net not in nets or len(nets[net]) == 1 and net not in PORTS:
+            continue
+        width = WIDE.get(net, TRACK_WIDTH)
+        xs = [px for px, _ in nets[net]]
+        low = 0.0 if net in PORTS else min(xs) - 0.2
+        high = max(max(xs) + 0.2, ends.get(net, 0.0))
+        ty = track_y[net]
+        d.rect("m4", low, ty - width / 2, high, ty + width / 2)
+        if net in PORTS:
+            d.label("m4", net, 0.3, ty)
+    d.rect("via4", ox - 0.8, track_y["VOUT"] - 0.4, ox, track_y["VOUT"] + 0.4)
+    xv = cr_box[0] - 1.2
+    d.via3(xv, track_y["VSS"])
+    d.rect("m3", xv - 0.2, track_y["VSS"] - 0.2, cr_box[0], track_y["VSS"] + 0.2)
 
     d.write(GDS, "zander_core")
+    x0, y0, x1, y1 = d.extent()
+    print(f"extent {x1 - x0:.1f} x {y1 - y0:.1f} um")
     print("wrote", GDS)
+
+
+def stack_to_m5(d, x, y, half):
+    """Vias from metal1 up to metal5 at (x, y) under a metal5 plate."""
+    d.via1(x, y)
+    d.via2(x, y)
+    d.via3(x, y)
+    d.rect("m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    d.rect("m4", x - half, y - half, x + half, y + half)
+    d.rect("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
 
 
 if __name__ == "__main__":

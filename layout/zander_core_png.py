@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Renders build/layout/zander_core.gds to a PNG with KLayout's layer colours.
+
+Run with the Python that has the klayout module: $PYTHON_EXE layout/zander_core_png.py [out.png]
+"""
+
+import os
+import pathlib
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/layout/zander_core.gds"
+LYP = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+
+# drawn layers worth seeing at this scale, lowest first
+SHOWN = [(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (89, 44), (71, 20), (72, 20)]
+
+
+def main():
+    out = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "doc/zander_core_layout.png"
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(str(GDS))
+    view.load_layer_props(str(LYP))
+    shown = set(SHOWN)
+    layers = view.begin_layers()
+    while not layers.at_end():
+        props = layers.current()
+        props.visible = (props.source_layer, props.source_datatype) in shown
+        view.set_layer_properties(layers, props)
+        layers.next()
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    width = 1600
+    height = int(width * box.height() / box.width()) + 1
+    view.save_image(str(out), width, height)
+    print("wrote", out)
+
+
+if __name__ == "__main__":
+    main()
