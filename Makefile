@@ -1,7 +1,7 @@
 CONFIG := signoff/zander.toml
 PYTHON ?= python3
 
-.PHONY: all rtl product gmid python test clean
+.PHONY: all rtl product gmid python layout test clean
 
 all: product
 
@@ -18,7 +18,10 @@ gmid: python
 	$(PYTHON) benches/gmid.py
 
 python:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy gdstk
+
+layout: python
+	$(PYTHON) layout/zander_core.py
 
 test: rtl python
 	$(PYTHON) -m pytest -q tests

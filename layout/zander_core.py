@@ -183,14 +183,15 @@ class Array:
             if index:
                 x += ISLAND_GAP
             start = x
-            self.columns.append((x + END_COLUMN / 2, island[0].left, x, x + END_COLUMN))
+            active = any(finger.device for finger in island)
+            self.columns.append((x + END_COLUMN / 2, island[0].left, x, x + END_COLUMN, active))
             x += END_COLUMN
             for number, finger in enumerate(island):
                 self.gates.append((x, finger))
                 x += self.length
                 last = number == len(island) - 1
                 width = END_COLUMN if last else self.inner
-                self.columns.append((x + width / 2, finger.right, x, x + width))
+                self.columns.append((x + width / 2, finger.right, x, x + width, active))
                 if not last:
                     assert island[number + 1].left == finger.right, (self.name, number)
                 x += width
@@ -227,7 +228,7 @@ class Array:
         licon_y0 = (w - licons * 0.17 - (licons - 1) * 0.17) / 2
         mcons = max(1, int((w - 0.12 + 0.19) // 0.36))
         mcon_y0 = (w - mcons * 0.17 - (mcons - 1) * 0.19) / 2
-        for xc, net, _, _ in self.columns:
+        for xc, net, _, _, _ in self.columns:
             xc = ox + xc
             for i in range(licons):
                 y = licon_y0 + i * 0.34
@@ -620,15 +621,16 @@ def main():
     bottom = RAIL_Y[0] - 0.6
 
     # output straps: metal2 to metal5 over the finger columns
-    for y0, y1 in (vddo_strap, vout_strap):
+    strap_cuts = {}
+    for net, (y0, y1) in (("VDDO", vddo_strap), ("VOUT", vout_strap)):
         d.rect("m3", columns[0], y0, columns[1], y1)
         d.rect("m4", columns[0], y0, columns[1], y1)
         d.rect("m5", columns[0], y0, columns[1], y1)
-        cuts = {}
-        cuts["via2"] = d.cuts("via2", columns[0], y0, columns[1], y1, 0.2, 0.2, 0.1)
-        cuts["via3"] = d.cuts("via3", columns[0], y0, columns[1], y1, 0.2, 0.2, 0.1)
-        cuts["via4"] = d.cuts("via4", columns[0], y0, columns[1], y1, 0.8, 0.8, 0.32)
-    strap_cuts = cuts
+        strap_cuts[net] = {
+            "via2": d.cuts("via2", columns[0], y0, columns[1], y1, 0.2, 0.2, 0.1),
+            "via3": d.cuts("via3", columns[0], y0, columns[1], y1, 0.2, 0.2, 0.1),
+            "via4": d.cuts("via4", columns[0], y0, columns[1], y1, 0.8, 0.8, 0.32),
+        }
 
     # VDDO: one metal5 plate from the lower edge over the output group
     d.rect("m5", o_start - 1.2, bottom, o_end + 1.2, vddo_strap[1])
@@ -721,10 +723,38 @@ def main():
     d.via3(xv, track_y["VSS"])
     d.rect("m3", xv - 0.2, track_y["VSS"] - 0.2, cr_box[0], track_y["VSS"] + 0.2)
 
+    # resistance of the output stage's supply and output metal
+    width = columns[1] - columns[0]
+    r_vddo = output_metal(output, "VDDO", strap_cuts["VDDO"], width, vddo_strap[0] - bottom)
+    r_vout = output_metal(output, "VOUT", strap_cuts["VOUT"], width, block_top - vout_strap[1])
+    print(f"r_vddo_ohm = {r_vddo:.4f}")
+    print(f"r_vout_ohm = {r_vout:.4f}")
+    METAL_INC.write_text("* made by layout/zander_core.py from the drawn VDDO and VOUT metal of zander_core\n"
+                         f".param r_vddo_metal={r_vddo:.4f} r_vout_metal={r_vout:.4f}\n")
+
     d.write(GDS, "zander_core")
     x0, y0, x1, y1 = d.extent()
     print(f"extent {x1 - x0:.1f} x {y1 - y0:.1f} um")
     print("wrote", GDS)
+
+
+def output_metal(array, net, cuts, width, run):
+    """Series resistance from the metal5 edge to the finger contacts of one output strap.
+
+    The metal5 runs straight from the block edge to the strap. Along the strap the
+    current is taken as fed at its middle and drawn evenly by the columns, a third of
+    the end-to-end resistance of each half. Each column's metal1 carries its current
+    over the finger width, drawn evenly along it.
+    """
+    y0, y1 = array.strap_y[net]
+    height = y1 - y0
+    columns = [c for c in array.columns if c[1] == net and c[4]]
+    per_column = max(1, int((height - 0.17 + 0.17) // 0.32))
+    edge = SHEET["m5"] * run / width
+    stacked = 1 / sum(1 / (SHEET[layer] * (width / 2) / height / 3) for layer in ("m2", "m3", "m4", "m5")) / 2
+    cut = sum(CUT[layer] / count for layer, count in cuts.items())
+    column = (CUT["via1"] / per_column + SHEET["m1"] * array.width / 0.26 / 3) / len(columns)
+    return edge + stacked + cut + column
 
 
 def stack_to_m5(d, x, y, half):
