@@ -1,8 +1,8 @@
 .subckt zander_classab VDD VDDO VSS EN PRE GP GN VOUT IABP IABN CAL IREP
 
 * output devices
-* 6.5 mA from a 0.40 V gate at ss_cold with 0.2 V across, 0.75 uA/um at Iq, L 0.5 for off-state leakage
-XMPO VOUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=40 ad=116 as=116 pd=823 ps=823
+* A2 of 3.3 at 6.5 mA with 0.31 V across at ss_cold; L 1 leaks 4.1 nA/um at fs_hot, 6.4 uA in all
+XMPO VOUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=1560 l=1 nf=52 ad=452 as=452 pd=3150 ps=3150
 * 20 stack units, 300 uA at gm/ID 14, tables
 XMNO VOUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=20.9 as=20.9 pd=149 ps=149
 
@@ -13,8 +13,8 @@ XMBP GN IABN GP VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=0.5 nf=3 ad=7.83 as=7.83 
 XMBN GP IABP GN VSS sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.5 ad=1.51 as=1.51 pd=11 ps=11
 
 * translinear stacks fed by the DAC
-* I_AB = 10 uA at 0.56 uA/um, gm/ID 14, tables; MPO is 22 of these, less for its higher VSD
-XMSP1 P1 P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
+* I_AB = 10 uA at MPO's density at Iq, gm/ID 15, tables; 8 % wider for MPO's higher VSD
+XMSP1 P1 P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.2 as=16.2 pd=114 ps=114
 * matched to XMSP1, bulk on VDD like XMBP
 XMSP2 IABN IABN P1 VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
 * I_AB = 10 uA at 2.9 uA/um, gm/ID 15, tables; MNO is 20 of these
@@ -45,8 +45,8 @@ XMDP GP EN VDDO VDDO sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 p
 XMDN GN EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * replica for the trim
-* MPO / 4, same finger and L, 50 um2 of gate
-XMPR RD GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=100 l=0.5 nf=10 ad=29 as=29 pd=206 ps=206
+* MPO / 4, same finger and L
+XMPR RD GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=390 l=1 nf=13 ad=113 as=113 pd=788 ps=788
 * A transmission gate, because an nmos alone has only 0.78 V of gate drive at ss_cold with
 * its source at 0.85 V, and its drop pulled MPR out of saturation in one mismatch sample.
 * with the pmos below, under 15 mV at 75 uA over the corners
