@@ -24,7 +24,7 @@ XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 p
 
 * miller capacitors, top plate on the gate nodes
 * 3 pF, most of Cc sits on the side that sources the PA load
-XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=27 l=28
 * 1 pF, kept small so the floating pair's pole on GN stays above 3 fu
 XCCN GN VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=23
 
