@@ -51,37 +51,25 @@ XMC2 FR CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=3 ad=10.4 as=10.4 pd=
 XMS1 FL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=3 ad=10.4 as=10.4 pd=74 ps=74
 * matched to XMS1
 XMS2 FR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=3 ad=10.4 as=10.4 pd=74 ps=74
-* cascode, three PC units
-XMK1 LT PC FL VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=3 ad=10.4 as=10.4 pd=74 ps=74
+* cascode at half the density of the PC reference, so the sources above keep their margin
+XMK1 LT PC FL VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=12 ad=41.8 as=41.8 pd=295 ps=295
 * matched to XMK1
-XMK2 GP PC FR VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=3 ad=10.4 as=10.4 pd=74 ps=74
+XMK2 GP PC FR VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=12 ad=41.8 as=41.8 pd=295 ps=295
 
-* floating current source of the left branch
-* copy of the class-AB pmos at 15 uA, so LT sits where GP does
-XMFP LB VFP LT VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=0.5 nf=3 ad=7.83 as=7.83 pd=55.7 ps=55.7
-* copy of the class-AB nmos at 15 uA
-XMFN LT VFN LB VSS sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.5 ad=1.51 as=1.51 pd=11 ps=11
-* stack at 10 uA, the output stage's density
-XMQP1 Q1 Q1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
-* matched to XMQP1
-XMQP2 VFP VFP Q1 VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
-* one NB unit feeds the stack
-XMQPS VFP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* stack at 10 uA, the output stage's density
-XMQN1 Q2 Q2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.6 ps=7.6
-* matched to XMQN1
-XMQN2 VFN VFN Q2 VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.6 ps=7.6
-* one PB unit feeds the stack
-XMQNS VFN PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=25.2 ps=25.2
+* level shift of the left branch
+* Holds LT about 0.3 V above LB at every corner. A copy of the class-AB pair put LT one pmos
+* diode under VDD, which left the left cascode in triode at ff_hot.
+* 12 kOhm
+XRFL LT LB VSS sky130_fd_pr__res_high_po w=0.69 l=24
 
 * summing stage, bottom
 * cascode, three NC units
-XMD1 LB NC BL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=13.2 ps=13.2
+XMD1 LB NC BL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * matched to XMD1
-XMD2 GN NC BR VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=13.2 ps=13.2
+XMD2 GN NC BR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * 30 to 60 uA with the pmos pair current, gm/ID 10, tables
-XMB1 BL LB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XMB1 BL LB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.9 as=13.9 pd=101 ps=101
 * mirrors the left branch
-XMB2 BR LB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
+XMB2 BR LB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.9 as=13.9 pd=101 ps=101
 
 .ends zander_input
