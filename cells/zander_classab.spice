@@ -47,15 +47,29 @@ XMDN GN EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=
 * replica for the trim
 * MPO / 4, same finger and L
 XMPR RD GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=390 l=1 nf=13 ad=113 as=113 pd=788 ps=788
-* A transmission gate, because an nmos alone has only 0.78 V of gate drive at ss_cold with
-* its source at 0.85 V, and its drop pulled MPR out of saturation in one mismatch sample.
-* with the pmos below, under 15 mV at 75 uA over the corners
-XMRS IREP CAL RD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=121 ps=121
-* pmos half of the replica switch
-XMRSP IREP CALB RD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+* Two transmission gates in series, because an nmos alone has only 0.78 V of gate drive at
+* ss_cold with its source at 0.85 V. While CAL is low the middle node is held at VDD, so the gate
+* next to MPR has almost no voltage across it and MPR reaches IREP by no path. The leakage of
+* the outer gate comes from VDD and never passes MPR or VDDO.
+* L 0.3 leaks 100 times less than L 0.15 at ff_hot
+XMRS RM CAL RD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+* 11 mV at 75 uA at ss_cold; L 1 leaks 1.2 nA/um at ff_hot against 205 nA/um at L 0.35
+XMRSP RM CALB RD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=16 ad=139 as=139 pd=969 ps=969
+* outer gate, as the inner one
+XMRS2 IREP CAL RM VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=6 ad=17.4 as=17.4 pd=121 ps=121
+* pmos half of the outer gate
+XMRSP2 IREP CALB RM VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=16 ad=139 as=139 pd=969 ps=969
+* middle node to VDD while enabled with CAL low; regular vt, so a few nA reach IREP while CAL is high
+XMRC1 RC ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* in series with XMRC1
+XMRC2 RM CAL RC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* drives the 9 pF of the pmos halves in about 0.1 us, L 0.35 for leakage
+XMCIP CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* as the pmos
+XMCIN CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * minimum inverter, L 0.35 for leakage
-XMCIP CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMEIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * minimum inverter
-XMCIN CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
+XMEIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=2 ps=2
 
 .ends zander_classab

@@ -4,13 +4,13 @@
 * 60 uA, six PB units
 XMTP TP PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=6 ad=20.9 as=20.9 pd=151 ps=151
 * 0.1 uA/um at the handover, weak inversion for headroom, gm/ID 16 at full tail, tables
-XMP1 BR INP TP VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=43.5 as=43.5 pd=306 ps=306
+XMP1 BR INP TP VDD sky130_fd_pr__pfet_01v8_lvt w=225 l=0.35 nf=15 ad=65.3 as=65.3 pd=459 ps=459
 * matched to XMP1
-XMP2 BL INN TP VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=10 ad=43.5 as=43.5 pd=306 ps=306
+XMP2 BL INN TP VDD sky130_fd_pr__pfet_01v8_lvt w=225 l=0.35 nf=15 ad=65.3 as=65.3 pd=459 ps=459
 
 * tail switch
 * twice the pair device: at the handover it carries half the tail at the pair density, so the handover sits at VREF
-XMSW SD VREF TP VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=20 ad=87 as=87 pd=612 ps=612
+XMSW SD VREF TP VDD sky130_fd_pr__pfet_01v8_lvt w=450 l=0.35 nf=30 ad=130.5 as=130.5 pd=917 ps=917
 * takes the whole 60 uA at gm/ID 10, tables
 XMSD SD SD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 
