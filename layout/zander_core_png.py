@@ -35,10 +35,10 @@ def main():
         view.set_layer_properties(layers, props)
         layers.next()
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    width = 1600
-    height = int(width * box.height() / box.width()) + 1
+    box = view.active_cellview().cell.dbbox()
+    width = int(sys.argv[2]) if len(sys.argv) > 2 else 1600
+    height = max(1, round(width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(str(out), width, height)
     print("wrote", out)
 
