@@ -420,18 +420,17 @@ class Cells:
             islands = with_dummies(islands, m["b"])
         return Array(name, m["channel"], m["lvt"], islands, m["b"], **options)
 
-    def matched(self, first, second, pattern, split=False, **options):
+    def matched(self, first, second, pattern, **options):
         a, b = self.mos(first), self.mos(second)
         for key in ("channel", "lvt", "b"):
             assert a[key] == b[key], (first, second, key)
         if any(a[key] != b[key] for key in ("w", "l", "nf")):
             return self.unequal(a, b, **options)
-        nf, finger = a["nf"], a["finger"]
-        if split and nf == 1:
-            # a single finger cannot be centred: draw two fingers of half width
-            nf, finger = 2, finger / 2
+        # A single-finger pair is drawn side by side (AB), one finger pitch off centre, because
+        # splitting each finger in two would change the devices: two fingers of half width need
+        # 5.4 mV more VGS at 10 uA than one.
         fingers = pair_fingers((first, a["d"], a["g"], a["s"]), (second, b["d"], b["g"], b["s"]),
-                               nf, pattern, a["l"], finger)
+                               a["nf"], pattern, a["l"], a["finger"])
         islands = with_dummies(islands_of(fingers), a["b"])
         return Array(f"{first}_{second}", a["channel"], a["lvt"], islands, a["b"], **options)
 
@@ -580,9 +579,9 @@ def floorplan(cells):
         cells.single("XMSD"), cells.single("XMTN"), cells.single("XMCN"),
         cells.matched("XMN1", "XMN2", "source"),
         cells.matched("XMB1", "XMB2", "source"),
-        cells.matched("XMD1", "XMD2", "apart", split=True),
+        cells.matched("XMD1", "XMD2", "apart"),
         cells.single("XMBN"),
-        cells.matched("XMSN1", "XMSN2", "stack", split=True),
+        cells.matched("XMSN1", "XMSN2", "stack"),
         cells.single("XMXN"), cells.single("XMIN"), cells.single("XMCIN"), cells.single("XMEIN"),
         cells.single("XMRS"), cells.single("XMRS2"),
         cells.single("XMNO", dummies=True),
@@ -691,6 +690,17 @@ def main():
                 d.via1(xr, yc)
                 pins.append((rail, xr, yc, "m2"))
         x += 4.0 - ARRAY_GAP
+
+    for name, (array, _) in placed.items():
+        devices = []
+        for island in array.islands:
+            for finger in island:
+                if finger.device and finger.device not in devices:
+                    devices.append(finger.device)
+        if len(devices) == 2:
+            order = " ".join("".join("AB"[devices.index(f.device)] if f.device else "d" for f in island)
+                             for island in array.islands)
+            print(f"{name}: A = {devices[0]}, B = {devices[1]}: {order}")
 
     output, output_left = placed["XMPO_XMPR"]
     print("output stage order (O = MPO pair, R = MPR pair, o and r single fingers):", cells.output_order)
