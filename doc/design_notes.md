@@ -61,3 +61,19 @@ Cascode gates set by resistor-fed diodes left the unit drains between 0.06 and 0
 ## Comparator reference from a divider
 
 A plain divider would have put the comparator's trip, and so MPR's drain, anywhere from 0.81 to 0.99 V, about 4 % of replica error through MPR's output conductance. The reference is a diode voltage plus a tenth of the remaining supply (0.874 to 0.905 V over the corners), the same string that later set the handover reference of the input stage.
+
+## Drawn core out of reach of its taps
+
+The first drawing tapped each group of arrays only along its lower edge, and Magic's full rules found p-diffusion more than 15 um from an n-tap (LU.3) at the upper end of the 15 um fingers of XMSW and XMP1/XMP2. A tap column now stands in every gap between arrays and at both ends of each group. With MPO at 1560/1 in 52 fingers of 30 um, even taps below and above the array leave the middle of each finger at least 15.27 um from both, so MPO and MPR are drawn in four segments of about 20 um, each with its own dummies, with a tap column between segments and a tap row above the fingers. The VDDO columns of the array reach that row on metal1.
+
+## Single-finger pairs
+
+A common centroid needs two units of each device, and XMSN1/XMSN2 have one finger each. Splitting each into two fingers of half width would change the devices: a 3.5/0.5 nfet_01v8_lvt diode at 10 uA needs 602.8 mV at tt, and two of 1.75 um need 608.2 mV, which through two stack diodes would move the quiescent current by about 16 %. The pair is drawn side by side between dummies, one finger pitch off centre. Drawn as a centred pair it needs nf = 2 in the schematic.
+
+## Unequal translinear stack
+
+XMSP1 (56/1, four fingers) and XMSP2 (18/0.5, two fingers) are no longer one unit size, so they cannot interleave finger by finger. XMSP1 is drawn as two halves on either side of XMSP2, which keeps both centroids on the array's centre.
+
+## VDDO and VOUT metal
+
+MPO's source and drain columns reach straps 6 um wide of metal2 to metal5 across the whole array. VDDO arrives on a metal5 plate from the lower edge under the whole output group, and VOUT leaves on metal5 along the strap to the right edge. The drawing script adds sheet resistance times squares and the cuts of every via level, with each strap's metals in parallel, the strap taken as fed at one end and drawn evenly by the columns, and each column's metal1 drawn evenly over the finger. This gives 0.072 Ohm on VDDO and 0.117 Ohm on VOUT against the budget of 0.5 Ohm each, and benches/core_metal.inc keeps both in series in the extracted benches.
