@@ -64,7 +64,7 @@ A plain divider would have put the comparator's trip, and so MPR's drain, anywhe
 
 ## Drawn core out of reach of its taps
 
-The first drawing tapped each group of arrays only along its lower edge, and Magic's full rules found p-diffusion more than 15 um from an n-tap (LU.3) at the upper end of the 15 um fingers of XMSW and XMP1/XMP2. A tap column now stands in every gap between arrays and at both ends of each group. With MPO at 1560/1 in 52 fingers of 30 um, even taps below and above the array leave the middle of each finger at least 15.27 um from both, so MPO and MPR are drawn in four segments of about 20 um, each with its own dummies, with a tap column between segments and a tap row above the fingers. The VDDO columns of the array reach that row on metal1.
+The first drawing tapped each group of arrays only along its lower edge, and Magic's full rules found p-diffusion more than 15 um from an n-tap (LU.3) at the upper end of the 15 um fingers of the PMOS group. A tap column now stands in every gap between arrays and at both ends of each group. With MPO at 1560/1 in 52 fingers of 30 um, even taps below and above the array leave the middle of each finger at least 15.27 um from both, so MPO and MPR are drawn in four segments of about 20 um, each with its own dummies, with a tap column between segments and a tap row above the fingers. The VDDO columns of the array reach that row on metal1.
 
 ## Single-finger pairs
 
