@@ -31,8 +31,16 @@ XCCN GN VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=23
 * precharge at enable
 * pulls GP to the stack's first diode, the quiescent gate level of MPO
 XMXP GP PREB P1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* pulls GN to the nmos stack's first diode
-XMXN GN PRE N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* GN is held from a follower on IABP. A switch to the stack's first diode let the summing
+* stage's sink drag GN to 0.1 V, and it pulled GN to ground before the DAC was up, which kicked
+* VOUT below ground through CCN.
+XMXN GN PRE FG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* nine XMSN2 units, so GN sits near XMSN1's level while it sources the 90 uA of the sink
+XMFG VDD IABP FG VSS sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.5 nf=9 ad=9.14 as=9.14 pd=68.2 ps=68.2
+* VOUT is held at ground during PRE. GN falls from VDD as soon as the summing stage's sink
+* wakes, and with the PA idle its step through CCN pushed VOUT 40 to 60 mV below ground.
+* 100 Ohm at ss_cold, so the step stays within 20 mV; about 1 mA of MPO's precharge current
+XMXO VOUT PRE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 * minimum inverter
 XMIP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * minimum inverter
