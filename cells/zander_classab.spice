@@ -7,23 +7,25 @@ XMPO VOUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=1560 l=1 nf=52 ad=452 as=45
 XMNO VOUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=20.9 as=20.9 pd=149 ps=149
 
 * floating class-AB pair
-* 15 uA at the stack's density, so VSG(MPO) equals one stack diode at Iq
-XMBP GN IABN GP VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=0.5 nf=3 ad=7.83 as=7.83 pd=55.7 ps=55.7
-* 15 uA at the stack's density
-XMBN GP IABP GN VSS sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.5 ad=1.51 as=1.51 pd=11 ps=11
+* The nmos side carries four fifths of the floating current at Iq. Iq then follows the nmos
+* loop, whose output device sits at a fixed VDS, and MPO's drain-induced current moves it less.
+* 6 uA at Iq, a third of XMSP2's density; L 1 because its VSD follows the supply
+XMBP GN IABN GP VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=2 ad=10.4 as=10.4 pd=74.3 ps=74.3
+* 25 uA at Iq, 1.4 times XMSN2's density, L 1 as XMBP
+XMBN GP IABP GN VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=1 nf=2 ad=3.94 as=3.94 pd=28.4 ps=28.4
 
 * translinear stacks fed by the DAC
 * I_AB = 10 uA at MPO's density at Iq, gm/ID 15, tables; 8 % wider for MPO's higher VSD
 XMSP1 P1 P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.2 as=16.2 pd=114 ps=114
-* matched to XMSP1, bulk on VDD like XMBP
-XMSP2 IABN IABN P1 VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
+* 0.14 uA/um at L 1 keeps VSG near that of L 0.5 at 0.56 uA/um, tables; bulk on VDD like XMBP
+XMSP2 IABN IABN P1 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=4 ad=20.9 as=20.9 pd=146 ps=146
 * I_AB = 10 uA at 2.9 uA/um, gm/ID 15, tables; MNO is 20 of these
 XMSN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.6 ps=7.6
-* matched to XMSN1
-XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.6 ps=7.6
+* 2.2 uA/um at L 1, gm/ID 13, tables
+XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.6 l=1 ad=1.33 as=1.33 pd=10.2 ps=10.2
 
 * miller capacitors, top plate on the gate nodes
-* 3 pF, most of Cc sits on the side that sources the PA load
+* 1.5 pF, most of Cc sits on the side that sources the PA load; MPO's own gate adds about 10 pF
 XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=27 l=28
 * 1 pF, kept small so the floating pair's pole on GN stays above 3 fu
 XCCN GN VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=23
@@ -36,7 +38,7 @@ XMXP GP PREB P1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.
 * VOUT below ground through CCN.
 XMXN GN PRE FG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * nine XMSN2 units, so GN sits near XMSN1's level while it sources the 90 uA of the sink
-XMFG VDD IABP FG VSS sky130_fd_pr__nfet_01v8_lvt w=31.5 l=0.5 nf=9 ad=9.14 as=9.14 pd=68.2 ps=68.2
+XMFG VDD IABP FG VSS sky130_fd_pr__nfet_01v8_lvt w=41.4 l=1 nf=9 ad=12 as=12 pd=88 ps=88
 * VOUT is held at ground during PRE. GN falls from VDD as soon as the summing stage's sink
 * wakes, and with the PA idle its step through CCN pushed VOUT 40 to 60 mV below ground.
 * 100 Ohm at ss_cold, so the step stays within 20 mV; about 1 mA of MPO's precharge current
