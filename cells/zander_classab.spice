@@ -26,7 +26,7 @@ XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.6 l=1 ad=1.33 as=1.33 pd=
 
 * miller capacitors, top plate on the gate nodes
 * 1.5 pF, most of Cc sits on the side that sources the PA load; MPO's own gate adds about 10 pF
-XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=27 l=28
+XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=25
 * 1 pF, kept small so the floating pair's pole on GN stays above 3 fu
 XCCN GN VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=23
 
