@@ -435,12 +435,15 @@ class Cells:
         return Array(f"{first}_{second}", a["channel"], a["lvt"], islands, a["b"], **options)
 
     def unequal(self, a, b, **options):
-        """Two devices of different size on a common centre: half of one on each side of the other."""
+        """Two devices of different size on a common centre: half of one on each side of the
+        other, or side by side where both have an odd number of fingers."""
         if a["nf"] % 2:
             a, b = b, a
-        assert a["nf"] % 2 == 0, (a["name"], b["name"])
-        half = a["nf"] // 2
-        islands = islands_of(run_of(a, half)) + islands_of(run_of(b, b["nf"])) + islands_of(run_of(a, half))
+        if a["nf"] % 2:
+            islands = islands_of(run_of(a, a["nf"])) + islands_of(run_of(b, b["nf"]))
+        else:
+            half = a["nf"] // 2
+            islands = islands_of(run_of(a, half)) + islands_of(run_of(b, b["nf"])) + islands_of(run_of(a, half))
         islands = with_dummies(islands, a["b"])
         return Array(f"{a['name']}_{b['name']}", a["channel"], a["lvt"], islands, a["b"], **options)
 
@@ -582,7 +585,8 @@ def floorplan(cells):
         cells.matched("XMD1", "XMD2", "apart"),
         cells.single("XMBN"),
         cells.matched("XMSN1", "XMSN2", "stack"),
-        cells.single("XMXN"), cells.single("XMIN"), cells.single("XMCIN"), cells.single("XMEIN"),
+        cells.single("XMFG"), cells.single("XMXN"), cells.single("XMXO"),
+        cells.single("XMIN"), cells.single("XMCIN"), cells.single("XMEIN"),
         cells.single("XMRS"), cells.single("XMRS2"),
         cells.single("XMNO", dummies=True),
     ]
@@ -611,7 +615,7 @@ TRACKS = [
     "VDD", "EN", "ENB", "PRE", "PREB", "INP", "INN", "NB", "PB", "NC", "PC",
     "TP", "TN", "SD", "VRD", "VRE", "BR", "BL", "FR", "FL", "CD", "LT", "LB",
     "VOUT", "VSS", "VREF",
-    "P1", "N1", "IABP", "IABN", "CAL", "CALB", "RM", "RC", "IREP", "RD",
+    "P1", "N1", "FG", "IABP", "IABN", "CAL", "CALB", "RM", "RC", "IREP", "RD",
     "GN", "GP",
 ]
 WIDE = {"VSS": 1.2, "VDD": 1.2, "VOUT": 1.6}
