@@ -66,13 +66,9 @@ A plain divider would have put the comparator's trip, and so MPR's drain, anywhe
 
 The first drawing tapped each group of arrays only along its lower edge, and Magic's full rules found p-diffusion more than 15 um from an n-tap (LU.3) at the upper end of the 15 um fingers of the PMOS group. A tap column now stands in every gap between arrays and at both ends of each group. With MPO at 1560/1 in 52 fingers of 30 um, even taps below and above the array leave the middle of each finger at least 15.27 um from both, so MPO and MPR are drawn in four segments of about 20 um, each with its own dummies, with a tap column between segments and a tap row above the fingers. The VDDO columns of the array reach that row on metal1.
 
-## Single-finger pairs
+## Translinear stacks that cannot be interleaved
 
-A common centroid needs two units of each device, and XMSN1/XMSN2 have one finger each. Splitting each into two fingers of half width would change the devices: a 3.5/0.5 nfet_01v8_lvt diode at 10 uA needs 602.8 mV at tt, and two of 1.75 um need 608.2 mV, which through two stack diodes would move the quiescent current by about 16 %. The pair is drawn side by side between dummies, one finger pitch off centre. Drawn as a centred pair it needs nf = 2 in the schematic.
-
-## Unequal translinear stack
-
-XMSP1 (56/1, four fingers) and XMSP2 (18/0.5, two fingers) are no longer one unit size, so they cannot interleave finger by finger. XMSP1 is drawn as two halves on either side of XMSP2, which keeps both centroids on the array's centre.
+A common centroid needs two units of each device, and the NMOS stack (XMSN1 and XMSN2) has one finger each. The first drawing split each into two fingers of half width, but that changes the devices: a 3.5/0.5 nfet_01v8_lvt diode at 10 uA needs 602.8 mV at tt, and two of 1.75 um need 608.2 mV, which through two stack diodes would move the quiescent current by about 16 %. The stack diodes have since taken different sizes (XMSN1 3.5/0.5, XMSN2 4.6/1, XMSP1 56/1 in four fingers, XMSP2 72/1 in four), so they cannot interleave finger by finger either. A device with an even finger count is drawn as two halves on either side of its partner (XMSP1 around XMSP2), which keeps both centroids on the array's centre. XMSN1 and XMSN2 are drawn side by side between dummies, one finger pitch off centre.
 
 ## VDDO and VOUT metal
 
