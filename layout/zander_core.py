@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
-"""Draws zander_core on sky130A into build/layout/zander_core.gds.
-
-Device sizes come from cells/zander_input.spice and cells/zander_classab.spice by
-instance name, so a resize there needs no edit here.
-"""
+"""Device sizes are read from cells/zander_input.spice and cells/zander_classab.spice by
+instance name, so a resize there needs no edit here; a new device needs a place in floorplan()."""
 
 import math
 import pathlib
 import re
-import sys
 
 import gdstk
 
