@@ -36,7 +36,7 @@ def main():
         layers.next()
     view.max_hier()
     box = view.active_cellview().cell.dbbox()
-    width = int(sys.argv[2]) if len(sys.argv) > 2 else 1600
+    width = int(sys.argv[2]) if len(sys.argv) > 2 else 2400
     height = max(1, round(width * box.height() / box.width()))
     view.zoom_box(box)
     view.save_image(str(out), width, height)
