@@ -61,3 +61,47 @@ Cascode gates set by resistor-fed diodes left the unit drains between 0.06 and 0
 ## Comparator reference from a divider
 
 A plain divider would have put the comparator's trip, and so MPR's drain, anywhere from 0.81 to 0.99 V, about 4 % of replica error through MPR's output conductance. The reference is a diode voltage plus a tenth of the remaining supply (0.874 to 0.905 V over the corners), the same string that later set the handover reference of the input stage.
+
+## Output stage short of gain at the crest
+
+At the 1.3 V crest at ss_cold the first MPO (400/0.5) carried 6.5 mA with 0.302 V across against a VDSAT of 0.414 V, so A2 was 1.35 and track THD -42.65 dBc. The same device leaked 18.9 uA at fs, 85 C and 1.98 V. A sweep of one pfet_01v8_lvt at 0.307 V source-drain (6.5 mA, with 1 Ohm in VDDO and in VOUT) gives the width that reaches A2 of 3 at ss_cold, and a second sweep gives the off-state leakage at fs_hot:
+
+| L (um) | W for A2 of 3 (um) | leakage at fs_hot (nA/um) | MPO leakage (uA) |
+|---|---|---|---|
+| 0.5 | 853 | 45.6 | 39 |
+| 0.75 | 1113 | 9.5 | 10.6 |
+| 0.9 | 1364 | 5.5 | 7.5 |
+| 1 | 1527 | 4.1 | 6.3 |
+
+No width at L 0.5 meets both, so MPO is now 1560/1 and MPR 390/1 (MPO/4, same finger). A DC sweep of the follower at ss_cold into the PA load gives dVOUT/dGP of 3.38 at 1.3 V and 3.12 at 1.31 V. The first stack diode moved to L 1 at MPO's density. On the schematic A2 at the crest at ss_cold is 3.39 with GP at 0.623 V, power-down current at fs_hot is 7.63 uA and at ff_hot 2.26 uA, and Iq at code 16 at tt is 305.7 uA. THD at ss_cold improved only to -44.77 dBc, because MPO's gate now adds about 10 pF on GP and lowered the crossover at 1.3 V to 6.7 MHz.
+
+## Miller capacitor reduced after MPO grew
+
+With MPO's gate carrying part of the compensation, the 3 pF on GP was reduced in three steps. Track THD at ss_cold went from -44.77 to -45.67 dBc at 2 pF and -46.13 dBc at 1.5 pF, with the lowest phase margin 70 degrees at ff_hot. At 1.5 pF the other corners stayed short (-43.96 dBc at tt, -45.13 dBc at ff_hot), and the tracking error showed why: the crossover differs between the PMOS-pair region (13.0 MHz at tt), the handover (17.4 MHz) and the NMOS-pair region (15.4 MHz), and the delay difference of about 2 ns gives a 3 mV error that changes sign with the slope. The PMOS pair went from 150/0.5 to 225/0.35 (same gate area, deeper in weak inversion, tail switch 450/0.35), which raised the crossover at 0.35 V and gave -47.02, -46.12 and -45.54 dBc at tt, ss_cold and ff_hot. The capacitor is now 1.2 pF. Track THD is -47.61, -46.24 and -46.25 dBc at tt, ss_cold and ff_hot with the 1 Ohm wire estimates, and -47.16, -46.67 and -46.26 dBc with 0.5 Ohm in VDDO and VOUT. The lowest phase margin is 66.2 degrees (1.3 V, ff_hot).
+
+## Left cascode of the summing stage in triode
+
+The left branch of the summing stage ran through a copy of the class-AB pair whose stack put LT one PMOS diode under VDD, 0.31 V at ff_hot. The left cascode then had 85 mV across against a VDSAT of 242 mV, the left branch carried 38.8 uA against 41.5 uA, and the follower had a DC error of -4.68, -5.70 and -8.44 mV at 0.35, 0.9 and 1.3 V into the PA load at ff_hot. No level taken from a PMOS diode fits, because LT must stay 0.45 V under VDD at ff_hot and 0.2 V above the mirror gate LB at ss_cold, while PMOS VSG spreads by more than 0.25 V between those corners. The copy and its two stacks (eight devices) were replaced by a 12 kOhm res_high_po from LT to LB, which carries the branch current and holds LT about 0.3 V above LB at every corner. The cascodes went from 36 to 144 um at L 0.5 so that the current sources above them gain VSD, the mirror from 12 to 48 um and its cascodes from 6 to 8 um. The DC error into the PA load is now -0.26, -0.42 and -0.66 mV at ss_cold, 0.00, -0.05 and -0.09 mV at tt and 0.18, 0.17 and 0.37 mV at ff_hot, and with 10 mismatch samples the wake error at the end of the run is 2.9 mV at most at tt, 3.7 mV at ss_cold and 2.3 mV at ff_hot (wake 0.63 to 0.67, 0.78 to 0.85 and 0.50 to 0.53 us).
+
+Every summing-stage device keeps 100 mV beyond VDSAT at every corner and level except the right cascode at 0.35 V and ff_hot, which keeps 18 mV. There GP sits only 0.507 V under VDD (MPO at 1.75 mA), and the VDSATs of the current source and the cascode add to 0.354 V, so both cannot keep 100 mV. The current source's VDSAT of 0.237 V is set by the density of the PB reference in the bias.
+
+## Replica switch leaked with CAL low
+
+With CAL low the replica switch, a transmission gate with an LVT PMOS of 120/0.35, passed 15.7 uA from MPR to IREP at ff_hot, which the trim reads in I(VDDO). An LVT PMOS at L 0.35 leaks 205 nA/um at ff_hot with its gate at its source, against 15 nA/um at L 0.5 and 1.2 nA/um at L 1. The switch is now two transmission gates in series, and while CAL is low and EN high the node between them is held at VDD, so the gate next to MPR has almost no voltage across it. With the original gates and a 1 um clamp MPR still carried 1.99 uA at ff_hot, because the outer gate's leakage pulled the middle node below VDD. A 20 um clamp brought that to 0.43 uA while 17 uA flowed from VDD into IREP. With the PMOS halves at 480/1 and the NMOS halves at L 0.3 MPR carries 0.018 uA at ff_hot (0.175 uA at fs_hot), and the trim lands at 293.1, 298.6 and 308.1 uA at ff_hot, tt and ss_cold. The replica bench prints MPR's current beside MPO's own and I(VDDO).
+
+## GN dragged down during PRE and VOUT kicked below ground
+
+PRE switched GN to the NMOS stack's first diode. That node carries only I_AB, so with the PA load the summing stage's sink (up to 90 uA while the loop is saturated) held GN at 0.05 to 0.09 V through PRE. PRE also starts about 40 ns after EN, before the DAC is up, so the switch pulled GN from VDD to ground at once, and with the PA idle its step through CCN pushed VOUT to -46 mV at tt and -42 mV at ff_hot. GN is now switched to the source of a follower on IABP (nine units of the second NMOS stack diode), which sources the sink current at about the stack level, and an NMOS of 20/0.15 holds VOUT at ground while PRE is high. At the end of PRE GN is at 0.599, 0.609 and 0.562 V at tt, ss_cold and ff_hot against settled levels of 0.599, 0.615 and 0.576 V, the lowest VOUT after EN is -10.3, -12.1 and -9.0 mV with the PA active and -12.4, -17.4 and -10.5 mV with the PA idle, and wake is 0.648, 0.816 and 0.510 us. GN still falls from VDD about 10 ns before PRE rises, which sets the remaining dip.
+
+## Iq against supply
+
+With the code held at 16 at tt and 27 C, Iq moved from 261.8 to 317.3 uA over 1.62 to 1.98 V (-10.0 % and +9.0 % about 291.0 uA) after MPO went to L 1. Operating points showed that MPO's own drain-induced current was only part of it. The floating pair's VDS (GP - GN) follows the supply as well, and at L 0.5 MBP's VSG fell with it. Three changes were tried:
+
+| change | Iq at 1.62, 1.8, 1.98 V (uA) | spread about 1.8 V |
+|---|---|---|
+| MPO at L 1 | 261.8, 291.0, 317.3 | -10.0 %, +9.0 % |
+| floating pair and second stack diodes at L 1 | 263.4, 283.8, 301.4 | -7.2 %, +6.2 % |
+| MBN and its stack diode at L 2 | 262.2, 281.1, 298.1 | -6.7 %, +6.1 % (withdrawn) |
+| NMOS side carrying four fifths of the floating current | 280.5, 298.6, 310.9 | -6.1 %, +4.1 % |
+
+In the last step MBP is 36/1 and MBN 13.6/1, so Iq follows the NMOS loop, whose output device sits at a fixed VDS, and MPO's drain voltage counts for about a fifth. The rest is I_AB itself, which moves -2.6 % and +1.1 % on the NMOS stack and -1.2 % and +1.0 % on the PMOS stack over the same range, because the DAC's source on IABP has only 0.34 V at 1.62 V. That share alone moves Iq by about -5 % and +2 %. The 3 % budget is not met.
