@@ -3,7 +3,7 @@
 * pmos pair and its tail
 * 60 uA, six PB units
 XMTP TP PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=6 ad=20.9 as=20.9 pd=151 ps=151
-* 0.1 uA/um at the handover, weak inversion for headroom, gm/ID 16 at full tail, tables
+* 0.13 uA/um at full tail, gm/ID 18, tables; deep enough in weak inversion that gm1 rises little at the handover
 XMP1 BR INP TP VDD sky130_fd_pr__pfet_01v8_lvt w=225 l=0.35 nf=15 ad=65.3 as=65.3 pd=459 ps=459
 * matched to XMP1
 XMP2 BL INN TP VDD sky130_fd_pr__pfet_01v8_lvt w=225 l=0.35 nf=15 ad=65.3 as=65.3 pd=459 ps=459
@@ -63,11 +63,11 @@ XMK2 GP PC FR VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=12 ad=41.8 as=41.8 
 XRFL LT LB VSS sky130_fd_pr__res_high_po w=0.69 l=24
 
 * summing stage, bottom
-* cascode, three NC units
+* cascode, four NC units at the current of three
 XMD1 LB NC BL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 * matched to XMD1
 XMD2 GN NC BR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-* 30 to 60 uA with the pmos pair current, gm/ID 10, tables
+* 30 to 65 uA with the pmos pair current, gm/ID 16 to 18, tables
 XMB1 BL LB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.9 as=13.9 pd=101 ps=101
 * mirrors the left branch
 XMB2 BR LB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.9 as=13.9 pd=101 ps=101
