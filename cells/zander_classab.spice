@@ -7,12 +7,12 @@ XMPO VOUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=1560 l=1 nf=52 ad=452 as=45
 XMNO VOUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=20.9 as=20.9 pd=149 ps=149
 
 * floating class-AB pair
-* The nmos side carries four fifths of the floating current at Iq. Iq then follows the nmos
+* The nmos side carries nine tenths of the floating current at Iq. Iq then follows the nmos
 * loop, whose output device sits at a fixed VDS, and MPO's drain-induced current moves it less.
-* 6 uA at Iq, a third of XMSP2's density; L 1 because its VSD follows the supply
-XMBP GN IABN GP VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=2 ad=10.4 as=10.4 pd=74.3 ps=74.3
-* 25 uA at Iq, 1.4 times XMSN2's density, L 1 as XMBP
-XMBN GP IABP GN VSS sky130_fd_pr__nfet_01v8_lvt w=13.6 l=1 nf=2 ad=3.94 as=3.94 pd=28.4 ps=28.4
+* 2.6 uA at Iq, near XMSP2's density; L 1 because its VSD follows the supply
+XMBP GN IABN GP VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=37.2 ps=37.2
+* 28 uA at Iq, 0.8 times XMSN2's density, L 1 as XMBP
+XMBN GP IABP GN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.6 as=18.6 pd=133 ps=133
 
 * translinear stacks fed by the DAC
 * I_AB = 10 uA at MPO's density at Iq, gm/ID 15, tables; 8 % wider for MPO's higher VSD
@@ -21,8 +21,8 @@ XMSP1 P1 P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.2 as=16.2 pd
 XMSP2 IABN IABN P1 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=4 ad=20.9 as=20.9 pd=146 ps=146
 * I_AB = 10 uA at 2.9 uA/um, gm/ID 15, tables; MNO is 20 of these
 XMSN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.6 ps=7.6
-* 2.2 uA/um at L 1, gm/ID 13, tables
-XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=4.6 l=1 ad=1.33 as=1.33 pd=10.2 ps=10.2
+* 0.54 uA/um at L 1, gm/ID 20, tables; its low VGS leaves the DAC's source on IABP 0.4 V at 1.62 V
+XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=18.4 l=1 nf=4 ad=5.34 as=5.34 pd=39.1 ps=39.1
 
 * miller capacitors, top plate on the gate nodes
 * 1.5 pF, most of Cc sits on the side that sources the PA load; MPO's own gate adds about 10 pF
@@ -37,7 +37,7 @@ XMXP GP PREB P1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.
 * stage's sink drag GN to 0.1 V, and it pulled GN to ground before the DAC was up, which kicked
 * VOUT below ground through CCN.
 XMXN GN PRE FG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* nine XMSN2 units, so GN sits near XMSN1's level while it sources the 90 uA of the sink
+* GN sits near its quiescent level while this sources the 90 uA of the sink
 XMFG VDD IABP FG VSS sky130_fd_pr__nfet_01v8_lvt w=41.4 l=1 nf=9 ad=12 as=12 pd=88 ps=88
 * VOUT is held at ground during PRE. GN falls from VDD as soon as the summing stage's sink
 * wakes, and with the PA idle its step through CCN pushed VOUT 40 to 60 mV below ground.

@@ -103,5 +103,6 @@ With the code held at 16 at tt and 27 C, Iq moved from 261.8 to 317.3 uA over 1.
 | floating pair and second stack diodes at L 1 | 263.4, 283.8, 301.4 | -7.2 %, +6.2 % |
 | MBN and its stack diode at L 2 | 262.2, 281.1, 298.1 | -6.7 %, +6.1 % (withdrawn) |
 | NMOS side carrying four fifths of the floating current | 280.5, 298.6, 310.9 | -6.1 %, +4.1 % |
+| NMOS side carrying nine tenths, second NMOS stack diode at a quarter of its density | 286.6, 299.0, 309.7 | -4.2 %, +3.6 % |
 
-In the last step MBP is 36/1 and MBN 13.6/1, so Iq follows the NMOS loop, whose output device sits at a fixed VDS, and MPO's drain voltage counts for about a fifth. The rest is I_AB itself, which moves -2.6 % and +1.1 % on the NMOS stack and -1.2 % and +1.0 % on the PMOS stack over the same range, because the DAC's source on IABP has only 0.34 V at 1.62 V. That share alone moves Iq by about -5 % and +2 %. The 3 % budget is not met.
+In the fourth step MBP is 36/1 and MBN 13.6/1, so Iq follows the NMOS loop, whose output device sits at a fixed VDS, and MPO's drain voltage counts for about a fifth. The rest was I_AB itself, which moved -2.6 % and +1.1 % on the NMOS stack over the same range, because the DAC's source on IABP had only 0.34 V at 1.62 V. In the last step the second NMOS stack diode is 18.4/1, which lowers IABP from 1.28 to 1.21 V, MBP is 18/1 and MBN 64/1. I_AB now moves -1.6 % and +1.0 % on the NMOS stack and -1.2 % and +1.0 % on the PMOS stack, which alone moves Iq by about -3 % and +2 %, and the output stage adds about 1.5 % at each end. The 3 % budget is not met.
