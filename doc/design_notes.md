@@ -113,7 +113,7 @@ The first drawing tapped each group of arrays only along its lower edge, and Mag
 
 ## Translinear stacks that cannot be interleaved
 
-A common centroid needs two units of each device, and the NMOS stack (XMSN1 and XMSN2) has one finger each. The first drawing split each into two fingers of half width, but that changes the devices: a 3.5/0.5 nfet_01v8_lvt diode at 10 uA needs 602.8 mV at tt, and two of 1.75 um need 608.2 mV, which through two stack diodes would move the quiescent current by about 16 %. The stack diodes have since taken different sizes (XMSN1 3.5/0.5, XMSN2 4.6/1, XMSP1 56/1 in four fingers, XMSP2 72/1 in four), so they cannot interleave finger by finger either. A device with an even finger count is drawn as two halves on either side of its partner (XMSP1 around XMSP2), which keeps both centroids on the array's centre. XMSN1 and XMSN2 are drawn side by side between dummies, one finger pitch off centre.
+A common centroid needs two units of each device, and the NMOS stack first had one finger per device (XMSN1 and XMSN2, 3.5/0.5). The first drawing split each into two fingers of half width, but that changes the devices: a 3.5/0.5 nfet_01v8_lvt diode at 10 uA needs 602.8 mV at tt, and two of 1.75 um need 608.2 mV, which through two stack diodes would move the quiescent current by about 16 %. Fingers are therefore never split. The stack diodes have since taken different sizes (XMSN1 3.5/0.5 in one finger, XMSN2 18.4/1 in four, XMSP1 56/1 in four, XMSP2 72/1 in four), so they cannot interleave finger by finger either. The device with an even finger count is drawn as two halves on either side of its partner (XMSN2 around XMSN1, XMSP1 around XMSP2), which keeps both centroids on the array's centre.
 
 ## VDDO and VOUT metal
 
