@@ -8,15 +8,5 @@ VKELVIN VFB VOUT 0
 RL VOUT 0 200
 CL VOUT 0 20p
 
-.control
-save v(vout)
-foreach level 035 090 130
-  let vin_level = $level/100
-  alterparam vin = $&vin_level
-  reset
-  op
-  let error_mv = (v(vout) - vin_level)*1e3
-  echo err_{$level}_mv = $&error_mv
-end
-.endc
+.include dc_error.inc
 .end

@@ -52,3 +52,39 @@ def test_thd_fails_on_a_short_window(tmp_path):
     code, log = run_case(tmp_path, "thd_short.sp")
     assert re.search(r"(?m)^Error: the THD window holds too few points", log), log[-2000:]
     assert not re.search(r"(?m)^thd_dbc", log)
+
+
+@pytest.mark.parametrize("name", ["wake_levels.sp", "wake_levels_reversed.sp"])
+def test_wake_levels_at_the_end_of_pre(tmp_path, name):
+    code, log = run_case(tmp_path, name)
+    assert code == 0, log[-2000:]
+    # PRE crosses half of VDD at 1.505 us, GP and GN are read there and at the end of the run
+    assert figure(log, "t_pre_end_us") == pytest.approx(1.505, abs=0.002)
+    assert figure(log, "gp_pre_v") == pytest.approx(1.297, abs=0.002)
+    assert figure(log, "gn_pre_v") == pytest.approx(0.5995, abs=0.001)
+    assert figure(log, "gp_final_v") == pytest.approx(1.0, abs=0.001)
+    assert figure(log, "gn_final_v") == pytest.approx(0.55, abs=0.001)
+    # the 30 mV dip before EN is ignored; the deeper of the two dips after it counts in either order
+    assert figure(log, "vout_low_mv") == pytest.approx(-15, abs=0.1)
+    assert figure(log, "vout_low_idle_mv") == pytest.approx(-15, abs=0.1)
+
+
+def test_wake_levels_fail_when_pre_never_falls(tmp_path):
+    code, log = run_case(tmp_path, "wake_levels_no_pre.sp")
+    assert re.search(r"(?m)^Error: measure\s+t_pre_end", log), log[-2000:]
+    assert not re.search(r"(?m)^gp_pre_v\s*=", log)
+    assert not re.search(r"(?m)^t_pre_end_us\s*=", log)
+
+
+def test_dc_error_at_three_levels(tmp_path):
+    code, log = run_case(tmp_path, "dc_error_known.sp")
+    assert code == 0, log[-2000:]
+    assert figure(log, "err_035_mv") == pytest.approx(-0.3, abs=0.01)
+    assert figure(log, "err_090_mv") == pytest.approx(0.8, abs=0.01)
+    assert figure(log, "err_130_mv") == pytest.approx(1.6, abs=0.01)
+
+
+def test_dc_error_fails_without_the_output(tmp_path):
+    code, log = run_case(tmp_path, "dc_error_no_output.sp")
+    assert re.search(r"(?m)^Error", log), log[-2000:]
+    assert not re.search(r"(?m)^err_090_mv[ \t]*=[ \t]*[-+0-9.]", log)
