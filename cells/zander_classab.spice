@@ -25,7 +25,7 @@ XMSN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7
 XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=18.4 l=1 nf=4 ad=5.34 as=5.34 pd=39.1 ps=39.1
 
 * miller capacitors, top plate on the gate nodes
-* 1.5 pF, most of Cc sits on the side that sources the PA load; MPO's own gate adds about 10 pF
+* 1.2 pF, most of Cc sits on the side that sources the PA load; MPO and MPR add 5.4 pF at Iq
 XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=25
 * 1 pF, kept small so the floating pair's pole on GN stays above 3 fu
 XCCN GN VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=23
@@ -41,7 +41,7 @@ XMXN GN PRE FG VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.6
 XMFG VDD IABP FG VSS sky130_fd_pr__nfet_01v8_lvt w=41.4 l=1 nf=9 ad=12 as=12 pd=88 ps=88
 * VOUT is held at ground during PRE. GN falls from VDD as soon as the summing stage's sink
 * wakes, and with the PA idle its step through CCN pushed VOUT 40 to 60 mV below ground.
-* 100 Ohm at ss_cold, so the step stays within 20 mV; about 1 mA of MPO's precharge current
+* about 100 Ohm at ss_cold, so the step stays within 20 mV
 XMXO VOUT PRE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 * minimum inverter
 XMIP PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6

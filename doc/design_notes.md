@@ -73,7 +73,7 @@ At the 1.3 V crest at ss_cold the first MPO (400/0.5) carried 6.5 mA with 0.302 
 | 0.9 | 1364 | 5.5 | 7.5 |
 | 1 | 1527 | 4.1 | 6.3 |
 
-No width at L 0.5 meets both, so MPO is now 1560/1 and MPR 390/1 (MPO/4, same finger). A DC sweep of the follower at ss_cold into the PA load gives dVOUT/dGP of 3.38 at 1.3 V and 3.12 at 1.31 V. The first stack diode moved to L 1 at MPO's density. On the schematic A2 at the crest at ss_cold is 3.39 with GP at 0.623 V, power-down current at fs_hot is 7.63 uA and at ff_hot 2.26 uA, and Iq at code 16 at tt is 305.7 uA. THD at ss_cold improved only to -44.77 dBc, because MPO's gate now adds about 10 pF on GP and lowered the crossover at 1.3 V to 6.7 MHz.
+No width at L 0.5 meets both, so MPO is now 1560/1 and MPR 390/1 (MPO/4, same finger). A DC sweep of the follower at ss_cold into the PA load gives dVOUT/dGP of 3.38 at 1.3 V and 3.12 at 1.31 V. The first stack diode moved to L 1 at MPO's density. On the schematic A2 at the crest at ss_cold is 3.39 with GP at 0.623 V, power-down current at fs_hot is 7.63 uA and at ff_hot 2.26 uA, and Iq at code 16 at tt is 305.7 uA. THD at ss_cold improved only to -44.77 dBc, because MPO and MPR now put 5.4 pF of gate on GP at Iq (tt) and the crossover at 1.3 V stayed at 6.7 MHz.
 
 ## Miller capacitor reduced after MPO grew
 
