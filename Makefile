@@ -1,7 +1,7 @@
 CONFIG := signoff/zander.toml
 PYTHON ?= python3
 
-.PHONY: all rtl product gmid sweeps python test clean
+.PHONY: all rtl product gmid sweeps python layout test clean
 
 all: product
 
@@ -21,7 +21,10 @@ sweeps: rtl python
 	$(PYTHON) benches/sweeps.py
 
 python:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy
+	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy gdstk
+
+layout: python
+	$(PYTHON) layout/zander_core.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -7,5 +7,12 @@ VIN VINS 0 0.9
 VKELVIN VFB VOUT 0
 RL VOUT 0 200
 CL VOUT 0 20p
+
+.control
+save v(vdd) v(xdut.pre) v(xdut.xcore.gp) v(xdut.xcore.gn)
+.endc
+
 .include settle.inc
+
+.include wake_levels.inc
 .end
