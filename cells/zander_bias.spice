@@ -35,16 +35,35 @@ XMnref_cas NB NC nb_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=
 XMnref nb_drain NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dac reference sink
-* NB copy, I_U
-XMdac dac_drain NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The beta multiplier's current rises with temperature, which made Iq rise 19 % from 27 to 85 C.
+* The sink adds a current VGS/R that falls with temperature, and the two shares are chosen for a
+* flat Iq at a fixed code rather than a flat sink current. Both shares go as 1/R.
+* NB copy, 0.35 I_U, the rising share
+XMdac dac_drain NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * NC copy, holds the sink at the reference's drain voltage
-XMdac_cas IDAC NC dac_drain VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdac_cas IDAC NC dac_drain VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* falling share
+* PB copy, I_U / 2 for the sense device
+XMct_feed ct_feed PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* PC copy
+XMct_feed_cas ct_drain PC ct_feed VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* weak inversion at 0.12 uA/um, gm/ID 22, so its VGS falls about 0.3 mV/K
+XMct_sense ct_drain ct_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+* follower that holds the sense VGS across the resistor and sinks its current from IDAC
+XMct_follow IDAC ct_drain ct_gate VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 90 kOhm at tt, 0.6 I_U through it
+XRct ct_gate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=90
+* dominant pole of the sense loop
+XCct ct_drain VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * power-down clamps
 * small, only discharges the NB load
 XMnb_off NB en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * small, only discharges the NC load
 XMnc_off NC en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* small, holds the falling share off
+XMct_off ct_drain en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * regular pmos, off leakage into PB stays below 1 nA
 XMpb_off PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * regular pmos, off leakage into PC stays below 1 nA

@@ -52,28 +52,28 @@ XMSINK cascode_p cascode_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 
 * 12 copies at the unit current, gm/ID 5.5, about 0.2 V beyond the pmos cascode Vsg
 XMCP cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12
 
-* reference, 17 to 39 units
-* The two high bits set the reference's size (40, 30, 22.5 or 17 units), so the unit current and
-* every output group scale by about 1.3 a segment, while the three low bits step linearly within
-* a segment. Each segment starts 1 to 2 % above the end of the one below, which keeps the DAC
-* monotonic. Code 16 gives exactly I_U with CAL low, codes 0 and 31 give 0.56 and 1.74 I_U, and
-* a step is 3.4 to 4.4 % of I_AB.
-* unit, 0.19 to 0.82 uA over the codes and corners, gm/ID 11 to 14 (operating point, L beyond the tables), 9 um2 for 4.6 % sigma
-XMR reference IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=17 mult=17
+* reference, 33.5 to 58.75 units
+* The two high bits set the reference's size (58.75, 48.75, 40.5 or 33.5 units), so the unit current
+* and every output group scale by about 1.2 a segment, while the three low bits step linearly
+* within a segment. Each segment starts a step above the end of the one below, which keeps the
+* DAC monotonic. Code 16 gives exactly I_U with CAL low, codes 0 and 31 give 0.69 and 1.42 I_U,
+* and a step is 2.1 to 2.5 % of I_AB.
+* unit, 0.15 to 0.35 uA over the codes and corners, weak inversion, 9 um2 for 4.6 % sigma
+XMR reference IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 mult=33
 * cascode unit, gm/ID 11, 2 um2 keeps the load on cascode_p small
-XMRC IDAC cascode_p reference VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 mult=17
+XMRC IDAC cascode_p reference VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=33 mult=33
+* unit, two in series make the half unit
+XMRH1 reference_h_top IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, two in series make the half unit
+XMRH2 reference_h IDAC reference_h_top VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode unit of its own
+XMRCH IDAC cascode_p reference_h VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 5.5 more units below code 24
+* 7 more units below code 24
 * same unit as MR
-XMRA reference_a IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5 mult=5
+XMRA reference_a IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=7 mult=7
 * cascode unit
-XMRCA IDAC gate_ra reference_a VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
-* unit, two in series make the half unit
-XMRAH1 reference_ah_top IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* unit, two in series make the half unit
-XMRAH2 reference_ah IDAC reference_ah_top VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* cascode unit of its own, as in the output half unit
-XMRCAH IDAC gate_ra reference_ah VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRCA IDAC gate_ra reference_a VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7
 * L 1 for leakage into cascode_p
 XMOFF_gate_ra gate_ra select_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, drives gates only
@@ -81,17 +81,21 @@ XMONN_gate_ra gate_ra select_a cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 
 * L 1 for leakage into cascode_p
 XMONP_gate_ra gate_ra select_a_b cascode_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 7.5 more units below code 16
+* 8.25 more units below code 16
 * same unit as MR
-XMRB reference_b IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=7 mult=7
+XMRB reference_b IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 mult=8
 * cascode unit
-XMRCB IDAC gate_rb reference_b VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7
-* unit, two in series make the half unit
-XMRBH1 reference_bh_top IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* unit, two in series make the half unit
-XMRBH2 reference_bh IDAC reference_bh_top VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRCB IDAC gate_rb reference_b VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+* unit, four in series make the quarter unit
+XMRBQ1 reference_bq1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRBQ2 reference_bq2 IDAC reference_bq1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRBQ3 reference_bq3 IDAC reference_bq2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRBQ4 reference_bq IDAC reference_bq3 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascode unit of its own
-XMRCBH IDAC gate_rb reference_bh VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRCBQ IDAC gate_rb reference_bq VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L 1 for leakage into cascode_p
 XMOFF_gate_rb gate_rb trim4_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, drives gates only
@@ -138,119 +142,67 @@ XMSDIP select_d_b select_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1
 XMSDIN select_d_b select_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * nmos reference, 8 units
-* same unit as MR, 8 units give 2.5 uA to set bias_n
+* same unit as MR, 8 units give 2 uA to set bias_n
 XMA copy IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 mult=8
 * cascode unit
 XMAC bias_n cascode_p copy VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-* nmos unit, 0.31 uA at gm/ID 12 (operating point, L beyond the tables), 2 um2 for 3 % sigma
-XMNR nmos_reference bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
-* nmos cascode unit, gm/ID 19
-XMNRC bias_n cascode_n nmos_reference VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+* nmos unit, 0.25 uA in weak inversion for a VDSAT of 65 mV at ss_cold, 2 um2 for 3 % sigma
+XMNR nmos_reference bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+* nmos cascode unit, gm/ID 19, holds the reference unit near 0.2 V, where the outputs sit at ss_cold
+XMNRC bias_n cascode_n nmos_reference VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 
-* fixed 22 units; the three low bits add up to 7.5 more within each segment
+* The outputs have no cascode, because the stacks leave only 0.2 V at ss_cold on IABN and
+* IABP. Each switched group has a switch in series with its drain instead, whose drop is a few
+* millivolts, and the fixed group none.
+
+* fixed 40 units; the three low bits add up to 7.5 more within each segment
 * same unit as MR, the count sets the weight
-XMPF source_fixed IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=22 mult=22
-* cascode unit
-XMPCF IABP cascode_p source_fixed VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22 mult=22
+XMPF IABP IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=40 mult=40
 * same unit as MNR, the count sets the weight
-XMNF sink_fixed bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=22 mult=22
-* nmos cascode unit
-XMNCF IABN cascode_n sink_fixed VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=22 mult=22
-
-* A group is switched at its cascode gates, which go to the cascode bias when on and to the rail
-* when off. The unit gates on IDAC and bias_n never move, so a code change does not upset the
-* reference.
+XMNF IABN bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 
 * bit 2, 4 units
 * same unit as MR, the count sets the weight
 XMP4 source_4 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
-* cascode unit
-XMPC4 IABP gate_p4 source_4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-* L 1 for leakage into cascode_p
-XMPOFF4 gate_p4 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum size, drives gates only
-XMPONN4 gate_p4 TRIM2 cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1 for leakage into cascode_p
-XMPONP4 gate_p4 trim2_b cascode_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series switch, a few mV at 1 uA
+XMPS4 IABP trim2_b source_4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same unit as MNR, the count sets the weight
-XMN4 sink_4 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
-* nmos cascode unit
-XMNC4 IABN gate_n4 sink_4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
-* minimum width, L 0.5 for leakage
-XMNOFF4 gate_n4 trim2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum size, drives gates only
-XMNONN4 gate_n4 TRIM2 cascode_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1 for leakage into cascode_n
-XMNONP4 gate_n4 trim2_b cascode_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN4 sink_4 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+* series switch, a few mV at 1 uA
+XMNS4 IABN TRIM2 sink_4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1, 2 units
 * same unit as MR, the count sets the weight
 XMP2 source_2 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2
-* cascode unit
-XMPC2 IABP gate_p2 source_2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-* L 1 for leakage into cascode_p
-XMPOFF2 gate_p2 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum size, drives gates only
-XMPONN2 gate_p2 TRIM1 cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1 for leakage into cascode_p
-XMPONP2 gate_p2 trim1_b cascode_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series switch, a few mV at 1 uA
+XMPS2 IABP trim1_b source_2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same unit as MNR, the count sets the weight
-XMN2 sink_2 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
-* nmos cascode unit
-XMNC2 IABN gate_n2 sink_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
-* minimum width, L 0.5 for leakage
-XMNOFF2 gate_n2 trim1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum size, drives gates only
-XMNONN2 gate_n2 TRIM1 cascode_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1 for leakage into cascode_n
-XMNONP2 gate_n2 trim1_b cascode_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2 sink_2 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+* series switch, a few mV at 1 uA
+XMNS2 IABN TRIM1 sink_2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0, 1 unit
 * same unit as MR, the count sets the weight
 XMP1 source_1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* cascode unit
-XMPC1 IABP gate_p1 source_1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 1 for leakage into cascode_p
-XMPOFF1 gate_p1 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum size, drives gates only
-XMPONN1 gate_p1 TRIM0 cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1 for leakage into cascode_p
-XMPONP1 gate_p1 trim0_b cascode_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series switch, a few mV at 1 uA
+XMPS1 IABP trim0_b source_1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same unit as MNR, the count sets the weight
-XMN1 sink_1 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* nmos cascode unit
-XMNC1 IABN gate_n1 sink_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum width, L 0.5 for leakage
-XMNOFF1 gate_n1 trim0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum size, drives gates only
-XMNONN1 gate_n1 TRIM0 cascode_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1 for leakage into cascode_n
-XMNONP1 gate_n1 trim0_b cascode_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1 sink_1 bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series switch, a few mV at 1 uA
+XMNS1 IABN TRIM0 sink_1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * half unit, on while CAL is low
 * unit, two in series make the half unit
 XMPH1 source_half_top IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * unit, two in series make the half unit
 XMPH2 source_half IDAC source_half_top VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* cascode unit
-XMPCH IABP gate_phalf source_half VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* L 1 for leakage into cascode_p
-XMPOFFH gate_phalf cal_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum size, drives gates only
-XMPONNH gate_phalf cal_b cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1 for leakage into cascode_p
-XMPONPH gate_phalf CAL cascode_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series switch
+XMPSH IABP CAL source_half VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nmos unit, two in series make the half unit
-XMNH1 sink_half_bottom bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNH1 sink_half_bottom bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * nmos unit, two in series make the half unit
-XMNH2 sink_half bias_n sink_half_bottom VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* nmos cascode unit
-XMNCH IABN gate_nhalf sink_half VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum width, L 0.5 for leakage
-XMNOFFH gate_nhalf CAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* minimum size, drives gates only
-XMNONNH gate_nhalf cal_b cascode_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* L 1 for leakage into cascode_n
-XMNONPH gate_nhalf CAL cascode_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNH2 sink_half bias_n sink_half_bottom VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series switch
+XMNSH IABN cal_b sink_half VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends zander_idac
