@@ -52,28 +52,42 @@ XMSINK cascode_p cascode_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 
 * 12 copies at the unit current, gm/ID 5.5, about 0.2 V beyond the pmos cascode Vsg
 XMCP cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12
 
-* reference, 33.5 to 58.75 units
-* The two high bits set the reference's size (58.75, 48.75, 40.5 or 33.5 units), so the unit current
-* and every output group scale by about 1.2 a segment, while the three low bits step linearly
+* reference, 42.25 to 67.5 units
+* The two high bits set the reference's size (67.5, 57.75, 49.5 or 42.25 units), so the unit current
+* and every output group scale by about 1.17 a segment, while the three low bits step linearly
 * within a segment. Each segment starts a step above the end of the one below, which keeps the
-* DAC monotonic. Code 16 gives exactly I_U with CAL low, codes 0 and 31 give 0.69 and 1.42 I_U,
-* and a step is 2.1 to 2.5 % of I_AB.
-* unit, 0.15 to 0.35 uA over the codes and corners, weak inversion, 9 um2 for 4.6 % sigma
-XMR reference IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 mult=33
-* cascode unit, gm/ID 11, 2 um2 keeps the load on cascode_p small
-XMRC IDAC cascode_p reference VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=33 mult=33
-* unit, two in series make the half unit
-XMRH1 reference_h_top IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* unit, two in series make the half unit
-XMRH2 reference_h IDAC reference_h_top VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* DAC monotonic. Code 16 gives exactly I_U with CAL low, codes 0 and 31 give 0.73 and 1.34 I_U,
+* and a step is 1.8 to 2.0 % of I_AB.
+* unit, 0.15 to 0.3 uA over the codes and corners, weak inversion, 9 um2 for 4.6 % sigma
+XMR reference IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=42 mult=42
+* cascode unit
+XMRC IDAC cascode_p reference VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=42 mult=42
+* unit, four in series make the quarter unit
+XMRQ1 reference_quarter1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRQ2 reference_quarter2 IDAC reference_quarter1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRQ3 reference_quarter3 IDAC reference_quarter2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRQ4 reference_quarter IDAC reference_quarter3 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascode unit of its own
-XMRCH IDAC cascode_p reference_h VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRCQ IDAC cascode_p reference_quarter VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* 7 more units below code 24
+* 7.25 more units below code 24
 * same unit as MR
 XMRA reference_a IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=7 mult=7
 * cascode unit
-XMRCA IDAC gate_ra reference_a VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7
+XMRAC IDAC gate_ra reference_a VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7 mult=7
+* unit, four in series make the quarter unit
+XMRAQ1 reference_a_quarter1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRAQ2 reference_a_quarter2 IDAC reference_a_quarter1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRAQ3 reference_a_quarter3 IDAC reference_a_quarter2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRAQ4 reference_a_quarter IDAC reference_a_quarter3 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode unit of its own
+XMRACQ IDAC gate_ra reference_a_quarter VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L 1 for leakage into cascode_p
 XMOFF_gate_ra gate_ra select_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, drives gates only
@@ -85,17 +99,17 @@ XMONP_gate_ra gate_ra select_a_b cascode_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.4
 * same unit as MR
 XMRB reference_b IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 mult=8
 * cascode unit
-XMRCB IDAC gate_rb reference_b VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+XMRBC IDAC gate_rb reference_b VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 * unit, four in series make the quarter unit
-XMRBQ1 reference_bq1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRBQ1 reference_b_quarter1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * unit, four in series make the quarter unit
-XMRBQ2 reference_bq2 IDAC reference_bq1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRBQ2 reference_b_quarter2 IDAC reference_b_quarter1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * unit, four in series make the quarter unit
-XMRBQ3 reference_bq3 IDAC reference_bq2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRBQ3 reference_b_quarter3 IDAC reference_b_quarter2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * unit, four in series make the quarter unit
-XMRBQ4 reference_bq IDAC reference_bq3 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRBQ4 reference_b_quarter IDAC reference_b_quarter3 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * cascode unit of its own
-XMRCBQ IDAC gate_rb reference_bq VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRBCQ IDAC gate_rb reference_b_quarter VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L 1 for leakage into cascode_p
 XMOFF_gate_rb gate_rb trim4_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, drives gates only
@@ -103,11 +117,27 @@ XMONN_gate_rb gate_rb trim4_b cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l
 * L 1 for leakage into cascode_p
 XMONP_gate_rb gate_rb TRIM4 cascode_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 10 more units below code 8
+* 9.75 more units below code 8
 * same unit as MR
-XMRD reference_d IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10 mult=10
+XMRD reference_d IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
 * cascode unit
-XMRCD IDAC gate_rd reference_d VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+XMRDC IDAC gate_rd reference_d VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9 mult=9
+* unit, two in series make the half unit
+XMRDH1 reference_d_half1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, two in series make the half unit
+XMRDH2 reference_d_half IDAC reference_d_half1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode unit of its own
+XMRDCH IDAC gate_rd reference_d_half VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit, four in series make the quarter unit
+XMRDQ1 reference_d_quarter1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRDQ2 reference_d_quarter2 IDAC reference_d_quarter1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRDQ3 reference_d_quarter3 IDAC reference_d_quarter2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRDQ4 reference_d_quarter IDAC reference_d_quarter3 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* cascode unit of its own
+XMRDCQ IDAC gate_rd reference_d_quarter VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L 1 for leakage into cascode_p
 XMOFF_gate_rd gate_rd select_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, drives gates only
@@ -155,11 +185,11 @@ XMNRC bias_n cascode_n nmos_reference VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.2
 * IABP. Each switched group has a switch in series with its drain instead, whose drop is a few
 * millivolts, and the fixed group none.
 
-* fixed 40 units; the three low bits add up to 7.5 more within each segment
+* fixed 49 units; the three low bits add up to 7.5 more within each segment
 * same unit as MR, the count sets the weight
-XMPF IABP IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=40 mult=40
+XMPF IABP IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=49 mult=49
 * same unit as MNR, the count sets the weight
-XMNF IABN bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+XMNF IABN bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=49 mult=49
 
 * bit 2, 4 units
 * same unit as MR, the count sets the weight
