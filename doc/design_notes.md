@@ -106,3 +106,31 @@ With the code held at 16 at tt and 27 C, Iq moved from 261.8 to 317.3 uA over 1.
 | NMOS side carrying nine tenths, second NMOS stack diode at a quarter of its density | 286.6, 299.0, 309.7 | -4.2 %, +3.6 % |
 
 In the fourth step MBP is 36/1 and MBN 13.6/1, so Iq follows the NMOS loop, whose output device sits at a fixed VDS, and MPO's drain voltage counts for about a fifth. The rest was I_AB itself, which moved -2.6 % and +1.1 % on the NMOS stack over the same range, because the DAC's source on IABP had only 0.34 V at 1.62 V. In the last step the second NMOS stack diode is 18.4/1, which lowers IABP from 1.28 to 1.21 V, MBP is 18/1 and MBN 64/1. I_AB now moves -1.6 % and +1.0 % on the NMOS stack and -1.2 % and +1.0 % on the PMOS stack, which alone moves Iq by about -3 % and +2 %, and the output stage adds about 1.5 % at each end. The 3 % budget is not met.
+
+## Iq followed the beta multiplier over temperature
+
+A die trimmed at 27 C and 1.8 V held 209.8 uA at ss_cold and 418.3 uA at ff_hot. The DAC's reference was a copy of the beta multiplier's current, which rises about 0.2 %/K (8.9, 10.0 and 11.0 uA at -20, 27 and 85 C at tt), and Iq at a fixed code went from 249 to 350 uA over the same range at tt. The sink on IDAC is now the sum of two shares. One is a copy of NB, which rises with temperature. The other is the VGS of an nfet_01v8 of 40/1 in weak inversion, fed with half of I_U from PB and held across a res_high_po by a follower whose drain is IDAC. That share falls about 0.17 %/K at every process corner. Both shares go as 1/R, so the trim still covers the resistor corner.
+
+The ratio of the two shares is set for a flat Iq at a fixed code, not for a flat I_AB, because the output stage adds a temperature dependence of its own. It had to be set three times, because the output stage changed under it. Each row gives Iq at code 16 at -20 C and at 85 C over its value at 27 C, at 1.8 V unless a supply is named.
+
+| attempt | rising share, falling share | output stage | tt | ss | ff |
+|---|---|---|---|---|---|
+| 1 | 0.35 I_U, VGS over 90 kOhm | first cut | 1.009, 1.013 | 0.989, 1.004 at 1.62 V | 1.007, 1.073 at 1.98 V |
+| 2 | 0.48 I_U, VGS over 108 kOhm | floating pair at L 1, NMOS side carrying four fifths | 1.024, 0.985 | 1.030, 0.969 | 1.013, 1.029 |
+| 3 | 0.49 I_U, VGS over 104 kOhm | second NMOS stack diode 18.4/1, composite DAC units | 1.012, 0.997 | 1.019, 0.982 | 0.999, 1.032 |
+
+In the first attempt the 7.3 % at ff_hot was mostly the replica switch, which leaked 13.9 uA from MPR at 85 C (MPO itself moved 4.5 %). With the output stage of the second attempt the same shares gave 1.074 and 0.931 at tt, because Iq now falls with temperature at a fixed I_AB, so the rising share went from a third to about half of the sink. A falling share from the VBE of a substrate pnp (pnp_05v5_W3p40L3p40) was also simulated, because the VGS share is about 20 % larger against the rising share at ss than at ff. It fell 0.24 %/K at every corner, but ff still rose 3 % more than ss at 85 C, so that spread comes from the output stage and the rising share, and the pnp was not kept.
+
+With the third setting the worst ratios over 1.62 to 1.98 V are 1.025 (ss, 1.98 V, -20 C) and 1.035 (ff, 1.62 V, 85 C), so the 3 % share of temperature is met at tt and ss and missed by 0.5 % at ff. Iq at code 16 moves -3.6 % and +3.5 % from 1.62 to 1.98 V at 27 C. Iq at code 16 at tt is 300.9 uA. The bias now draws 30.4 uA (25.3 uA before) and the DAC 24.6 uA (31.0 uA before), of which 10 uA is I_AB into the NMOS stack.
+
+## Iq steps of 5 to 7 % and a DAC running backwards
+
+Iq goes as I_AB to the power 1.5 to 1.8, because the floating pair's current is not scaled, so the first DAC's steps of 3.4 to 4.4 % in I_AB gave 5.2 to 6.9 % in Iq. At ss_cold the codes above 24 also lost current, because the cascoded outputs left saturation (below). The steps are now about half as large. The fixed group went from 22 to 49 units, and the segment references are 67.25, 57.75, 49.5 and 42.5 units, so a step is 1.8 to 2.0 % of I_AB and codes 0 and 31 give 0.74 and 1.33 I_U. Quarter units are four units in series with a cascode of their own. The segment sizes that follow from the unit counts gave joins of 1.3 to 2.6 % in Iq against 3 to 3.7 % within a segment, so the sizes were set from the iqcode bench instead. With the output stage of the third attempt above, Iq steps 2.44 to 3.22 % at every code and corner and never backwards, and the range is 189 to 451 uA at tt, 167 to 395 uA at ss_cold and 235 to 545 uA at ff_hot.
+
+## DAC outputs out of compliance at ss_cold
+
+At ss_cold the PMOS stack left IABN only 0.17 to 0.24 V above ground at the codes where ss_cold trims, and the NMOS stack left IABP 0.2 to 0.26 V below VDD, which a unit with a cascode cannot use. The outputs lost their cascodes, and each switched group has a series switch (W 1, L 0.5, its gate driven to the rail) whose drop is a few millivolts. The nmos unit went from W 0.5 L 4 to W 1 L 2, which lowers its VDSAT at ss_cold from 0.123 to 0.065 V at the same gate area.
+
+Without a cascode the mirror ratio followed the stack voltages, and so the supply. From 1.62 to 1.8 V at tt the PMOS outputs rose 2.3 % and the NMOS outputs 3.0 %, and Iq at code 16 moved -6.0 % and +5.4 % over 1.62 to 1.98 V. Cascode gates driven by followers on IABP and IABN were tried, so that the reference units would sit at the outputs' VDS. The NMOS side latched at ff, 1.62 V, with IABN at 0.04 V and 3.4 mA in the output stage, and the PMOS reference could not reach the outputs' VSD at 1.98 V, so that was withdrawn. Every unit is now a composite: the unit with a device of 16 times its W/L and the same gate above it, which holds the unit's drain near 2 UT. Iq then moved -4.2 % and +4.0 % over the supply range with the same output stage.
+
+The PMOS outputs keep 0.17 V beyond VDSAT at ss_cold at every code. The NMOS outputs do not: at ss_cold IABN is 0.157 V at code 21, where ss_cold trims, and 0.134 V at code 31, and the composite's upper device keeps 33 mV beyond its VDSAT at code 21. A single unit would keep 92 mV there. Meeting 100 mV at every code needs IABN at ss_cold about 0.1 V higher, from the PMOS stack.
