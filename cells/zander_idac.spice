@@ -54,18 +54,18 @@ XMSINK cascode_p cascode_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 
 * 12 copies at the unit current, gm/ID 5.5, about 0.2 V beyond the pmos cascode Vsg
 XMCP cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12
 
-* reference, 42.5 to 67.25 units
-* The two high bits set the reference's size (67.25, 57.75, 49.5 or 42.5 units), so the unit current
+* reference, 37.5 to 62.5 units
+* The two high bits set the reference's size (62.5, 52.75, 44.5 or 37.5 units), so the unit current
 * and every output group scale by about 1.17 a segment, while the three low bits step linearly
 * within a segment. Each segment starts a step above the end of the one below, which keeps the
-* DAC monotonic. Code 16 gives exactly I_U with CAL low, codes 0 and 31 give 0.74 and 1.33 I_U,
-* and a step is 1.8 to 2.0 % of I_AB.
+* DAC monotonic. Code 16 gives exactly I_U with CAL low, codes 0 and 31 give 0.71 and 1.37 I_U,
+* and a step is 1.9 to 2.2 % of I_AB.
 * unit, 0.15 to 0.3 uA over the codes and corners, weak inversion, 9 um2 for 4.6 % sigma
-XMR reference_lower IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=42 mult=42
+XMR reference_lower IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=37 mult=37
 * top of the composite, 16 times the unit W/L, holds the unit drain near 2 UT
-XMRT reference IDAC reference_lower VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=42 mult=42
+XMRT reference IDAC reference_lower VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=37 mult=37
 * cascode unit
-XMRC IDAC cascode_p reference VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=42 mult=42
+XMRC IDAC cascode_p reference VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=37 mult=37
 * unit, two in series make the half unit
 XMRH1 reference_half1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * unit, two in series make the half unit
@@ -115,7 +115,7 @@ XMONN_gate_rb gate_rb trim4_b cascode_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l
 * L 1 for leakage into cascode_p
 XMONP_gate_rb gate_rb TRIM4 cascode_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* 9.5 more units below code 8
+* 9.75 more units below code 8
 * same unit as MR
 XMRD reference_d_lower IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=9 mult=9
 * top of the composite, 16 times the unit W/L, holds the unit drain near 2 UT
@@ -130,6 +130,18 @@ XMRDH2 reference_d_half_lower IDAC reference_d_half1 VDD sky130_fd_pr__pfet_01v8
 XMRDH2T reference_d_half IDAC reference_d_half_lower VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * cascode unit of its own
 XMRDCH IDAC gate_rd reference_d_half VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit, four in series make the quarter unit
+XMRDQ1 reference_d_quarter1 IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRDQ2 reference_d_quarter2 IDAC reference_d_quarter1 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRDQ3 reference_d_quarter3 IDAC reference_d_quarter2 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* unit, four in series make the quarter unit
+XMRDQ4 reference_d_quarter_lower IDAC reference_d_quarter3 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* top of the composite, 16 times the unit W/L, holds the unit drain near 2 UT
+XMRDQ4T reference_d_quarter IDAC reference_d_quarter_lower VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascode unit of its own
+XMRDCQ IDAC gate_rd reference_d_quarter VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * L 1 for leakage into cascode_p
 XMOFF_gate_rd gate_rd select_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum size, drives gates only
@@ -181,15 +193,15 @@ XMNRC bias_n cascode_n nmos_reference VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.2
 * IABP. Each switched group has a switch in series with its drain instead, whose drop is a few
 * millivolts, and the fixed group none.
 
-* fixed 49 units; the three low bits add up to 7.5 more within each segment
+* fixed 44 units; the three low bits add up to 7.5 more within each segment
 * same unit as MR, the count sets the weight
-XMPF fixed_p_lower IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=49 mult=49
+XMPF fixed_p_lower IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=44 mult=44
 * top of the composite, 16 times the unit W/L, holds the unit drain near 2 UT
-XMPFT IABP IDAC fixed_p_lower VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=49 mult=49
+XMPFT IABP IDAC fixed_p_lower VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=44 mult=44
 * same unit as MNR, the count sets the weight
-XMNF fixed_n_lower bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=49 mult=49
+XMNF fixed_n_lower bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=44 mult=44
 * top of the composite, 16 times the unit W/L, holds the unit drain near 2 UT
-XMNFT IABN bias_n fixed_n_lower VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=49 mult=49
+XMNFT IABN bias_n fixed_n_lower VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=44 mult=44
 
 * bit 2, 4 units
 * same unit as MR, the count sets the weight
