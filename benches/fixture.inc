@@ -1,7 +1,10 @@
-* supplies, enable and the envelope DAC around the macro
+* supplies, enable and the envelope DAC around the macro, with the drawn core's VDDO and VOUT
+* metal as series resistors (the extraction holds capacitance only)
+.include core_metal.inc
 
 VDD VDD 0 {vdd}
-VDDO VDDO 0 {vdd}
+VDDO VDDOS 0 {vdd}
+RMDDO VDDOS VDDO {r_vddo_metal}
 VENS ENS 0 PWL(0 {en0} {t_en} {en0} {t_en+1n} {vdd})
 REN ENS EN 100
 
@@ -9,5 +12,6 @@ REN ENS EN 100
 RSRC VINS VIN 1k
 CSRC VIN 0 0.5p
 
-XDUT VDD VDDO 0 EN VIN VFB VOUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL IREF CMP zander
+XDUT VDD VDDO 0 EN VIN VFB VOUTM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL IREF CMP zander
+RMOUT VOUTM VOUT {r_vout_metal}
 CCMP CMP 0 50f

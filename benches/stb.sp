@@ -13,11 +13,11 @@ set levels = ( "035" "130" "090" )
 .include loop_gain.inc
 
 * replicas of the two tail devices, read at the operating point
-BSD SDC 0 V = v(xdut.xcore.xinput.sd)
+BSD SDC 0 V = v(xdut.xcore.xinput_sd)
 VNTAIL SDR SDC 0
 XNTAIL SDR SDC 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2
 BPB PBC 0 V = v(xdut.pb)
-BTP TPC 0 V = v(xdut.xcore.xinput.tp)
+BTP TPC 0 V = v(xdut.xcore.xinput_tp)
 VPTAIL TPC TPR 0
 XPTAIL TPR PBC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=6 ad=20.9 as=20.9 pd=151 ps=151
 

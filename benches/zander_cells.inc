@@ -1,3 +1,5 @@
-* levels above the leaf cells; the leaves come from the sign-off configuration
-.include ../cells/zander_core.spice
+* every block of the macro; the sign-off configuration replaces the ones that it lists
+.include ../cells/zander_bias.spice
+.include ../cells/zander_idac.spice
+.include ../cells/zander_comp.spice
 .include ../cells/zander.spice
