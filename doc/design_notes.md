@@ -81,7 +81,7 @@ With MPO's gate carrying part of the compensation, the 3 pF on GP was reduced in
 
 ## Left cascode of the summing stage in triode
 
-The left branch of the summing stage ran through a copy of the class-AB pair whose stack put LT one PMOS diode under VDD, 0.31 V at ff_hot. The left cascode then had 85 mV across against a VDSAT of 242 mV, the left branch carried 38.8 uA against 41.5 uA, and the follower had a DC error of -4.68, -5.70 and -8.44 mV at 0.35, 0.9 and 1.3 V into the PA load at ff_hot. No level taken from a PMOS diode fits, because LT must stay 0.45 V under VDD at ff_hot and 0.2 V above the mirror gate LB at ss_cold, while PMOS VSG spreads by more than 0.25 V between those corners. The copy and its two stacks (eight devices) were replaced by a 12 kOhm res_high_po from LT to LB, which carries the branch current and holds LT about 0.3 V above LB at every corner. The cascodes went from 36 to 144 um at L 0.5 so that the current sources above them gain VSD, the mirror from 12 to 48 um and its cascodes from 6 to 8 um. The DC error into the PA load is now -0.25, -0.41 and -0.66 mV at ss_cold, 0.00, -0.05 and -0.09 mV at tt and 0.21, 0.18 and 0.37 mV at ff_hot (dcerr bench, with the final output stage), and with 10 mismatch samples the wake error at the end of the run is 2.9 mV at most at tt, 3.7 mV at ss_cold and 2.3 mV at ff_hot (wake 0.63 to 0.67, 0.78 to 0.85 and 0.50 to 0.53 us).
+The left branch of the summing stage ran through a copy of the class-AB pair whose stack put LT one PMOS diode under VDD, 0.31 V at ff_hot. The left cascode then had 85 mV across against a VDSAT of 242 mV, the left branch carried 38.8 uA against 41.5 uA, and the follower had a DC error of -4.68, -5.70 and -8.44 mV at 0.35, 0.9 and 1.3 V into the PA load at ff_hot. No level taken from a PMOS diode fits, because LT must stay 0.45 V under VDD at ff_hot and 0.2 V above the mirror gate LB at ss_cold, while PMOS VSG spreads by more than 0.25 V between those corners. The copy and its two stacks (eight devices) were replaced by a 12 kOhm res_high_po from LT to LB, which carries the branch current and holds LT about 0.3 V above LB at every corner. The cascodes went from 36 to 144 um at L 0.5 so that the current sources above them gain VSD, the mirror from 12 to 48 um and its cascodes from 6 to 8 um. The DC error into the PA load is now -0.25, -0.41 and -0.66 mV at ss_cold, 0.00, -0.05 and -0.09 mV at tt and 0.21, 0.18 and 0.37 mV at ff_hot (dcerr bench, with the final output stage), and with 10 mismatch samples the wake error at the end of the run is 2.9 mV at most at tt, 3.8 mV at ss_cold and 2.3 mV at ff_hot (wake 0.60 to 0.65, 0.73 to 0.81 and 0.48 to 0.51 us).
 
 Every summing-stage device keeps 100 mV beyond VDSAT at every corner and level except the right cascode at 0.35 V and ff_hot, which keeps 18 mV. There GP sits only 0.507 V under VDD (MPO at 1.75 mA), and the VDSATs of the current source and the cascode add to 0.354 V, so both cannot keep 100 mV. The current source's VDSAT of 0.237 V is set by the density of the PB reference in the bias. Giving the sources a gate diode of their own at a sixth of that density (216/1 fed by three NB units) lowered their VDSAT to 0.121 V, and with the cascodes at 84/1 and the tail-compensation mirror at 144/0.5 every device kept at least 99 mV at every corner and level. The cascodes at L 1 and the wider mirror lowered the crossover at 1.3 V and ss_cold from 10.5 to 9.6 MHz, and track THD there fell from -46.06 to -43.06 dBc, while supply current rose by 42 uA. That attempt was withdrawn.
 
@@ -91,7 +91,7 @@ With CAL low the replica switch, a transmission gate with an LVT PMOS of 120/0.3
 
 ## GN dragged down during PRE and VOUT kicked below ground
 
-PRE switched GN to the NMOS stack's first diode. That node carries only I_AB, so with the PA load the summing stage's sink (up to 90 uA while the loop is saturated) held GN at 0.05 to 0.09 V through PRE. PRE also starts about 40 ns after EN, before the DAC is up, so the switch pulled GN from VDD to ground at once, and with the PA idle its step through CCN pushed VOUT to -46 mV at tt and -42 mV at ff_hot. GN is now switched to the source of a follower on IABP (nine units of the second NMOS stack diode), which sources the sink current at about the stack level, and an NMOS of 20/0.15 holds VOUT at ground while PRE is high. With the final floating pair, GN at the end of PRE is at 0.589, 0.637 and 0.562 V at tt, ss_cold and ff_hot against settled levels of 0.606, 0.629 and 0.586 V, the lowest VOUT after EN is -10.0, -11.5 and -8.8 mV with the PA active and -11.9, -16.4 and -10.2 mV with the PA idle, and wake is 0.625, 0.760 and 0.492 us. GN still falls from VDD about 10 ns before PRE rises, which sets the remaining dip.
+PRE switched GN to the NMOS stack's first diode. That node carries only I_AB, so with the PA load the summing stage's sink (up to 90 uA while the loop is saturated) held GN at 0.05 to 0.09 V through PRE. PRE also starts about 40 ns after EN, before the DAC is up, so the switch pulled GN from VDD to ground at once, and with the PA idle its step through CCN pushed VOUT to -46 mV at tt and -42 mV at ff_hot. GN is now switched to the source of a follower on IABP (nine units of the second NMOS stack diode), which sources the sink current at about the stack level, and an NMOS of 20/0.15 holds VOUT at ground while PRE is high. With the final floating pair, GN at the end of PRE is at 0.589, 0.637 and 0.562 V at tt, ss_cold and ff_hot against settled levels of 0.606, 0.629 and 0.586 V, the lowest VOUT after EN is -10.0, -11.5 and -8.8 mV with the PA active and -11.9, -16.4 and -10.2 mV with the PA idle, and wake is 0.625, 0.760 and 0.492 us. GN still falls from VDD about 10 ns before PRE rises, which sets the remaining dip. With 10 mismatch samples the lowest idle VOUT is -15.8, -18.5 and -12.9 mV at tt, ss_cold and ff_hot, so ss_cold keeps only 1.5 mV of the 20 mV allowance.
 
 ## Iq against supply
 
