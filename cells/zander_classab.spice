@@ -27,8 +27,8 @@ XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=18.4 l=1 nf=4 ad=5.34 as=5.
 * miller capacitors, top plate on the gate nodes
 * 1.2 pF, most of Cc sits on the side that sources the PA load; MPO and MPR add 5.4 pF at Iq
 XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=25
-* 1 pF, kept small so the floating pair's pole on GN stays above 3 fu
-XCCN GN VOUT sky130_fd_pr__cap_mim_m3_1 w=22 l=23
+* 1.15 pF, small for the floating pair's pole on GN; at 0.7 pF GN fell faster at enable and kicked VOUT 25 mV below ground
+XCCN GN VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * precharge at enable
 * pulls GP to the stack's first diode, the quiescent gate level of MPO
