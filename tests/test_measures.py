@@ -88,3 +88,16 @@ def test_dc_error_fails_without_the_output(tmp_path):
     code, log = run_case(tmp_path, "dc_error_no_output.sp")
     assert re.search(r"(?m)^Error", log), log[-2000:]
     assert not re.search(r"(?m)^err_090_mv[ \t]*=[ \t]*[-+0-9.]", log)
+
+
+def test_crest_gain_of_a_known_stage(tmp_path):
+    code, log = run_case(tmp_path, "crest_gain_known.sp")
+    assert code == 0, log[-2000:]
+    assert figure(log, "a2_crest") == pytest.approx(3.5, rel=0.01)
+    assert figure(log, "gp_crest_v") == pytest.approx(0.6, abs=0.001)
+
+
+def test_crest_gain_fails_when_the_output_never_reaches_the_crest(tmp_path):
+    code, log = run_case(tmp_path, "crest_gain_clipped.sp")
+    assert re.search(r"(?m)^Error: measure\s+a2_crest", log), log[-2000:]
+    assert not re.search(r"(?m)^a2_crest[ \t]*=[ \t]*[-+0-9.]", log)

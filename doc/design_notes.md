@@ -73,7 +73,7 @@ At the 1.3 V crest at ss_cold the first MPO (400/0.5) carried 6.5 mA with 0.302 
 | 0.9 | 1364 | 5.5 | 7.5 |
 | 1 | 1527 | 4.1 | 6.3 |
 
-No width at L 0.5 meets both, so MPO is now 1560/1 and MPR 390/1 (MPO/4, same finger). A DC sweep of the follower at ss_cold into the PA load gives dVOUT/dGP of 3.38 at 1.3 V and 3.12 at 1.31 V. The first stack diode moved to L 1 at MPO's density. On the schematic A2 at the crest at ss_cold is 3.39 with GP at 0.623 V, power-down current at fs_hot is 7.63 uA and at ff_hot 2.26 uA, and Iq at code 16 at tt is 305.7 uA. THD at ss_cold improved only to -44.77 dBc, because MPO and MPR now put 5.4 pF of gate on GP at Iq (tt) and the crossover at 1.3 V stayed at 6.7 MHz.
+No width at L 0.5 meets both, so MPO is now 1560/1 and MPR 390/1 (MPO/4, same finger). A DC sweep of the follower at ss_cold into the PA load gives dVOUT/dGP of 3.38 at 1.3 V and 3.12 at 1.31 V, and the crest bench gives 3.39 with GP at 0.621 V in the final design. MBN is still in triode there (22 mV across against a VDSAT of 82 mV), but GP now stops 0.13 V above the 0.495 V where MBN held it in the first cut, so MBN no longer limits the drive. The first stack diode moved to L 1 at MPO's density. On the schematic A2 at the crest at ss_cold is 3.39 with GP at 0.623 V, power-down current at fs_hot is 7.63 uA and at ff_hot 2.26 uA, and Iq at code 16 at tt is 305.7 uA. THD at ss_cold improved only to -44.77 dBc, because MPO and MPR now put 5.4 pF of gate on GP at Iq (tt) and the crossover at 1.3 V stayed at 6.7 MHz.
 
 ## Miller capacitor reduced after MPO grew
 
@@ -87,7 +87,7 @@ Every summing-stage device keeps 100 mV beyond VDSAT at every corner and level e
 
 ## Replica switch leaked with CAL low
 
-With CAL low the replica switch, a transmission gate with an LVT PMOS of 120/0.35, passed 15.7 uA from MPR to IREP at ff_hot, which the trim reads in I(VDDO). An LVT PMOS at L 0.35 leaks 205 nA/um at ff_hot with its gate at its source, against 15 nA/um at L 0.5 and 1.2 nA/um at L 1. The switch is now two transmission gates in series, and while CAL is low and EN high the node between them is held at VDD, so the gate next to MPR has almost no voltage across it. With the original gates and a 1 um clamp MPR still carried 1.99 uA at ff_hot, because the outer gate's leakage pulled the middle node below VDD. A 20 um clamp brought that to 0.43 uA while 17 uA flowed from VDD into IREP. With the PMOS halves at 480/1 and the NMOS halves at L 0.3 MPR carries 0.018 uA at ff_hot (0.175 uA at fs_hot), and the trim lands at 293.1, 298.6 and 308.1 uA at ff_hot, tt and ss_cold. The replica bench prints MPR's current beside MPO's own and I(VDDO).
+With CAL low the replica switch, a transmission gate with an LVT PMOS of 120/0.35, passed 15.7 uA from MPR to IREP at ff_hot, which the trim reads in I(VDDO). An LVT PMOS at L 0.35 leaks 205 nA/um at ff_hot with its gate at its source, against 15 nA/um at L 0.5 and 1.2 nA/um at L 1. The switch is now two transmission gates in series, and while CAL is low and EN high the node between them is held at VDD, so the gate next to MPR has almost no voltage across it. With the original gates and a 1 um clamp MPR still carried 1.99 uA at ff_hot, because the outer gate's leakage pulled the middle node below VDD. A 20 um clamp brought that to 0.43 uA while 17 uA flowed from VDD into IREP. With the PMOS halves at 480/1 and the NMOS halves at L 0.3 MPR carries 0.018 uA at ff_hot (0.175 uA at fs_hot), and with the final output stage the trim lands at 303.8, 299.1 and 294.0 uA at ff_hot, tt and ss_cold (287.6 to 313.7 uA over 30 mismatch samples). The replica bench prints MPR's current beside MPO's own and I(VDDO).
 
 ## GN dragged down during PRE and VOUT kicked below ground
 
