@@ -91,7 +91,7 @@ With CAL low the replica switch, a transmission gate with an LVT PMOS of 120/0.3
 
 ## GN dragged down during PRE and VOUT kicked below ground
 
-PRE switched GN to the NMOS stack's first diode. That node carries only I_AB, so with the PA load the summing stage's sink (up to 90 uA while the loop is saturated) held GN at 0.05 to 0.09 V through PRE. PRE also starts about 40 ns after EN, before the DAC is up, so the switch pulled GN from VDD to ground at once, and with the PA idle its step through CCN pushed VOUT to -46 mV at tt and -42 mV at ff_hot. GN is now switched to the source of a follower on IABP (nine units of the second NMOS stack diode), which sources the sink current at about the stack level, and an NMOS of 20/0.15 holds VOUT at ground while PRE is high. With the final floating pair, GN at the end of PRE is at 0.589, 0.637 and 0.562 V at tt, ss_cold and ff_hot against settled levels of 0.606, 0.629 and 0.586 V, the lowest VOUT after EN is -10.0, -11.5 and -8.8 mV with the PA active and -11.9, -16.4 and -10.2 mV with the PA idle, and wake is 0.625, 0.760 and 0.492 us. GN still falls from VDD about 10 ns before PRE rises, which sets the remaining dip. With 10 mismatch samples the lowest idle VOUT was -15.8, -18.5 and -12.9 mV at tt, ss_cold and ff_hot, so ss_cold kept only 1.5 mV of the 20 mV allowance. The dip grows as GN falls faster: with CCN at 0.7 pF it reached -25.2 mV at ss_cold, and at 1.3 pF it was -10.3 mV but track THD at ss_cold fell to -45.92 dBc. CCN is now 1.15 pF, which gives -12.7 mV at ss_cold (-14.3 mV over 10 mismatch samples) and keeps track THD at -46.04 dBc.
+PRE switched GN to the NMOS stack's first diode. That node carries only I_AB, so with the PA load the summing stage's sink (up to 90 uA while the loop is saturated) held GN at 0.05 to 0.09 V through PRE. PRE also starts about 40 ns after EN, before the DAC is up, so the switch pulled GN from VDD to ground at once, and with the PA idle its step through CCN pushed VOUT to -46 mV at tt and -42 mV at ff_hot. GN is now switched to the source of a follower on IABP (nine units of the second NMOS stack diode), which sources the sink current at about the stack level, and an NMOS of 20/0.15 holds VOUT at ground while PRE is high. With the final floating pair and CCN (below), GN at the end of PRE is at 0.591, 0.639 and 0.565 V at tt, ss_cold and ff_hot against settled levels of 0.606, 0.629 and 0.586 V, the lowest VOUT after EN is -9.5, -9.4 and -8.5 mV with the PA active and -11.2, -12.7 and -9.8 mV with the PA idle, and wake is 0.627, 0.763 and 0.494 us. GN still falls from VDD about 10 ns before PRE rises, which sets the remaining dip. With 10 mismatch samples the lowest idle VOUT was -15.8, -18.5 and -12.9 mV at tt, ss_cold and ff_hot, so ss_cold kept only 1.5 mV of the 20 mV allowance. The dip grows as GN falls faster: with CCN at 0.7 pF it reached -25.2 mV at ss_cold, and at 1.3 pF it was -10.3 mV but track THD at ss_cold fell to -45.92 dBc. CCN is now 1.15 pF, which gives -12.7 mV at ss_cold (-14.3 mV over 10 mismatch samples) and keeps track THD at -46.04 dBc.
 
 ## Iq against supply
 
