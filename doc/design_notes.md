@@ -77,7 +77,7 @@ No width at L 0.5 meets both, so MPO is now 1560/1 and MPR 390/1 (MPO/4, same fi
 
 ## Miller capacitor reduced after MPO grew
 
-With MPO's gate carrying part of the compensation, the 3 pF on GP was reduced in three steps. Track THD at ss_cold went from -44.77 to -45.67 dBc at 2 pF and -46.13 dBc at 1.5 pF, with the lowest phase margin 70 degrees at ff_hot. At 1.5 pF the other corners stayed short (-43.96 dBc at tt, -45.13 dBc at ff_hot), and the tracking error showed why: the crossover differs between the PMOS-pair region (13.0 MHz at tt), the handover (17.4 MHz) and the NMOS-pair region (15.4 MHz), and the delay difference of about 2 ns gives a 3 mV error that changes sign with the slope. The PMOS pair went from 150/0.5 to 225/0.35 (same gate area, deeper in weak inversion, tail switch 450/0.35), which raised the crossover at 0.35 V and gave -47.02, -46.12 and -45.54 dBc at tt, ss_cold and ff_hot. The capacitor is now 1.2 pF. Track THD is -47.61, -46.24 and -46.25 dBc at tt, ss_cold and ff_hot with the 1 Ohm wire estimates, and -47.16, -46.67 and -46.26 dBc with 0.5 Ohm in VDDO and VOUT. The lowest phase margin is 66.2 degrees (1.3 V, ff_hot).
+With MPO's gate carrying part of the compensation, the 3 pF on GP was reduced in three steps. Track THD at ss_cold went from -44.77 to -45.67 dBc at 2 pF and -46.13 dBc at 1.5 pF, with the lowest phase margin 70 degrees at ff_hot. At 1.5 pF the other corners stayed short (-43.96 dBc at tt, -45.13 dBc at ff_hot), and the tracking error showed why: the crossover differs between the PMOS-pair region (13.0 MHz at tt), the handover (17.4 MHz) and the NMOS-pair region (15.4 MHz), and the delay difference of about 2 ns gives a 3 mV error that changes sign with the slope. The PMOS pair went from 150/0.5 to 225/0.35 (same gate area, deeper in weak inversion, tail switch 450/0.35), which raised the crossover at 0.35 V and gave -47.02, -46.12 and -45.54 dBc at tt, ss_cold and ff_hot. The capacitor is now 1.2 pF. With the final output stage and CCN at 1.15 pF, track THD is -47.66, -46.04 and -46.31 dBc at tt, ss_cold and ff_hot with the 1 Ohm wire estimates, and -47.67, -46.49 and -46.31 dBc with 0.5 Ohm in VDDO and VOUT (a private copy of zander_core). The lowest phase margin is 66.3 degrees (ff_hot).
 
 ## Left cascode of the summing stage in triode
 
