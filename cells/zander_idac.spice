@@ -41,8 +41,8 @@ XMCLAMPN cascode_n enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12
 
 * cascode bias
 * Both cascode biases take their current from IDAC, so nothing here needs a start-up. MCN and
-* MCP run near gm/ID 6 against cascodes near gm/ID 12 to 19, which puts every unit drain about
-* 0.2 V from its rail at all three corners.
+* MCP run near gm/ID 6 against cascodes near gm/ID 12 to 19, which puts the unit drains about
+* 0.2 V from its rail in every reference group at all three corners.
 * 4 units, 1 uA, mirror error only moves cascode_n
 XMBN cascode_n_lower IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
 * top of the composite, 16 times the unit W/L, holds the unit drain near 2 UT
@@ -56,7 +56,7 @@ XMCP cascode_p cascode_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.121
 
 * reference, 37.5 to 62.5 units
 * The two high bits set the reference's size (62.5, 52.75, 44.5 or 37.5 units), so the unit current
-* and every output group scale by about 1.17 a segment, while the three low bits step linearly
+* and every output group scale by about 1.18 a segment, while the three low bits step linearly
 * within a segment. Each segment starts a step above the end of the one below, which keeps the
 * DAC monotonic. Code 16 gives exactly I_U with CAL low, codes 0 and 31 give 0.71 and 1.37 I_U,
 * and a step is 1.9 to 2.2 % of I_AB.
@@ -189,9 +189,10 @@ XMNRT nmos_reference bias_n nmos_reference_lower VSS sky130_fd_pr__nfet_01v8 w=8
 * nmos cascode unit, gm/ID 19, holds the reference unit near 0.2 V, where the outputs sit at ss_cold
 XMNRC bias_n cascode_n nmos_reference VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 
-* The outputs have no cascode, because the stacks leave only 0.2 V at ss_cold on IABN and
-* IABP. Each switched group has a switch in series with its drain instead, whose drop is a few
-* millivolts, and the fixed group none.
+* The outputs have no cascode, because the stacks leave IABN and IABP only 0.13 to 0.3 V from
+* their rails at ss_cold. Every unit is a composite instead, whose upper device holds the unit's
+* drain still as the stack voltages follow the supply. Each switched group has a switch in series
+* with its drain, whose drop is a few millivolts, and the fixed group none.
 
 * fixed 44 units; the three low bits add up to 7.5 more within each segment
 * same unit as MR, the count sets the weight

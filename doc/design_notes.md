@@ -125,7 +125,7 @@ With the third setting the worst ratios over 1.62 to 1.98 V are 1.025 (ss, 1.98 
 
 ## Iq steps of 5 to 7 % and a DAC running backwards
 
-Iq goes as I_AB to the power 1.5 to 1.8, because the floating pair's current is not scaled, so the first DAC's steps of 3.4 to 4.4 % in I_AB gave 5.2 to 6.9 % in Iq. At ss_cold the codes above 24 also lost current, because the cascoded outputs left saturation (below). The steps are now about half as large. The fixed group went from 22 to 49 units, and the segment references are 67.25, 57.75, 49.5 and 42.5 units, so a step is 1.8 to 2.0 % of I_AB and codes 0 and 31 give 0.74 and 1.33 I_U. Quarter units are four units in series with a cascode of their own. The segment sizes that follow from the unit counts gave joins of 1.3 to 2.6 % in Iq against 3 to 3.7 % within a segment, so the sizes were set from the iqcode bench instead. With the output stage of the third attempt above, Iq steps 2.44 to 3.22 % at every code and corner and never backwards, and the range is 189 to 451 uA at tt, 167 to 395 uA at ss_cold and 235 to 545 uA at ff_hot.
+Iq goes as I_AB to the power 1.5 to 1.8, because the floating pair's current is not scaled, so the first DAC's steps of 3.4 to 4.4 % in I_AB gave 5.2 to 6.9 % in Iq. At ss_cold the codes above 24 also lost current, because the cascoded outputs left saturation (below). The steps are now about half as large. The fixed group went from 22 to 44 units, and the segment references are 62.5, 52.75, 44.5 and 37.5 units, so a step is 1.9 to 2.2 % of I_AB and codes 0 and 31 give 0.71 and 1.37 I_U. Quarter units are four units in series with a cascode of their own. The segment sizes that follow from the unit counts gave joins of 1.3 to 2.6 % in Iq against 3 to 3.7 % within a segment, so the sizes were set from the iqcode bench instead. A fixed group of 49 units gave steps of 2.44 to 3.22 % with the output stage of the third attempt above, but one fast-hot mismatch sample trimmed to code 1, so the range was widened again. Iq now steps 2.69 to 3.61 % at every code and corner and never backwards, and the range is 179 to 470 uA at tt, 158 to 412 uA at ss_cold and 222 to 568 uA at ff_hot.
 
 ## DAC outputs out of compliance at ss_cold
 
