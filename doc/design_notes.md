@@ -121,7 +121,7 @@ The ratio of the two shares is set for a flat Iq at a fixed code, not for a flat
 
 In the first attempt the 7.3 % at ff_hot was mostly the replica switch, which leaked 13.9 uA from MPR at 85 C (MPO itself moved 4.5 %). With the output stage of the second attempt the same shares gave 1.074 and 0.931 at tt, because Iq now falls with temperature at a fixed I_AB, so the rising share went from a third to about half of the sink. A falling share from the VBE of a substrate pnp (pnp_05v5_W3p40L3p40) was also simulated, because the VGS share is about 20 % larger against the rising share at ss than at ff. It fell 0.24 %/K at every corner, but ff still rose 3 % more than ss at 85 C, so that spread comes from the output stage and the rising share, and the pnp was not kept.
 
-With the third setting the worst ratios over 1.62 to 1.98 V are 1.025 (ss, 1.98 V, -20 C) and 1.035 (ff, 1.62 V, 85 C), so the 3 % share of temperature is met at tt and ss and missed by 0.5 % at ff. Iq at code 16 moves -3.6 % and +3.5 % from 1.62 to 1.98 V at 27 C. Iq at code 16 at tt is 300.9 uA. The bias now draws 30.4 uA (25.3 uA before) and the DAC 24.6 uA (31.0 uA before), of which 10 uA is I_AB into the NMOS stack.
+With the third setting the worst ratios over 1.62 to 1.98 V are 1.024 (ss, 1.98 V, -20 C) and 1.034 (ff, 1.62 V, 85 C), so the 3 % share of temperature is met at tt and ss and missed by 0.4 % at ff. Iq at code 16 moves -3.6 % and +3.5 % from 1.62 to 1.98 V at 27 C. Iq at code 16 at tt is 300.1 uA. The bias now draws 30.4 uA (25.3 uA before) and the DAC 24.6 uA (31.0 uA before), of which 10 uA is I_AB into the NMOS stack.
 
 ## Iq steps of 5 to 7 % and a DAC running backwards
 
@@ -133,4 +133,4 @@ At ss_cold the PMOS stack left IABN only 0.17 to 0.24 V above ground at the code
 
 Without a cascode the mirror ratio followed the stack voltages, and so the supply. From 1.62 to 1.8 V at tt the PMOS outputs rose 2.3 % and the NMOS outputs 3.0 %, and Iq at code 16 moved -6.0 % and +5.4 % over 1.62 to 1.98 V. Cascode gates driven by followers on IABP and IABN were tried, so that the reference units would sit at the outputs' VDS. The NMOS side latched at ff, 1.62 V, with IABN at 0.04 V and 3.4 mA in the output stage, and the PMOS reference could not reach the outputs' VSD at 1.98 V, so that was withdrawn. Every unit is now a composite: the unit with a device of 16 times its W/L and the same gate above it, which holds the unit's drain near 2 UT. Iq then moved -4.2 % and +4.0 % over the supply range with the same output stage.
 
-The PMOS outputs keep 0.17 V beyond VDSAT at ss_cold at every code. The NMOS outputs do not: at ss_cold IABN is 0.157 V at code 21, where ss_cold trims, and 0.134 V at code 31, and the composite's upper device keeps 33 mV beyond its VDSAT at code 21. A single unit would keep 92 mV there. Meeting 100 mV at every code needs IABN at ss_cold about 0.1 V higher, from the PMOS stack.
+The PMOS outputs keep 0.17 V beyond VDSAT at ss_cold at every code. The NMOS outputs do not: at ss_cold IABN is 0.158 V at code 20, where ss_cold trims, and 0.131 V at code 31, and the composite's upper device keeps 33 mV and 6 mV beyond its VDSAT there. A single unit would keep about 90 mV at code 20. Meeting 100 mV at every code needs IABN at ss_cold about 0.1 V higher, from the PMOS stack.
