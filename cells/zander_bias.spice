@@ -48,7 +48,7 @@ XMdac_cas IDAC NC dac_drain VSS sky130_fd_pr__nfet_01v8 w=0.98 l=0.5 nf=1 ad=0.2
 XMct_feed ct_feed PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * PC copy
 XMct_feed_cas ct_drain PC ct_feed VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* weak inversion at 0.12 uA/um, gm/ID 22, so its VGS falls about 0.3 mV/K
+* weak inversion at 0.12 uA/um, gm/ID 22, so its VGS falls about 0.65 mV/K
 XMct_sense ct_drain ct_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 * follower that holds the sense VGS across the resistor and sinks its current from IDAC
 XMct_follow IDAC ct_drain ct_gate VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
