@@ -46,6 +46,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vtrim0 dc = $&bit0
   op
   let iq_now = -i(vddo)*1e6
+  echo iq_{$code}_ua = $&iq_now
   let iabn_now = v(xdut.iabn)
   let iabp_now = v(xdut.iabp)
   set iq_list = ( $iq_list $&iq_now )

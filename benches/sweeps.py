@@ -106,7 +106,7 @@ SWEEPS = {
         "file": "iq_code.csv",
         "corners": CORNERS,
         "samples": {"ss_cold": 5},
-        "levels": [f"{code:02d}" for code in range(32)],
+        "levels": [str(code) for code in range(32)],
         "header": ["code", "iq_ua"],
         "columns": ["iq_{level}_ua"],
         "x": int,
