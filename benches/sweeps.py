@@ -111,6 +111,14 @@ SWEEPS = {
         "columns": ["iq_{level}_ua"],
         "x": int,
     },
+    "replica": {
+        "file": "replica_leakage.csv",
+        "corners": ["ff_hot"],
+        "levels": ["090"],
+        "header": ["vout_v", "replica_leak_ua", "mpo_ua", "iddo_ua"],
+        "columns": ["replica_leak_ua", "mpo_ua", "iddo_ua"],
+        "x": level_volts,
+    },
 }
 
 
@@ -127,6 +135,8 @@ def summary(bench, corner, rows):
         values = [row[1] for row in rows]
         return (f"{backward_steps(values)} backward steps, largest step "
                 f"{largest_step_pct(values):.1f} %")
+    if bench == "replica":
+        return f"MPR carries {rows[0][1]:.3f} uA with CAL low, MPO {rows[0][2]:.1f} uA"
     return ""
 
 
