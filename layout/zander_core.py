@@ -751,9 +751,13 @@ def main():
     caps.sort()
     xc = ox + 2.0
     boxes = {}
+    previous = 0.0
     for _, name, device in caps:
         lower = device["nets"][1]
         base = plate if lower == "VOUT" else plate + 0.6
+        # each step leaves room for the next plate's track above the one before
+        base = max(base, previous + 2.0 - device["l"])
+        previous = base + device["l"]
         boxes[name] = (xc, base, xc + device["w"], base + device["l"])
         draw_mim(d, xc, base, device["w"], device["l"])
         if lower == "VOUT":
