@@ -22,9 +22,9 @@ LAYERS = {
 }
 TEXTS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
-# sheet resistance (ohm/sq) and resistance of one cut (ohm), sky130 typical
-SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.0285}
-CUT = {"via1": 4.5, "via2": 3.4, "via3": 3.4, "via4": 0.38}
+# sheet resistance (ohm/sq) and resistance of one cut (ohm), as in the kit's Magic extraction rules
+SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
+CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 # finger array geometry
 END_COLUMN = 0.29
