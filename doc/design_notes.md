@@ -117,4 +117,4 @@ A common centroid needs two units of each device, and the NMOS stack first had o
 
 ## VDDO and VOUT metal
 
-MPO's source and drain columns reach straps 6 um wide of metal2 to metal5 across the whole array. VDDO arrives on a metal5 plate from the lower edge under the whole output group, and VOUT leaves on metal5 along the strap to the right edge. The drawing script adds sheet resistance times squares and the cuts of every via level, with each strap's metals in parallel, the strap taken as fed at one end and drawn evenly by the columns, and each column's metal1 drawn evenly over the finger. This gives 0.072 Ohm on VDDO and 0.117 Ohm on VOUT against the budget of 0.5 Ohm each, and benches/core_metal.inc keeps both in series in the extracted benches.
+MPO's source and drain columns reach straps 6 um wide of metal2 to metal5 across the whole array. VDDO arrives on a metal5 plate from the lower edge under the whole output group, and VOUT leaves on metal5 along the strap to the right edge. The drawing script adds sheet resistance times squares and the cuts of every via level (the kit's Magic extraction values), with each strap's metals in parallel, the strap taken as fed at one end and drawn evenly by the columns, and each column's metal1 drawn evenly over the finger. This gives 0.072 Ohm on VDDO and 0.118 Ohm on VOUT against the budget of 0.5 Ohm each, and benches/core_metal.inc keeps both in series in the extracted benches.
