@@ -2,13 +2,14 @@ Design review
 =============
 
 The plan of ZANDER was reviewed before design work by readers who had only the specification and
-the plan. Each finding below names its failing case, its severity, the fix as built in the first
-transistor-level cut, and the test or run that covers it. A second review of the plan added cases
-S1 and S2, which were then simulated on the first cut. Figures are from the schematic.
+the plan (R1 to R8). A second reading of the plan added S1 and S2, and a review of the first
+transistor-level cut, shown by simulation, added R9 to R16. Each finding below names its failing
+case, its severity, the fix as built, and the test or run that covers it.
 
-Sweeps that are make targets (phase margin over 0.6 to 1.0 V, gm1 over 0.35 to 1.3 V, Iq against
-code, the output stage's DC transfer at ss_cold, and wake with mismatch at ss_cold) are not yet run
-and not yet written.
+Figures are from the sign-off runs named in the README (``signoff run`` of each configuration),
+where zander_core is the extracted layout (capacitance only, with the drawn VDDO and VOUT metal in
+series) and the other blocks are schematics, unless a figure says schematic. Sweeps come from
+``make sweeps`` on the schematic and are recorded in ``doc/sweeps/``.
 
 .. list-table::
    :header-rows: 1
@@ -23,78 +24,138 @@ and not yet written.
      - GP cannot fall below about 0.40 V, so an MPO sized for a 0.15 V gate clips the 1.3 V
        rows at ss_cold; a short LVT MPO leaks about 27 uA at ff_hot.
      - blocker
-     - MPO is pfet_01v8_lvt, W 400 um, L 0.5 um, sized for 6.5 mA from a 0.40 V gate with
-       0.2 V across at ss_cold. VDDO and VOUT each carry a 1 Ohm wire estimate. Power-down
-       current at ff_hot is 6.45 uA. A wider MPO was tried for loop gain at the crest and
-       withdrawn for its leakage.
-     - stb (pm_130) and track at every corner; pd at ff_hot; DC transfer at ss_cold not yet run
+     - MPO is pfet_01v8_lvt, W 1560 um, L 1 um (R11, R15). The drawn VDDO and VOUT metal is
+       0.072 and 0.118 Ohm, kept in series in every bench. Power-down current is 2.1 uA at
+       ff_hot and 7.3 uA at fs, 85 C, 1.98 V.
+     - stb (pm_130) and track at every corner; pd at ff_hot and fs_hot; crest_gain row; DC
+       transfer at ss_cold (make sweeps)
    * - R2
      - The crossover left out A2/(1 + A2), so the bandwidth at ss_cold fell below 8 MHz.
      - blocker
-     - Crossover is budgeted after the A2 factor: 15.8 MHz at 0.9 V at tt, 11.2 MHz at ss_cold
-       (stb). Closed-loop bandwidth is 14.2 MHz at ss_cold. At 1.3 V and ss_cold the crossover
-       is 6.7 MHz, below the plan's 8 MHz, and THD there is -42.7 dBc against the plan's -46.
+     - Crossover is budgeted after the A2 factor. Closed-loop bandwidth is 26.9 MHz at ss_cold
+       and 34.2 MHz at tt, and stb prints the crossover at each level.
      - ac at every corner; stb prints fu at each level
    * - R3
      - Harmonics were reduced by the loop gain at 1 MHz instead of at 2 and 3 MHz, and a
        weak-inversion pair's linear range is too small for the error voltage.
      - blocker
-     - Both pairs run at gm/ID of about 16 to 18 at full tail. Most of Cc sits on GP, which keeps
-       the crossover high at the crest. The model that takes A2 and crossover against VOUT is not
-       built yet.
+     - Both pairs run at gm/ID of about 16 to 18 at full tail, and A2 at the crest is 3.8 at
+       ss_cold (R11). Track THD is -47.4, -46.4 and -46.0 dBc at tt, ss_cold and ff_hot. The
+       model that takes A2 and crossover against VOUT is not built yet.
      - track at every corner, product at tt; model rows pending
    * - R4
      - With only the stacks trimmed, Iq goes as I_AB squared over the floating pair's current, so
        DAC steps double in Iq, and truncation adds a whole step.
      - blocker
-     - I_AB is 10 uA a stack at code 16. The DAC has four segments of about 1.3 in ratio,
-       selected by the two high bits through the size of its reference, with three linear bits
-       in each, so a step is 3.4 to 4.4 % of I_AB over 0.56 to 1.74 I_U. A half-step cell is
-       removed while CAL is high, so the SAR rounds. Bias is on res_high_po. Trimmed Iq spans
-       288 to 327 uA over the corners and 30 mismatch samples.
-     - trim and iq_trim_mismatch at every corner; Iq against code not yet run
+     - I_AB is 10 uA a stack at code 16. The DAC has four segments selected by the two high bits
+       through the size of its reference, with three linear bits on a fixed group of 44 units, so
+       a step is 1.9 to 2.2 % of I_AB and 2.7 to 3.6 % of Iq (R12). A half-step cell is removed
+       while CAL is high, so the SAR rounds. Trimmed Iq spans 290 to 307 uA over the corners and
+       30 mismatch samples.
+     - trim and iq_trim_mismatch at every corner; rows iq_step and iq_monotonic; Iq against
+       code (make sweeps)
    * - R5
      - A replica of MPO/30 has a ratio sigma of 5 to 7 %.
      - blocker
-     - MPR is MPO/4 (W 100 um, L 0.5 um, same finger). Its gate area is 50 um2, below the plan's
-       150 to 300 um2, because MPO itself has only 200 um2 and N stays between 3 and 10. Its drain
-       switch is a transmission gate, after an nmos switch starved at ss_cold. At tt the trimmed
-       Iq of 10 mismatch samples spans 295 to 312 uA.
+     - MPR is MPO/4 (W 390 um, L 1 um, same 30 um finger), 390 um2 of gate, drawn as finger
+       pairs spread among MPO's own. Its drain switch is two transmission gates (R10). At tt the
+       trimmed Iq of 10 mismatch samples spans 290 to 307 uA.
      - iq_trim_mismatch, 10 samples at each corner
    * - R6
      - PRE ran from EN before any bias existed, and one fixed level cannot suit both corners.
      - major
      - PRE starts when the start-up releases and lasts 0.42 us at ff_hot and 0.66 us at ss_cold
-       (res_high_po and MIM). It pulls GP and GN to the first diode of each translinear stack,
-       the quiescent gate levels.
-     - wake at every corner (0.51 to 0.84 us)
+       (res_high_po and MIM). It pulls GP to the first diode of the PMOS stack and GN to a
+       follower on IABP (R14).
+     - wake at every corner (0.50 to 0.84 us)
    * - R7
      - The 9 mV wake window equalled the 3-sigma offset, so such a part never settles into it.
      - major
-     - Offset is reported from 20 samples: -7.5 to 6.3 mV at 3 sigma at tt.
-     - offset; wake with mismatch at ss_cold not yet run
+     - Offset is reported from 20 samples: -6.8 to 6.5 mV at 3 sigma at tt, against the 4.5 mV
+       budget. Systematic error into the PA load is 0.7 mV or less (R9), and every mismatch sample
+       wakes within 0.91 us.
+     - offset; wake_mismatch, 10 samples at every corner; dcerr rows
    * - R8
      - At ss_cold the handover sat at 0.7 to 0.8 V, so pm_090 measured one pair only.
      - major
      - The tail switch is twice the pair device. Its gate sits on a diode voltage plus a tenth of
-       the remaining supply, which stays near 0.9 V. The NMOS pair carries 48 % of the tail at
-       0.9 V at tt and ss_cold and 46 % at ff_hot.
-     - stb prints each tail's share at 0.9 V; sweeps of phase margin and gm1 not yet run
+       the remaining supply, which stays near 0.9 V. The least phase margin over 0.6 to 1.0 V is
+       63.6 degrees (ff_hot, schematic). gm1 moves 15.2 to 19.8 % over 0.35 to 1.3 V against the
+       15 % of the fix, which stays open in the pending list.
+     - stb prints each tail's share at 0.9 V; phase margin and gm1 sweeps (make sweeps)
    * - S1
      - Row 4 retrims at each corner, but a part trimmed once at 27 C holds its code over
        temperature.
      - blocker
-     - Confirmed. The hold bench trims at 27 C and 1.8 V and then holds the code at the corner:
-       210 uA at ss_cold and 418 uA at ff_hot. At tt with code 16, -20 C gives 249 uA and
-       85 C gives 350 uA, and 1.62 V and 1.98 V give 265 and 325 uA. Not fixed: I_AB must fall
-       with temperature where the beta multiplier rises, and MPO's drain-induced current must be
-       matched in the stacks.
-     - iq_hold and iq_hold_mismatch at every corner, pending
+     - Fixed. The DAC's reference sums a copy of the beta multiplier's current, which rises with
+       temperature, and a VGS over res_high_po, which falls. The floating pair's NMOS side carries
+       nine tenths of its current, so Iq follows the NMOS loop and moves less with MPO's drain
+       voltage. A die trimmed at 27 C and 1.8 V holds 300.5, 290.0 and 316.3 uA at tt, ss_cold
+       and ff_hot (289 to 324 uA with mismatch). The temperature share is 3.4 % at ff and the
+       supply share -4.2 to +3.6 % on the schematic, against 3 % each, listed as pending.
+     - iq_hold and iq_hold_mismatch at every corner
    * - S2
      - Corner rows run at code 16, but slow and fast parts ship near codes 29 and 2.
      - major
-     - Held for the plan. The trim bench lands on code 26 at ss_cold and 5 at ff_hot, and rows
-       bw, pm_035, pm_130, pm_090, wake and function run again at those codes. The first cut
-       keeps 69.7 degrees or more and 13.8 MHz there, because the DAC does not scale the
-       floating pair.
+     - Held for the plan. The trim bench lands on code 20 at ss_cold and 9 at ff_hot, and rows
+       bw, pm_035, pm_130, pm_090, wake and function run again at those codes, with 59.6 degrees
+       or more and 26.6 MHz or more.
      - rows named \*_trimmed_ss_cold and \*_trimmed_ff_hot
+   * - R9
+     - The summing stage's left top is in triode at ff_hot because LT sits one stack VSG under
+       VDD, so the follower errs by -5.9 mV at 0.9 V into the PA load and one mismatch sample
+       never wakes.
+     - blocker
+     - The class-AB copy of the left branch is replaced by a 12 kOhm res_high_po from LT to LB,
+       and the cascodes are 144/0.5. DC error is 0.7 mV or less at every corner and level. The
+       right cascode XMK2 keeps only 18 mV beyond VDSAT at 0.35 V at ff_hot (schematic), which
+       stays pending.
+     - rows dcerr_035, dcerr_090, dcerr_130; wake_mismatch at every corner
+   * - R10
+     - With CAL low the replica switch's LVT PMOS passes 15.7 uA from MPR at ff_hot, which the
+       trim figure counts.
+     - major
+     - Two transmission gates in series, PMOS halves at L 1, with the middle node held at VDD
+       while CAL is low. MPR carries 0.02 uA with CAL low at ff_hot (schematic) and 0.18 uA at
+       fs, 85 C.
+     - replica bench at ff_hot (make sweeps, doc/sweeps/replica_leakage.csv)
+   * - R11
+     - MPO is in triode at the 1.3 V crest at ss_cold, A2 is 1.35 and THD -42.65 dBc, and a
+       capacitance-only extraction drops the wire resistance.
+     - major
+     - MPO is 1560/1 in 52 fingers of 30 um, so it stays saturated at 6.5 mA with GP at 0.63 V.
+       A2 at the crest is 3.8 at ss_cold. The layout script computes the drawn VDDO and VOUT
+       metal (0.072 and 0.118 Ohm) and every bench keeps it in series.
+     - crest_gain row at ss_cold; track at every corner; DC transfer at ss_cold (make sweeps)
+   * - R12
+     - Iq steps 5.2 to 6.9 % a code, and at ss_cold the DAC goes backwards from code 23 to 24.
+     - major
+     - The fixed group is 44 units, so a step is 2.7 to 3.6 % of Iq at every corner and 3.1 to
+       3.4 % at the landing code, with no backward step in 5 mismatch samples at ss_cold.
+     - rows iq_step and iq_monotonic; Iq against code at every corner (make sweeps)
+   * - R13
+     - At ss_cold the DAC outputs leave compliance at the codes that ss_cold trims to.
+     - minor
+     - The outputs lost their cascodes, and each unit is a composite with a wide upper device.
+       The PMOS outputs keep 0.14 V or more beyond VDSAT. IABN keeps only 33 mV at code 20 at
+       ss_cold (schematic), because the PMOS stack sets its level, which stays pending.
+     - iqcode prints the lowest IABN and the headroom of IABP
+   * - R14
+     - PRE holds GN at 0.08 to 0.17 V against a quiescent 0.6 V.
+     - minor
+     - GN is precharged from a follower on IABP. At the end of PRE GN is within 0.04 V of its
+       level at the three corners. At the crossing sf, 1.62 V, -20 C PRE still ends with GP at
+       VDD and GN at 0 V, which stays pending; wake is 0.72 us there.
+     - wake prints GP and GN at the end of PRE; wake_crossed row
+   * - R15
+     - Power-down current at fs, 85 C, 1.98 V is 19.3 uA, mostly MPO's leakage.
+     - major
+     - MPO at L 1 um leaks less per width than at L 0.5 um, and the crest drive comes from its
+       width. Power-down current is 7.3 uA at fs, 85 C, 1.98 V.
+     - row ipd_fs_hot of the crossed corners
+   * - R16
+     - At enable with the PA idle, VOUT dips to -40 to -62 mV.
+     - minor
+     - XMXO holds VOUT at ground while PRE is high, and CCN is 1.15 pF. The lowest VOUT after
+       EN with the PA idle is -19.7 mV at ff, 1.62 V, -20 C, the worst crossing.
+     - wake prints the lowest VOUT; enable_dip row of the crossed corners

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was made.
+Each entry is a failure met while building, with its cause and the fix that was made.
 
 ## Regular PMOS does not fit the supply
 
@@ -146,3 +146,13 @@ At ss_cold the PMOS stack left IABN only 0.17 to 0.24 V above ground at the code
 Without a cascode the mirror ratio followed the stack voltages, and so the supply. From 1.62 to 1.8 V at tt the PMOS outputs rose 2.3 % and the NMOS outputs 3.0 %, and Iq at code 16 moved -6.0 % and +5.4 % over 1.62 to 1.98 V. Cascode gates driven by followers on IABP and IABN were tried, so that the reference units would sit at the outputs' VDS. The NMOS side latched at ff, 1.62 V, with IABN at 0.04 V and 3.4 mA in the output stage, and the PMOS reference could not reach the outputs' VSD at 1.98 V, so that was withdrawn. Every unit is now a composite: the unit with a device of 16 times its W/L and the same gate above it, which holds the unit's drain near 2 UT. Iq then moved -4.2 % and +4.0 % over the supply range with the same output stage.
 
 The PMOS outputs keep 0.17 V beyond VDSAT at ss_cold at every code. The NMOS outputs do not: at ss_cold IABN is 0.158 V at code 20, where ss_cold trims, and 0.131 V at code 31, and the composite's upper device keeps 33 mV and 6 mV beyond its VDSAT there. A single unit would keep about 90 mV at code 20. Meeting 100 mV at every code needs IABN at ss_cold about 0.1 V higher, from the PMOS stack.
+
+## Crossed corners
+
+The locked corners pair slow devices with low supply, cold and high resistors, and fast devices with the opposite. Each block's shortest bench (ac, stb, wake, pd, idd, startup) was run once, outside CI, at eight crossings: ss at 85 C and 1.98 V, ff at -20 C and 1.62 V, sf and fs at both of those, and ss and ff with resistors and capacitors opposite to the process. On the first cut the only failure was power-down at fs, 85 C, 1.98 V (19.3 uA, R15), and the thinnest margin was the follower's final error in the wake bench at fs_hot, 8.3 mV of the 9 mV window (R9).
+
+On the current design, with zander_core extracted, every crossing meets its row. The thinnest are the phase margin at 0.9 V at ss with low resistors (60.1 degrees, where low resistors raise every gm at slow, cold devices), the enable dip at ff, 1.62 V, -20 C (-19.7 mV against the review's -20 mV), power-down at fs, 85 C, 1.98 V (7.3 uA) and the slowest wake at ff with high resistors (0.84 us). These stand as rows in signoff/zander_crossed.toml, which CI runs whole. At sf, 1.62 V, -20 C the wake bench reads GP at VDD and GN at 0 V when PRE ends, so PRE leaves both output devices off there. The amplifier still wakes in 0.72 us, and the case is listed as open.
+
+## Probe names on the extracted core
+
+The extracted core is flat, and a net inside a child takes the name of its path with an underscore (xinput/sd becomes xinput_sd). The stb bench read the tail node as v(xdut.xcore.xinput.sd), which ngspice did not find on the extracted core, so its operating point failed. The tail probes now use the flat names, which exist only on the extracted core. Benches that must read devices (the replica bench) run in the sweeps on the schematic.
