@@ -32,15 +32,15 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
    * - R2
      - The crossover left out A2/(1 + A2), so the bandwidth at ss_cold fell below 8 MHz.
      - blocker
-     - Crossover is budgeted after the A2 factor. Closed-loop bandwidth is 26.9 MHz at ss_cold
-       and 34.2 MHz at tt, and stb prints the crossover at each level.
+     - Crossover is budgeted after the A2 factor. Closed-loop bandwidth is 25.8 MHz at ss_cold
+       and 33.3 MHz at tt, and stb prints the crossover at each level.
      - ac at every corner; stb prints fu at each level
    * - R3
      - Harmonics were reduced by the loop gain at 1 MHz instead of at 2 and 3 MHz, and a
        weak-inversion pair's linear range is too small for the error voltage.
      - blocker
      - Both pairs run at gm/ID of about 16 to 18 at full tail, and A2 at the crest is 3.8 at
-       ss_cold (R11). Track THD is -47.4, -46.4 and -46.0 dBc at tt, ss_cold and ff_hot. The
+       ss_cold (R11). Track THD is -47.3, -46.3 and -45.9 dBc at tt, ss_cold and ff_hot. The
        model that takes A2 and crossover against VOUT is not built yet.
      - track at every corner, product at tt; model rows pending
    * - R4
@@ -50,8 +50,8 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - I_AB is 10 uA a stack at code 16. The DAC has four segments selected by the two high bits
        through the size of its reference, with three linear bits on a fixed group of 44 units, so
        a step is 1.9 to 2.2 % of I_AB and 2.7 to 3.6 % of Iq (R12). A half-step cell is removed
-       while CAL is high, so the SAR rounds. Trimmed Iq spans 290 to 307 uA over the corners and
-       30 mismatch samples.
+       while CAL is high, so the SAR rounds. Trimmed Iq spans 287.6 to 305.2 uA over the corners
+       and 30 mismatch samples.
      - trim and iq_trim_mismatch at every corner; rows iq_step and iq_monotonic; Iq against
        code (make sweeps)
    * - R5
@@ -59,7 +59,7 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - blocker
      - MPR is MPO/4 (W 390 um, L 1 um, same 30 um finger), 390 um2 of gate, drawn as finger
        pairs spread among MPO's own. Its drain switch is two transmission gates (R10). At tt the
-       trimmed Iq of 10 mismatch samples spans 290 to 307 uA.
+       trimmed Iq of 10 mismatch samples spans 294.6 to 304.8 uA.
      - iq_trim_mismatch, 10 samples at each corner
    * - R6
      - PRE ran from EN before any bias existed, and one fixed level cannot suit both corners.
@@ -71,7 +71,7 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
    * - R7
      - The 9 mV wake window equalled the 3-sigma offset, so such a part never settles into it.
      - major
-     - Offset is reported from 20 samples: -6.8 to 6.5 mV at 3 sigma at tt, against the 4.5 mV
+     - Offset is reported from 20 samples: -5.4 to 6.0 mV at 3 sigma at tt, against the 4.5 mV
        budget. Systematic error into the PA load is 0.7 mV or less (R9), and every mismatch sample
        wakes within 0.91 us.
      - offset; wake_mismatch, 10 samples at every corner; dcerr rows
@@ -91,15 +91,15 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
        temperature, and a VGS over res_high_po, which falls. The floating pair's NMOS side carries
        nine tenths of its current, so Iq follows the NMOS loop and moves less with MPO's drain
        voltage. A die trimmed at 27 C and 1.8 V holds 300.5, 290.0 and 316.3 uA at tt, ss_cold
-       and ff_hot (289 to 324 uA with mismatch). The temperature share is 3.4 % at ff and the
+       and ff_hot (284 to 325 uA with mismatch). The temperature share is 3.4 % at ff and the
        supply share -4.2 to +3.6 % on the schematic, against 3 % each, listed as pending.
      - iq_hold and iq_hold_mismatch at every corner
    * - S2
      - Corner rows run at code 16, but slow and fast parts ship near codes 29 and 2.
      - major
      - Held for the plan. The trim bench lands on code 20 at ss_cold and 9 at ff_hot, and rows
-       bw, pm_035, pm_130, pm_090, wake and function run again at those codes, with 59.6 degrees
-       or more and 26.6 MHz or more.
+       bw, pm_035, pm_130, pm_090, wake and function run again at those codes, with 59.7 degrees
+       or more and 25.6 MHz or more.
      - rows named \*_trimmed_ss_cold and \*_trimmed_ff_hot
    * - R9
      - The summing stage's left top is in triode at ff_hot because LT sits one stack VSG under

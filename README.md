@@ -2,9 +2,9 @@
 
 ZANDER is a SKY130 hard macro that supplies the 2.4 GHz WLAN power amplifier of a wearable chip. It is a rail-to-rail class-AB amplifier used as a unity-gain follower, so the PA supply follows the envelope that a DAC writes to its input. It drives 200 Ohm in parallel with 20 pF from 1.62 to 1.98 V and -20 to 85 C, wakes within 2 us of enable, and its quiescent current is trimmed in production by a SAR controller over a 5-bit current DAC.
 
-The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO and MNO. A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN to the stack levels. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
+The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO (1560/1 um) and MNO. A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN. The DAC's reference adds a current that falls with temperature to the beta multiplier's, which rises, so that a code found at 27 C holds Iq over temperature. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
 
-This is the first transistor-level cut. Every block is simulated from its hand-written schematic with junction areas and estimated wire loads; nothing is drawn yet.
+`zander_core` (the input stage and the class-AB output stage) is drawn by one gdstk script and checked by DRC, LVS and a capacitance-only extraction. Rows 1, 2, 3, 6, 7 and the function rows run on its extracted netlist, with the drawn VDDO and VOUT metal in series. The bias, the DAC and the comparator are schematics with estimated wire loads between the blocks.
 
 ## Block diagram
 
@@ -43,61 +43,92 @@ This is the first transistor-level cut. Every block is simulated from its hand-w
 | IREF | input | reference current of 300 uA / 4 sunk by the tester |
 | CMP | output | high when the replica carries more than IREF; low while CAL is low |
 
+## Layout of the core
+
+![zander_core](doc/zander_core_layout.png)
+
+`make layout` runs `layout/zander_core.py`, which draws zander_core into `build/layout/zander_core.gds` (never committed) and writes `benches/core_metal.inc` with the resistance of the drawn VDDO and VOUT metal (0.072 and 0.118 Ohm). The core is 520 x 45 um. It is one row of finger arrays: NMOS on VSS taps, PMOS in a VDD well, and MPO with MPR in a VDDO well, with the Miller and reference capacitors on MIM above the output stage. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends. MPR's finger pairs are spread evenly among MPO's own, and MPO is cut into four segments with tap columns between them for latch-up. Each pin rises on metal3 to one metal4 track per net, and VDDO and VOUT run on straps of metal2 to metal5 over MPO. VSS is the only net that taps the substrate. The picture is made by `layout/zander_core_png.py`.
+
 ## Results
 
-All figures come from one run of `signoff run signoff/zander.toml` (as `make test` runs it) on the schematic netlists of this revision, with the SAR RTL co-simulated in the trim and product benches. None comes from an extracted layout or from the model, which do not exist yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 3d64504. In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO and VOUT metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. No figure comes from the model, which does not exist yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 21.4 | 14.2 | 29.6 | met |
-| pm_035, phase margin at 0.35 V (deg) | at least 50 | 76.6 | 76.7 | 76.7 | met |
-| pm_130, phase margin at 1.3 V (deg) | at least 50 | 80.0 | 85.2 | 78.5 | met |
-| pm_090, phase margin at 0.9 V (deg) | at least 50 | 74.8 | 78.0 | 72.3 | met |
-| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.65 | 0.84 | 0.51 | met |
-| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 295.1 | 294.1 | 312.2 | met |
-| iq_trim_mismatch (uA) | 270 to 330 | 294.8 to 311.6 | 288.4 to 314.2 | 310.7 to 326.7 | met |
+| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 33.3 | 25.8 | 40.2 | met |
+| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 33.3 | 25.8 | 40.2 | met |
+| pm_035, phase margin at 0.35 V (deg) | at least 50 | 74.8 | 73.8 | 76.1 | met |
+| pm_130, phase margin at 1.3 V (deg) | at least 50 | 66.5 | 74.9 | 62.0 | met |
+| pm_090, phase margin at 0.9 V (deg) | at least 50 | 63.4 | 66.5 | 61.4 | met |
+| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.64 | 0.84 | 0.50 | met |
+| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 300.5 | 298.9 | 296.8 | met |
+| iq_trim_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 293.3 to 304.3 | 287.6 to 305.2 | met |
 | thd_model, THD on the model (dBc) | at most -40 | | | | model not built |
-| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.548 | | | met |
-| ipd, power-down current (uA) | at most 10 | | | 6.45 | met |
-| function, track THD of the 1 MHz sine (dBc) | at most -40 | -45.4 | -42.7 | -46.7 | met |
-| function_tt, product sequence THD (dBc) | at most -40 | -45.4 | | | met |
+| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.538 | | | met |
+| ipd, power-down current (uA) | at most 10 | | | 2.14 | met |
+| function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.3 | -46.3 | -45.9 | met |
+| function_tt, product sequence THD (dBc) | at most -40 | -47.3 | | | met |
 | startup, bias after a slow ramp over normal enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
-| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -7.5 to 6.3 | | | met (stretch) |
-| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 21.2 | 22.8 | 21.2 | met (stretch) |
+| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -5.4 to 6.0 | | | met (stretch) |
+| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.9 | 19.0 | 19.3 | met (stretch) |
 | model_agreement, ofdm | | | | | model not built |
 | logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | not built |
 
-The project adds rows of its own. Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (26 at ss_cold, 5 at ff_hot) and are met there (13.8 and 31.3 MHz, 79.1 and 69.7 degrees at 0.9 V, 0.83 and 0.52 us, -42.5 and -46.2 dBc). Rows iq_hold and iq_hold_mismatch trim at 27 C and 1.8 V and hold that code at the corner; they are missed (209.8 uA at ss_cold, 418.3 uA at ff_hot).
+The project adds rows of its own in the same run.
 
-The stb bench also prints the crossover at each level and each tail's share at 0.9 V. The crossover at 0.9 V is 15.8 MHz at tt, 11.2 MHz at ss_cold and 20.2 MHz at ff_hot; at 1.3 V and ss_cold it is 6.7 MHz. The NMOS pair carries 48 %, 48 % and 46 % of the tail at 0.9 V.
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 300.5 | 290.0 | 316.3 | met |
+| iq_hold_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 284.4 to 300.1 | 309.0 to 324.6 | met |
+| iq_step, larger Iq step beside the landing code (%) | at most 4 | 3.34 | 3.06 | 3.37 | met |
+| iq_monotonic, backward Iq steps over 32 codes, 5 samples | 0 | | 0 | | met |
+| crest_gain, dVOUT/dGP at the 1.3 V crest | at least 3 | | 3.77 | | met |
+| wake_mismatch (us) | at most 2 | 0.62 to 0.67 | 0.79 to 0.91 | 0.49 to 0.52 | met |
+| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.11 to -0.01 | -0.67 to -0.26 | 0.15 to 0.34 | met |
 
-Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding of the plan's review with the test that covers it.
+Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (20 at ss_cold, 9 at ff_hot) and are met there: 25.6 and 40.7 MHz, at least 59.7 degrees, 0.84 and 0.50 us, -46.3 and -45.8 dBc.
+
+`signoff/zander_core.toml` ends SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched (netgen: circuits match uniquely), core_bw met, and the planted layout fault caught by LVS. `signoff/zander_crossed.toml` ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.26 uA (at most 10), phase margin at 0.9 V at ss with low resistors 60.1 degrees, wake 0.65, 0.72 and 0.84 us at ff cold, sf cold and ff with high resistors, and the lowest VOUT after enable with the PA idle -19.7 and -16.6 mV at ff cold and sf cold (the design review's bound is -20 mV). `signoff/zander.toml` ends SIGNOFF OPEN, because the model, the logic bench and the flow are not built, and its planted circuit fault (the start-up kick left out) is caught by row wake.
+
+Open rows, unbuilt parts and the review's budget lines that are still missed are listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
 
 ## Building and testing
 
 The project needs these tools on the machine:
 
-- `signoff`, the sign-off command of this workplace. It is the project's sign-off: it runs every bench at every corner and judges each figure against the locked limits in `signoff/zander.limits.toml`. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+- `signoff`, the sign-off command of this workplace. It is the project's sign-off: it runs every bench at every corner, checks DRC and LVS of the drawn core and extracts it, and judges each figure against the locked limits in `signoff/zander.limits.toml` and `signoff/zander_core.limits.toml`. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, and the SKY130 kit under `$PDK_ROOT`.
+- Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction.
 - Icarus Verilog (`iverilog`, with the `ivlng` co-simulation library of ngspice).
-- Python 3 with numpy and pytest.
+- Python 3 with numpy, pytest and gdstk.
 
-Two commands do the work from a fresh clone:
+From a fresh clone:
 
 ```
-make        # builds the SAR RTL and runs the product sequence at tt, printing its figures
-make test   # runs the tests, then signoff run signoff/zander.toml, and prints signoff/pending
+make          # builds the SAR RTL and runs the product sequence at tt, printing its figures
+make layout   # draws zander_core into build/layout/zander_core.gds
+make test     # runs the tests, then signoff run on every configuration in signoff/, and prints signoff/pending
+make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
 ```
 
-`make gmid` regenerates the gm/ID tables in `doc/gmid/` from `benches/gmid.sp`; the sizing comments in the cells cite them. `signoff sim signoff/zander.toml BENCH --corner CORNER` runs one bench at one corner while designing.
+`make test` needs the RTL and the layout built first, as `.ci/run` does. `make gmid` regenerates the gm/ID tables in `doc/gmid/` from `benches/gmid.sp`; the sizing comments in the cells cite them. `signoff sim signoff/zander.toml BENCH --corner CORNER` runs one bench at one corner while designing.
+
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/zander.toml` | models | every row of the specification and the project's own rows, with zander_core extracted, and the planted circuit fault |
+| `signoff/zander_core.toml` | analog | DRC, LVS and extraction of zander_core, row core_bw, and the planted layout fault |
+| `signoff/zander_crossed.toml` | models | the crossings of process, supply, temperature and passives that keep a thin margin |
+
+`make sweeps` reads `benches/sweeps.toml`, which runs the schematic at the locked corners: phase margin over 0.6 to 1.0 V, gm1 over 0.35 to 1.3 V, Iq against code with 5 mismatch samples at ss_cold, the output stage's DC transfer at ss_cold, and the replica's leakage with CAL low at ff_hot. Each CSV in `doc/sweeps/` names the revision that made it and summarises each run in its comment lines, misses too.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file: the five leaf blocks, `zander_core` and `zander` |
-| `benches/` | ngspice decks, one a bench, with their shared fixtures, and the gm/ID sweep |
+| `benches/` | ngspice decks, one a bench, with their shared fixtures, the gm/ID sweep and the sweeps' runner |
+| `layout/` | the gdstk script of zander_core and its picture's generator |
 | `rtl/` | `zander_sar.sv` and its d_cosim wrapper |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the review table and the gm/ID tables |
-| `tests/` | pytest tests of the measurements, the gm/ID tabulator and the SAR co-simulation; `tests/cases/` holds their decks |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes, the review table, the gm/ID tables, the sweeps and the layout picture |
+| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator and the SAR co-simulation; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
