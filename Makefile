@@ -11,7 +11,7 @@ build/rtl/zander_sar.vvp: rtl/zander_sar.sv rtl/zander_sar_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-product: rtl
+product: rtl layout
 	signoff sim $(CONFIG) product --corner tt
 
 gmid: python
@@ -28,7 +28,7 @@ layout: python
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: rtl python
+test: rtl layout python
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \

@@ -111,7 +111,7 @@ make test     # runs the tests, then signoff run on every configuration in signo
 make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
 ```
 
-`make test` needs the RTL and the layout built first, as `.ci/run` does. `make gmid` regenerates the gm/ID tables in `doc/gmid/` from `benches/gmid.sp`; the sizing comments in the cells cite them. `signoff sim signoff/zander.toml BENCH --corner CORNER` runs one bench at one corner while designing.
+`make gmid` regenerates the gm/ID tables in `doc/gmid/` from `benches/gmid.sp`; the sizing comments in the cells cite them. `signoff sim signoff/zander.toml BENCH --corner CORNER` runs one bench at one corner while designing.
 
 | configuration | kind | what it holds |
 |---|---|---|
