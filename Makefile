@@ -1,7 +1,7 @@
 CONFIG := signoff/zander.toml
 PYTHON ?= python3
 
-.PHONY: all rtl product gmid sweeps python layout test clean
+.PHONY: all rtl product gmid sweeps python layout logic flow test clean
 
 all: product
 
@@ -13,6 +13,13 @@ build/rtl/zander_sar.vvp: rtl/zander_sar.sv rtl/zander_sar_cosim.sv
 
 product: rtl layout
 	signoff sim $(CONFIG) product --corner tt
+
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic sh benches/logic.sh
+
+flow:
+	sh flow/run.sh
 
 gmid: python
 	$(PYTHON) benches/gmid.py

@@ -53,7 +53,7 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
        while CAL is high, so the SAR rounds. Trimmed Iq spans 287.6 to 305.2 uA over the corners
        and 30 mismatch samples.
      - trim and iq_trim_mismatch at every corner; rows iq_step and iq_monotonic; Iq against
-       code (make sweeps)
+       code (make sweeps); rounding at every code boundary in row logic_bench
    * - R5
      - A replica of MPO/30 has a ratio sigma of 5 to 7 %.
      - blocker

@@ -100,6 +100,7 @@ The project needs these tools on the machine:
 - ngspice 45 with XSPICE and d_cosim, and the SKY130 kit under `$PDK_ROOT`.
 - Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction.
 - Icarus Verilog (`iverilog`, with the `ivlng` co-simulation library of ngspice).
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the SAR's flow.
 - Python 3 with numpy, pytest and gdstk.
 
 From a fresh clone:
@@ -109,6 +110,8 @@ make          # builds the SAR RTL and runs the product sequence at tt, printing
 make layout   # draws zander_core into build/layout/zander_core.gds
 make test     # runs the tests, then signoff run on every configuration in signoff/, and prints signoff/pending
 make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
+make logic    # the SAR testbench and reset test in Icarus
+make flow     # the SAR through the OpenROAD flow on sky130hd into build/flow/, with its slack at both corners
 ```
 
 `make gmid` regenerates the gm/ID tables in `doc/gmid/` from `benches/gmid.sp`; the sizing comments in the cells cite them. `signoff sim signoff/zander.toml BENCH --corner CORNER` runs one bench at one corner while designing.
@@ -128,7 +131,8 @@ make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
 | `cells/` | one subcircuit a file: the five leaf blocks, `zander_core` and `zander` |
 | `benches/` | ngspice decks, one a bench, with their shared fixtures, the gm/ID sweep and the sweeps' runner |
 | `layout/` | the gdstk script of zander_core and its picture's generator |
-| `rtl/` | `zander_sar.sv` and its d_cosim wrapper |
+| `rtl/` | `zander_sar.sv`, its d_cosim wrapper, its testbench and its reset test |
+| `flow/` | the OpenROAD flow configuration, constraints and timing script of the SAR, and the reader of its reports |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes, the review table, the gm/ID tables, the sweeps and the layout picture |
-| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator and the SAR co-simulation; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation and the flow's report reader; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
