@@ -60,7 +60,7 @@ module zander_sar_tb;
         return (44.0 + code[2:0] + (calibrating ? 0.0 : 0.5)) / reference;
     endfunction
 
-    // Iq goes as I_AB to the power 1.5 to 1.8, because the floating pair's current is fixed
+    // Iq goes as I_AB to a power above 1, because the floating pair's current is fixed
     function automatic real iq_ua(input logic [4:0] code, input logic calibrating);
         return iq16 * iab_ratio(code, calibrating) ** exponent;
     endfunction
@@ -311,8 +311,8 @@ module zander_sar_tb;
         check(trim === 5'b10000 && cal === 1'b0 && done === 1'b0, "reset",
               $sformatf("trim %b cal %b done %b, expected 10000 0 0", trim, cal, done));
 
-        for (int power = 0; power < 2; power++) begin
-            exponent = power == 0 ? 1.5 : 1.8;
+        for (int power = 0; power < 3; power++) begin
+            exponent = power == 0 ? 1.1 : (power == 1 ? 1.5 : 1.8);
 
             // every untrimmed Iq over the range and past both ends
             index = 0;
