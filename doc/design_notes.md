@@ -156,3 +156,46 @@ On the current design, with zander_core extracted, every crossing meets its row.
 ## Probe names on the extracted core
 
 The extracted core is flat, and a net inside a child takes the name of its path with an underscore (xinput/sd becomes xinput_sd). The stb bench read the tail node as v(xdut.xcore.xinput.sd), which ngspice did not find on the extracted core, so its operating point failed. The tail probes now use the flat names, which exist only on the extracted core. Benches that must read devices (the replica bench) run in the sweeps on the schematic.
+
+## SAR testbench
+
+The testbench (`rtl/zander_sar_tb.sv`) runs the SAR at 40 MHz against a model of the DAC, the replica and the comparator. The model takes I_AB from the DAC's unit counts (44 fixed units and bits 2 to 0 over a reference of 62.5, 52.75, 44.5 or 37.5 units set by bits 4 and 3, with the half unit removed while CAL is high) and makes Iq go as I_AB to a power of 1.1, 1.5 or 1.8. Iq against code of the current schematic (make sweeps) gives powers of 1.1 to 1.5 over the codes and corners, and the first DAC gave up to 1.8. The comparator's output goes high when Iq with the code under test exceeds 300 uA (the replica against IREF, both scaled by N). It follows each change of code or CAL after a delay between 3 ns and 748 ns, never within 0.5 ns of a clock edge. Every third search uses 748 ns, because the decision reads the second synchroniser stage, so the comparator must be settled (SETTLE - 2) clocks after the code changes.
+
+| case | what is checked |
+|---|---|
+| sweep | untrimmed Iq at code 16 from 150 to 650 uA in 1 uA steps, for each power, which reaches past code 31 and code 0 so that the code saturates at both ends |
+| boundaries | each of the 31 points where a code's Iq with CAL high equals 300 uA, and 0.01 % either side, for each power |
+| every search | cal rises on the third clock after start, each bit is held exactly 32 clocks with the bits below it clear, each decision matches the model, cal falls and done rises together after bit 0, and the code is the expected one |
+| rounding | the code's Iq with CAL low is the nearest to 300 uA of all 32 codes, within 1.5 uA |
+| held result | trim, cal and done stay put for 8 clocks after done while CMP toggles |
+| restart | a new start pulse after done, with a different part and with the same part again |
+| start during a search | a second start pulse in the bit 2 phase begins the search again from 10000 |
+| start through reset | start held high across the release of reset begins a search |
+| reset | reset asserted between clock edges in each bit phase and after done gives trim 10000, cal 0 and done 0 at once, holds them while start and CMP move, and a later start finds the right code |
+| coverage | every code from 0 to 31 is reached |
+
+The rounding tolerance follows from the DAC. The half unit is exactly half a step within a segment, but the steps across the three segment joins are larger, so there the decision point sits up to 1.2 uA (0.4 %) from the midpoint between the two codes' Iq. A SAR that truncated instead of rounding would miss by up to half a step, about 5 uA.
+
+The reset test (`rtl/zander_sar_reset_tb.sv`) drives the inputs unknown or toggling with the clock running, asserts reset with the clock stopped, runs the clock under reset with unknown inputs, then releases reset between clock edges with known inputs, and counts the output bits that were X or Z at any sample.
+
+`sh benches/logic.sh` (bench logic) compiles both from source. In `signoff sim signoff/zander.toml logic --corner tt` at revision 3ed3001 the testbench passed all 122,057 checks (failures = 0) and the reset test gave unknown_outputs = 0, in about 6 s. The bench found no fault in the SAR.
+
+## Planted logic fault
+
+The slip first considered for the planted fault was the decision reading the first synchroniser stage instead of the second. The testbench passed with it, and it must, because the two stages hold the same level one clock apart and a first stage read only matters through metastability, which RTL simulation does not show. Such a design sees a later sample of CMP, so a late comparator cannot expose it either. The planted fault is instead a settle counter that reloads with SETTLE - 2, which holds each bit 31 clocks. With it, on a patched copy of that revision, the same command reports 17,849 failed checks. Every bit phase is one clock short, and 582 searches land on the wrong code because the comparator settles at 748 ns, after the first stage has sampled it (for example code 31 instead of 30 for an untrimmed Iq of 216 uA at the power 1.1).
+
+## OpenROAD flow of the SAR
+
+`flow/run.sh` (bench flow, `make flow`) takes `zander_sar` through the stock OpenROAD flow on sky130hd into `build/flow/` on 2 cores, with the slow corner on ss at 1.60 V and -40 C and the fast corner on ff at 1.95 V and -40 C. Both are outside the macro's 1.62 to 1.98 V and -20 to 85 C, except that the fast library stops 30 mV short of 1.98 V, which the early 5 % derate covers. On the routed SAR, ss at 100 C gave 17.54 ns of setup slack against 17.22 ns at -40 C, and ff at 100 C gave 0.114 ns of hold slack against 0.101 ns at -40 C, so the cold files are the worst of each pair. The constraints set a 25 ns clock, a 5 % derate early and late, and a fifth of the period at every port, because start, cmp and rst_n are asynchronous and each meets a synchroniser. The flow repairs hold with a margin of 0.1 ns. The slack is then taken by `flow/sta.tcl` on the final database and the flow's own extraction, with each Liberty corner loaded alone and the same constraints, and `flow/report.py` reads the violations from the detailed route's DRC and antenna reports, cross-checked against the route log.
+
+| figure | value |
+|---|---|
+| cells after synthesis | 82 (25 flip-flops), 947 um2 |
+| standard cells after routing | 161, 1419 um2 (47 % of the core), with 44 taps, 4 clock buffers and 35 port and repair buffers |
+| die | 3386 um2 |
+| routing and antenna violations | 0 |
+| worst setup slack, slow | 17.222 ns |
+| worst hold slack, fast | 0.101 ns (0.182 ns at slow) |
+| run time | 121 s for the flow, 2 minutes 4 s for the bench |
+
+These figures come from `signoff sim signoff/zander.toml flow --corner tt` on the routed SAR at revision aca3c11, whose flow files are unchanged since, and an earlier run gave the same slacks in 149 s. KLayout's DRC of the flow's GDS (the flow's own `drc` target, run once by hand) found no violation. After the clock tree, 41 endpoints missed the hold margin at the fast corner and the flow inserted 21 hold buffers. The detailed router started with 15 violations and cleared them in four more passes.
