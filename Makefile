@@ -1,7 +1,7 @@
 CONFIG := signoff/zander.toml
 PYTHON ?= python3
 
-.PHONY: all rtl product gmid sweeps python layout test clean
+.PHONY: all rtl product gmid sweeps python layout test clean plots datasheet
 
 all: product
 
@@ -19,6 +19,14 @@ gmid: python
 
 sweeps: rtl python
 	$(PYTHON) benches/sweeps.py
+
+plots: layout python
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/plots.py
+
+# REVISION names the revision of the run folders when it is not the checkout's own
+datasheet:
+	$(PYTHON) benches/datasheet.py $(if $(REVISION),--revision $(REVISION))
 
 python:
 	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy gdstk

@@ -15,5 +15,11 @@ let gain_db = vdb(vout) - vdb(vout)[0]
 meas ac bw when gain_db=-3 fall=1
 let bw_mhz = bw/1e6
 print bw_mhz
+
+* response for the datasheet's curves
+let phase_deg = 180/pi*cph(v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_response.dat gain_db phase_deg
 .endc
 .end

@@ -27,5 +27,8 @@ foreach level $levels
   let fu_mhz = fu/1e6
   echo pm_{$level}_deg = $&pm
   echo fu_{$level}_mhz = $&fu_mhz
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain_{$level}.dat tloop_db tloop_deg
 end
 .endc

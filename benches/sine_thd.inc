@@ -11,8 +11,9 @@ VPACTL PACTL 0 PWL(0 {pa0} {t_pa} {pa0} {t_pa+1n} 1)
 .tran 2n {t_start+4u} {t_start}
 
 .control
-save v(vout)
+save v(vout) v(vins)
 run
+set sine_plot = $curplot
 linearize v(vout)
 
 * harmonics 1 to 9 by direct Fourier sums over 2000 points
@@ -37,4 +38,11 @@ while k < 10
 end
 let thd_dbc = 10*log10(harmonic_power/fundamental^2)
 print thd_dbc fundamental
+
+* waveforms for the datasheet's curves
+setplot $sine_plot
+linearize v(vins) v(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata sine_wave.dat v(vins) v(vout)
 .endc

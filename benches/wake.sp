@@ -14,5 +14,12 @@ save v(vdd) v(xdut.pre) v(xdut.xcore.gp) v(xdut.xcore.gn)
 
 .include settle.inc
 
+* waveforms for the datasheet's curves, from the run with the PA active
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata wake_transient.dat v(en) v(vins) v(vout) v(xdut.pre) v(xdut.xcore.gp) v(xdut.xcore.gn)
+.endc
+
 .include wake_levels.inc
 .end
