@@ -284,7 +284,7 @@ def wake(run, rev):
     upper.set_ylabel("V")
     upper.set_title(f"Wake at tt, VIN 0.9 V, PA active: {figures['t_wake_us']:.2f} us "
                     "to within 9 mV", fontsize=9)
-    upper.legend(fontsize=7, ncol=4, loc="lower right")
+    upper.legend(fontsize=7, ncol=2, loc="center right")
     lower.plot(time, data["v(xdut.xcore.gp)"], color="tab:red", label="GP (MPO gate)")
     lower.plot(time, data["v(xdut.xcore.gn)"], color="tab:green", label="GN (MNO gate)")
     lower.set_ylabel("V")
