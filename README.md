@@ -109,7 +109,11 @@ make          # builds the SAR RTL and runs the product sequence at tt, printing
 make layout   # draws zander_core into build/layout/zander_core.gds
 make test     # runs the tests, then signoff run on every configuration in signoff/, and prints signoff/pending
 make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
+make plots    # the datasheet's curves, from signoff sim runs of the benches, written to doc/plots/
+make datasheet  # doc/electrical_characteristics.md from the signoff run folders in build/signoff/
 ```
+
+`make datasheet` checks that the run folders' inputs equal the files of the checkout's revision, and fails otherwise. For folders of another revision, name it (`make datasheet REVISION=d554af7`). Every curve of `make plots` names its command, revision and netlist under the picture.
 
 `make gmid` regenerates the gm/ID tables in `doc/gmid/` from `benches/gmid.sp`; the sizing comments in the cells cite them. `signoff sim signoff/zander.toml BENCH --corner CORNER` runs one bench at one corner while designing.
 
@@ -126,9 +130,9 @@ make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file: the five leaf blocks, `zander_core` and `zander` |
-| `benches/` | ngspice decks, one a bench, with their shared fixtures, the gm/ID sweep and the sweeps' runner |
+| `benches/` | ngspice decks, one a bench, with their shared fixtures, the gm/ID sweep, the sweeps' runner and the generators of the curves and the datasheet table |
 | `layout/` | the gdstk script of zander_core and its picture's generator |
 | `rtl/` | `zander_sar.sv` and its d_cosim wrapper |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the review table, the gm/ID tables, the sweeps and the layout picture |
-| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator and the SAR co-simulation; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `doc/` | design notes, the review table, the gm/ID tables, the sweeps, the layout picture, the curves (`plots/`) and the electrical characteristics |
+| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation, the spectrum of the curves and the datasheet table; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |

@@ -156,3 +156,7 @@ On the current design, with zander_core extracted, every crossing meets its row.
 ## Probe names on the extracted core
 
 The extracted core is flat, and a net inside a child takes the name of its path with an underscore (xinput/sd becomes xinput_sd). The stb bench read the tail node as v(xdut.xcore.xinput.sd), which ngspice did not find on the extracted core, so its operating point failed. The tail probes now use the flat names, which exist only on the extracted core. Benches that must read devices (the replica bench) run in the sweeps on the schematic.
+
+## Curves ran every row of a bench
+
+The first `signoff sim` of the wake bench for its curve also ran the ten mismatch samples of row wake_mismatch and the runs at codes 20 and 9 of the trimmed rows, several at once, which took about five cores for three minutes. `make plots` now runs each curve's bench alone at one corner with `--samples 0`, `-j 1` and `--at code=16`, which folds the trimmed rows into the one run at code 16, and keeps three such runs going at a time.
