@@ -112,7 +112,11 @@ make test     # runs the tests, then signoff run on every configuration in signo
 make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
 make logic    # the SAR testbench and reset test in Icarus
 make flow     # the SAR through the OpenROAD flow on sky130hd into build/flow/, with its slack at both corners
+make plots    # the datasheet's curves, from signoff sim runs of the benches, written to doc/plots/
+make datasheet  # doc/electrical_characteristics.md from the signoff run folders in build/signoff/
 ```
+
+`make datasheet` checks that the run folders' inputs equal the files of the checkout's revision, and fails otherwise. For folders of another revision, name it (`make datasheet REVISION=d554af7`). Every curve of `make plots` names its command, revision and netlist under the picture.
 
 `make gmid` regenerates the gm/ID tables in `doc/gmid/` from `benches/gmid.sp`; the sizing comments in the cells cite them. `signoff sim signoff/zander.toml BENCH --corner CORNER` runs one bench at one corner while designing.
 
@@ -129,10 +133,10 @@ make flow     # the SAR through the OpenROAD flow on sky130hd into build/flow/, 
 | folder | contents |
 |---|---|
 | `cells/` | one subcircuit a file: the five leaf blocks, `zander_core` and `zander` |
-| `benches/` | ngspice decks, one a bench, with their shared fixtures, the gm/ID sweep and the sweeps' runner |
+| `benches/` | ngspice decks, one a bench, with their shared fixtures, the gm/ID sweep, the sweeps' runner and the generators of the curves and the datasheet table |
 | `layout/` | the gdstk script of zander_core and its picture's generator |
 | `rtl/` | `zander_sar.sv`, its d_cosim wrapper, its testbench and its reset test |
 | `flow/` | the OpenROAD flow configuration, constraints and timing script of the SAR, and the reader of its reports |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the review table, the gm/ID tables, the sweeps and the layout picture |
-| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation and the flow's report reader; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `doc/` | design notes, the review table, the gm/ID tables, the sweeps, the layout picture, the curves (`plots/`) and the electrical characteristics |
+| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation, the flow's report reader, the spectrum of the curves and the datasheet table; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |

@@ -199,3 +199,6 @@ The slip first considered for the planted fault was the decision reading the fir
 | run time | 121 s for the flow, 2 minutes 4 s for the bench |
 
 These figures come from `signoff sim signoff/zander.toml flow --corner tt` on the routed SAR at revision aca3c11, whose flow files are unchanged since, and an earlier run gave the same slacks in 149 s. KLayout's DRC of the flow's GDS (the flow's own `drc` target, run once by hand) found no violation. After the clock tree, 41 endpoints missed the hold margin at the fast corner and the flow inserted 21 hold buffers. The detailed router started with 15 violations and cleared them in four more passes.
+## Curves ran every row of a bench
+
+The first `signoff sim` of the wake bench for its curve also ran the ten mismatch samples of row wake_mismatch and the runs at codes 20 and 9 of the trimmed rows, several at once, which took about five cores for three minutes. `make plots` now runs each curve's bench alone at one corner with `--samples 0`, `-j 1` and `--at code=16`, which folds the trimmed rows into the one run at code 16, and keeps three such runs going at a time.
