@@ -13,6 +13,8 @@ build/rtl/zander_sar.vvp: rtl/zander_sar.sv rtl/zander_sar_cosim.sv
 
 product: rtl layout
 	signoff sim $(CONFIG) product --corner tt
+	@sed -n '/^product sequence/,/^THD/p' build/signoff/zander.sim.product/spec/product/tt/run.log | grep . \
+	  || { echo "the product run printed no summary" >&2; exit 1; }
 
 logic:
 	mkdir -p build/logic

@@ -40,8 +40,9 @@ def test_settle_reports_a_miss_when_the_output_ends_outside(tmp_path):
     assert figure(log, "t_wake_us") == 99
 
 
-def test_thd_known_harmonics(tmp_path):
-    code, log = run_case(tmp_path, "thd_known.sp")
+@pytest.mark.parametrize("name", ["thd_known.sp", "thd_known_whole.sp"])
+def test_thd_known_harmonics(tmp_path, name):
+    code, log = run_case(tmp_path, name)
     assert code == 0, log[-2000:]
     expected = 20 * math.log10(math.hypot(0.010, 0.005) / 0.475)
     assert figure(log, "thd_dbc") == pytest.approx(expected, abs=0.1)
