@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+"""Behavioural model of the ZANDER follower.
+
+The follower is solved in time with a fixed step, each stage explicit:
+
+    source      Cs dvp/dt = (vs - vp) / Rs
+    front end   e = vp - vout
+                z = A1(vout) e / (1 + s/w1(vout)),   A1 = A0 / A2
+                x = x0 - z                      control node (GP), held within the curve's range
+    output      vout_static = F(x)              static transfer into 200 Ohm || 20 pF
+    slew, load  dvout/dt = w2(vout) (F(x) - vout), held within -SR_fall and +SR_rise
+
+so that the small-signal loop gain at each level is A0 / ((1 + s/w1)(1 + s/w2)). The second pole
+sits on the output node, where the PA load's 20 pF is, and F holds the load's 200 Ohm. Beyond the
+ends of F the output holds its end value, which is how a clip shows. x0 is the control level that
+gives VOUT = 0.825 V with no error, so the static error at a level is (x0 - F^-1(v)) / A1.
+
+A0, the poles and A2 vary with VOUT and are interpolated linearly between the extracted levels and
+held beyond them. Each first-order stage is updated by its exact exponential over one step, with
+its input taken from the step before.
+
+Figures:
+
+- THD of a sine, from the harmonics 2 to 9 by direct Fourier sums over four periods, the same
+  sums as the transistor benches' (2000 points, 1 MHz from 4 us in the specification's case).
+- OFDM tracking error, rms(vout - envelope) after the best delay is removed, over the envelope's
+  rms about its mean. The mean is taken out of the reference only, which is the stricter of the
+  two readings, since the envelope's rms including its mean is about four times larger.
+"""
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+BALANCE_V = 0.825
+SINE_OFFSET_V = 0.825
+SINE_AMPLITUDE_V = 0.475
+ENVELOPE_LOW_V = 0.35
+ENVELOPE_HIGH_V = 1.3
+
+REQUIRED = {
+    "source": ["resistance_ohm", "capacitance_f"],
+    "loop": ["vout_v", "a0", "pole1_hz", "pole2_hz", "a2"],
+    "output_stage": ["control_v", "vout_v"],
+    "slew": ["rise_v_per_us", "fall_v_per_us"],
+}
+
+
+class ParameterError(Exception):
+    pass
+
+
+def load_parameters(path):
+    try:
+        with open(path) as handle:
+            params = json.load(handle)
+    except FileNotFoundError:
+        raise ParameterError(f"parameter file {path} not found")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"parameter file {path} is not JSON: {error}")
+    check_parameters(params, str(path))
+    return params
+
+
+def check_parameters(params, name="parameters"):
+    if not isinstance(params, dict):
+        raise ParameterError(f"{name}: not a JSON object")
+    for group, keys in REQUIRED.items():
+        if not isinstance(params.get(group), dict):
+            raise ParameterError(f"{name}: group {group} is missing")
+        for key in keys:
+            if key not in params[group]:
+                raise ParameterError(f"{name}: parameter {group}.{key} is missing")
+            value = params[group][key]
+            values = value if isinstance(value, list) else [value]
+            if not values or not all(isinstance(item, (int, float)) and math.isfinite(item)
+                                     for item in values):
+                raise ParameterError(f"{name}: parameter {group}.{key} is not a finite number or list")
+
+    loop = params["loop"]
+    count = len(loop["vout_v"])
+    for key in REQUIRED["loop"]:
+        if not isinstance(loop[key], list) or len(loop[key]) != count:
+            raise ParameterError(f"{name}: loop.{key} must be a list as long as loop.vout_v")
+    if count < 2 or np.any(np.diff(loop["vout_v"]) <= 0):
+        raise ParameterError(f"{name}: loop.vout_v must rise, with two levels at least")
+    for key in ["a0", "pole1_hz", "pole2_hz", "a2"]:
+        if min(loop[key]) <= 0:
+            raise ParameterError(f"{name}: loop.{key} must be positive")
+
+    stage = params["output_stage"]
+    if not isinstance(stage["control_v"], list) or len(stage["control_v"]) != len(stage["vout_v"]):
+        raise ParameterError(f"{name}: output_stage.control_v and vout_v must be lists of one length")
+    if len(stage["vout_v"]) < 2 or np.any(np.diff(stage["vout_v"]) <= 0) \
+            or np.any(np.diff(stage["control_v"]) >= 0):
+        raise ParameterError(f"{name}: the output stage's VOUT must rise as its control falls")
+
+    for key in ["resistance_ohm", "capacitance_f"]:
+        if params["source"][key] <= 0:
+            raise ParameterError(f"{name}: source.{key} must be positive")
+    for key in REQUIRED["slew"]:
+        if params["slew"][key] <= 0:
+            raise ParameterError(f"{name}: slew.{key} must be positive")
+
+
+class Follower:
+    def __init__(self, params, step=50e-12, grid_v=1e-3, control_grid_v=1e-4):
+        check_parameters(params)
+        self.step = step
+        loop = params["loop"]
+        stage = params["output_stage"]
+
+        # level tables on a uniform VOUT grid
+        levels = np.array(loop["vout_v"], dtype=float)
+        self.level_low = levels[0]
+        self.level_scale = 1 / grid_v
+        grid = np.arange(levels[0], levels[-1] + grid_v / 2, grid_v)
+
+        def at_grid(key):
+            return np.interp(grid, levels, np.array(loop[key], dtype=float))
+
+        self.front_gain = list(at_grid("a0") / at_grid("a2"))
+        self.front_factor = list(1 - np.exp(-2 * np.pi * at_grid("pole1_hz") * step))
+        self.output_factor = list(1 - np.exp(-2 * np.pi * at_grid("pole2_hz") * step))
+        self.level_last = len(grid) - 1
+
+        # output-stage curve on a uniform control grid, control rising
+        control = np.array(stage["control_v"], dtype=float)[::-1]
+        vout = np.array(stage["vout_v"], dtype=float)[::-1]
+        self.control_low = control[0]
+        self.control_high = control[-1]
+        self.control_scale = 1 / control_grid_v
+        control_grid = np.arange(control[0], control[-1] + control_grid_v, control_grid_v)
+        control_grid[-1] = min(control_grid[-1], control[-1])
+        self.curve = list(np.interp(control_grid, control, vout))
+        self.curve_last = len(control_grid) - 1
+        self.curve_control = control
+        self.curve_vout = vout
+
+        self.rise_limit = params["slew"]["rise_v_per_us"] * 1e6 * step
+        self.fall_limit = params["slew"]["fall_v_per_us"] * 1e6 * step
+        tau = params["source"]["resistance_ohm"] * params["source"]["capacitance_f"]
+        self.source_factor = 1 - math.exp(-step / tau)
+        self.balance = self.control_of(BALANCE_V)
+
+    def output_of(self, control):
+        return float(np.interp(control, self.curve_control, self.curve_vout))
+
+    def control_of(self, vout):
+        return float(np.interp(vout, self.curve_vout[::-1], self.curve_control[::-1]))
+
+    def _level(self, vout):
+        index = int((vout - self.level_low) * self.level_scale + 0.5)
+        return min(max(index, 0), self.level_last)
+
+    def dc_state(self, vin):
+        """VOUT and the front end's state that hold still at a constant input."""
+        low, high = self.curve_vout[-1], self.curve_vout[0]
+        for _ in range(80):
+            vout = (low + high) / 2
+            gain = self.front_gain[self._level(vout)]
+            control = min(max(self.balance - gain * (vin - vout), self.control_low), self.control_high)
+            if self.output_of(control) > vout:
+                low = vout
+            else:
+                high = vout
+        vout = (low + high) / 2
+        gain = self.front_gain[self._level(vout)]
+        control = min(max(self.balance - gain * (vin - vout), self.control_low), self.control_high)
+        return vout, self.balance - control
+
+    def run(self, source):
+        """VOUT at every step for a source voltage given at every step, from its DC state."""
+        source = [float(value) for value in source]
+        out = [0.0] * len(source)
+        vout, state = self.dc_state(source[0])
+        pin = source[0]
+
+        front_gain = self.front_gain
+        front_factor = self.front_factor
+        output_factor = self.output_factor
+        curve = self.curve
+        level_low, level_scale, level_last = self.level_low, self.level_scale, self.level_last
+        control_low, control_high = self.control_low, self.control_high
+        control_scale, curve_last = self.control_scale, self.curve_last
+        balance = self.balance
+        rise_limit, fall_limit = self.rise_limit, self.fall_limit
+        source_factor = self.source_factor
+
+        for n, drive in enumerate(source):
+            pin += (drive - pin) * source_factor
+            error = pin - vout
+
+            level = int((vout - level_low) * level_scale + 0.5)
+            if level < 0:
+                level = 0
+            elif level > level_last:
+                level = level_last
+            state += (front_gain[level] * error - state) * front_factor[level]
+
+            # the control node cannot leave the curve's range, so the front end never winds up
+            control = balance - state
+            if control < control_low:
+                control = control_low
+                state = balance - control
+            elif control > control_high:
+                control = control_high
+                state = balance - control
+
+            position = (control - control_low) * control_scale
+            index = int(position)
+            if index >= curve_last:
+                target = curve[curve_last]
+            else:
+                target = curve[index] + (curve[index + 1] - curve[index]) * (position - index)
+
+            change = (target - vout) * output_factor[level]
+            if change > rise_limit:
+                change = rise_limit
+            elif change < -fall_limit:
+                change = -fall_limit
+            vout += change
+            out[n] = vout
+        return np.array(out)
+
+
+def fourier_thd_dbc(times, vout, frequency=1e6, start=4e-6, periods=4, points=2000):
+    """THD from harmonics 2 to 9 over whole periods, as the transistor benches sum it."""
+    times = np.asarray(times, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    spacing = periods / frequency / points
+    if times[0] > start or times[-1] < start + (points - 1) * spacing:
+        raise ValueError("the THD window lies outside the record")
+    window_times = start + spacing * np.arange(points)
+    window = np.interp(window_times, times, vout)
+    omega = 2 * np.pi * frequency
+    harmonic_power = 0.0
+    fundamental = None
+    for k in range(1, 10):
+        inphase = 2 * np.mean(window * np.cos(k * omega * window_times))
+        quadrature = 2 * np.mean(window * np.sin(k * omega * window_times))
+        if k == 1:
+            fundamental = math.hypot(inphase, quadrature)
+        else:
+            harmonic_power += inphase ** 2 + quadrature ** 2
+    if fundamental == 0:
+        raise ValueError("no fundamental in the THD window")
+    if harmonic_power == 0:
+        return -math.inf
+    return 10 * math.log10(harmonic_power / fundamental ** 2)
+
+
+def sine_record(follower, frequency=1e6, amplitude=SINE_AMPLITUDE_V, offset=SINE_OFFSET_V,
+                start=2e-6, settle=2e-6, periods=4):
+    """Source held at the offset, then a sine from start; runs to the end of the THD window."""
+    window_start = start + settle
+    stop = window_start + periods / frequency
+    count = int(round(stop / follower.step)) + 2
+    times = follower.step * np.arange(count)
+    source = offset + amplitude * np.sin(2 * np.pi * frequency * (times - start)) * (times >= start)
+    return times, follower.run(source), window_start
+
+
+def sine_thd_dbc(follower, frequency=1e6, amplitude=SINE_AMPLITUDE_V, offset=SINE_OFFSET_V,
+                 start=2e-6, settle=2e-6):
+    times, vout, window_start = sine_record(follower, frequency, amplitude, offset, start, settle)
+    return fourier_thd_dbc(times, vout, frequency, window_start)
+
+
+def ofdm_envelope(symbols=16, seed=1, oversampling=20, sample_rate=20e6, band_hz=5e6,
+                  low=ENVELOPE_LOW_V, high=ENVELOPE_HIGH_V):
+    """802.11g-style envelope: 52 used subcarriers of 64-QAM, 64-point IFFT, 16-sample prefix.
+
+    The record is periodic. The complex baseband is interpolated by the FFT, its magnitude is
+    band-limited to band_hz by the FFT, and the result is mapped linearly onto low..high.
+    """
+    rng = np.random.default_rng(seed)
+    carriers = np.r_[-26:0, 1:27] % 64
+    levels = np.arange(-7, 8, 2)
+    body = []
+    for _ in range(symbols):
+        spectrum = np.zeros(64, dtype=complex)
+        spectrum[carriers] = rng.choice(levels, 52) + 1j * rng.choice(levels, 52)
+        symbol = np.fft.ifft(spectrum)
+        body.append(np.r_[symbol[-16:], symbol])
+    baseband = np.concatenate(body)
+
+    count = len(baseband)
+    wide = np.zeros(count * oversampling, dtype=complex)
+    spectrum = np.fft.fft(baseband)
+    half = count // 2
+    wide[:half] = spectrum[:half]
+    wide[-half:] = spectrum[-half:]
+    wide[half] = spectrum[half] / 2
+    wide[-half] = spectrum[half] / 2
+    magnitude = np.abs(np.fft.ifft(wide)) * oversampling
+
+    rate = sample_rate * oversampling
+    spectrum = np.fft.rfft(magnitude)
+    spectrum[np.fft.rfftfreq(len(magnitude), 1 / rate) > band_hz] = 0
+    envelope = np.fft.irfft(spectrum, len(magnitude))
+    envelope = low + (envelope - envelope.min()) * (high - low) / (envelope.max() - envelope.min())
+    return np.arange(len(envelope)) / rate, envelope
+
+
+def delayed(signal, rate, delay):
+    """A periodic band-limited record delayed by any fraction of a sample."""
+    spectrum = np.fft.rfft(signal)
+    frequency = np.fft.rfftfreq(len(signal), 1 / rate)
+    return np.fft.irfft(spectrum * np.exp(-2j * np.pi * frequency * delay), len(signal))
+
+
+def best_delay(reference, measured, rate, low=-50e-9, high=150e-9, grid=0.5e-9):
+    """Delay of the reference that gives the least rms difference, by grid and golden section."""
+    def rms_error(delay):
+        return math.sqrt(np.mean((measured - delayed(reference, rate, delay)) ** 2))
+
+    candidates = np.arange(low, high + grid / 2, grid)
+    errors = [rms_error(delay) for delay in candidates]
+    centre = candidates[int(np.argmin(errors))]
+    a, b = centre - grid, centre + grid
+    ratio = (math.sqrt(5) - 1) / 2
+    c, d = b - ratio * (b - a), a + ratio * (b - a)
+    fc, fd = rms_error(c), rms_error(d)
+    for _ in range(40):
+        if fc < fd:
+            b, d, fd = d, c, fc
+            c = b - ratio * (b - a)
+            fc = rms_error(c)
+        else:
+            a, c, fc = c, d, fd
+            d = a + ratio * (b - a)
+            fd = rms_error(d)
+    delay = (a + b) / 2
+    return delay, rms_error(delay)
+
+
+def tracking_error_db(reference, measured, rate):
+    """rms(vout - envelope) after the best delay, over the envelope's rms about its mean, in dB."""
+    reference = np.asarray(reference, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    delay, error = best_delay(reference, measured, rate)
+    return 20 * math.log10(error / np.std(reference)), delay
+
+
+def ofdm_error_db(follower, symbols=16, seed=1, lead_in=2e-6):
+    """Tracking error of the follower over one period of the envelope, after a lead-in."""
+    times, envelope = ofdm_envelope(symbols, seed)
+    spacing = times[1] - times[0]
+    ratio = spacing / follower.step
+    if abs(ratio - round(ratio)) > 1e-9:
+        raise ValueError("the model's step must divide the envelope's sample spacing")
+    ratio = int(round(ratio))
+    lead = int(round(lead_in / spacing))
+    extended = np.r_[envelope[-lead:], envelope, envelope[:1]]
+    coarse = np.arange(len(extended)) * spacing
+    fine = np.arange((len(extended) - 1) * ratio + 1) * follower.step
+    vout = follower.run(np.interp(fine, coarse, extended))
+    measured = vout[lead * ratio:(lead + len(envelope)) * ratio:ratio]
+    return tracking_error_db(envelope, measured, 1 / spacing)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="THD and OFDM tracking error of the ZANDER model")
+    parser.add_argument("parameters", help="parameter file written by the model bench")
+    parser.add_argument("--symbols", type=int, default=16)
+    parser.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        follower = Follower(load_parameters(args.parameters))
+    except ParameterError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    print(f"thd_dbc = {sine_thd_dbc(follower):.4f}")
+    print(f"ofdm_err_db = {ofdm_error_db(follower, args.symbols, args.seed)[0]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
