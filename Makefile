@@ -1,7 +1,7 @@
 CONFIG := signoff/zander.toml
 PYTHON ?= python3
 
-.PHONY: all rtl product gmid sweeps python layout test clean
+.PHONY: all rtl product gmid sweeps model-params model-records python layout test clean
 
 all: product
 
@@ -19,6 +19,13 @@ gmid: python
 
 sweeps: rtl python
 	$(PYTHON) benches/sweeps.py
+
+model-params: rtl layout python
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/zander_records.py params
+
+model-records: python
+	$(PYTHON) model/zander_records.py records
 
 python:
 	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy gdstk

@@ -1,0 +1,298 @@
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import zander_model as model  # noqa: E402
+import model as bench  # noqa: E402
+
+
+def parameters(a0=3000.0, pole1=5e3, pole2=60e6, a2=4.0, slew=1e3):
+    """One loop at every level and a straight output stage of gain a2 over 0.3 to 1.5 V."""
+    levels = [0.3, 0.9, 1.5]
+    return {
+        "source": {"resistance_ohm": 1000.0, "capacitance_f": 0.5e-12},
+        "loop": {"vout_v": levels, "a0": [a0] * 3, "pole1_hz": [pole1] * 3, "pole2_hz": [pole2] * 3,
+                 "a2": [a2] * 3},
+        "output_stage": straight_stage(a2, 0.3, 1.5),
+        "slew": {"rise_v_per_us": slew, "fall_v_per_us": slew},
+    }
+
+
+def straight_stage(a2, low, high, points=25):
+    vout = np.linspace(low, high, points)
+    control = 1.7 - (vout - low) / a2
+    return {"control_v": list(control), "vout_v": list(vout)}
+
+
+def closed_loop(params, frequency):
+    s = 2j * np.pi * frequency
+    loop = params["loop"]
+    gain = loop["a0"][0] / ((1 + s / (2 * np.pi * loop["pole1_hz"][0])) * (1 + s / (2 * np.pi * loop["pole2_hz"][0])))
+    source = params["source"]
+    return gain / (1 + gain) / (1 + s * source["resistance_ohm"] * source["capacitance_f"])
+
+
+def fundamental(times, vout, frequency, start, points=2000, periods=4):
+    window_times = start + periods / frequency / points * np.arange(points)
+    window = np.interp(window_times, times, vout)
+    phasor = 2 * np.mean(window * np.exp(-2j * np.pi * frequency * window_times))
+    return phasor
+
+
+# linear loop
+
+def test_linear_loop_has_no_distortion():
+    follower = model.Follower(parameters())
+    assert model.sine_thd_dbc(follower) < -120
+
+
+def test_linear_loop_follows_its_closed_loop_response():
+    params = parameters(pole2=30e6)
+    follower = model.Follower(params)
+    times, vout, start = model.sine_record(follower, frequency=3e6)
+    measured = fundamental(times, vout, 3e6, start)
+    # the source's sine starts at 2 us with zero phase: sin(w (t - 2 us)) = sin(w t) at 3 MHz
+    expected = -1j * 0.475 * closed_loop(params, 3e6)
+    assert abs(measured) == pytest.approx(abs(expected), rel=2e-3)
+    assert np.angle(measured / expected, deg=True) == pytest.approx(0, abs=0.3)
+    # a pole off by 2 pi or a lost factor would move the lag by degrees
+    assert np.angle(expected, deg=True) < -95
+
+
+# slew
+
+def test_sine_faster_than_the_slew_limit_becomes_a_triangle():
+    params = parameters(pole1=50e3, pole2=2e9, slew=1.0)
+    follower = model.Follower(params, step=20e-12)
+    times, vout, start = model.sine_record(follower)
+    window = (times >= start) & (times <= start + 4e-6)
+    # 1 V/us for half of a 1 us period: 0.5 V peak to peak
+    assert vout[window].max() - vout[window].min() == pytest.approx(0.5, rel=0.01)
+    assert abs(fundamental(times, vout, 1e6, start)) == pytest.approx(8 / math.pi ** 2 * 0.25, rel=0.01)
+    triangle = math.sqrt(sum(n ** -4 for n in (3, 5, 7, 9)))
+    assert model.fourier_thd_dbc(times, vout, 1e6, start) == pytest.approx(20 * math.log10(triangle), abs=0.2)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.0, 5.0), (5.0, 1.0)])
+def test_slew_limits_apply_each_to_its_own_direction(rise, fall):
+    params = parameters(pole1=50e3, pole2=2e9)
+    params["slew"] = {"rise_v_per_us": rise, "fall_v_per_us": fall}
+    follower = model.Follower(params, step=20e-12)
+    times, vout, start = model.sine_record(follower)
+    slope = np.diff(vout) / np.diff(times) / 1e6
+    assert slope.max() == pytest.approx(rise, rel=1e-6)
+    assert -slope.min() == pytest.approx(fall, rel=1e-6)
+
+
+# hard clip
+
+def clipped_sine_thd(amplitude, level):
+    """THD from harmonics 2 to 9 of a sine clipped at +-level, from its Fourier series."""
+    edge = math.asin(level / amplitude)
+
+    def coefficient(n):
+        if n == 1:
+            inner = (edge - math.sin(2 * edge) / 2) / 2
+        else:
+            inner = (math.sin((n - 1) * edge) / (n - 1) - math.sin((n + 1) * edge) / (n + 1)) / 2
+        return 4 / math.pi * (amplitude * inner + level * math.cos(n * edge) / n)
+
+    harmonics = math.sqrt(sum(coefficient(n) ** 2 for n in (3, 5, 7, 9)))
+    return 20 * math.log10(harmonics / coefficient(1))
+
+
+def test_hard_clip_matches_the_clipped_sine():
+    params = parameters(a0=1e5, pole1=5e3, pole2=5e9, a2=1.0)
+    params["output_stage"] = straight_stage(1.0, 0.825 - 0.3, 0.825 + 0.3)
+    follower = model.Follower(params, step=10e-12)
+    expected = clipped_sine_thd(0.475, 0.3)
+    assert expected == pytest.approx(-15.5, abs=1.5)
+    assert model.sine_thd_dbc(follower) == pytest.approx(expected, abs=0.1)
+
+
+def test_clip_holds_the_output_at_the_curve_ends():
+    params = parameters(a0=1e5, pole1=5e3, pole2=5e9, a2=1.0)
+    params["output_stage"] = straight_stage(1.0, 0.6, 1.0)
+    follower = model.Follower(params, step=20e-12)
+    times, vout, start = model.sine_record(follower)
+    assert vout[times > start].max() == pytest.approx(1.0, abs=1e-9)
+    assert vout[times > start].min() == pytest.approx(0.6, abs=1e-9)
+
+
+# parameter file
+
+def write(path, params):
+    path.write_text(json.dumps(params))
+    return path
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = model.load_parameters(write(tmp_path / "params.json", parameters()))
+    assert params["loop"]["a0"] == [3000.0] * 3
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ParameterError, match="not found"):
+        model.load_parameters(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(model.ParameterError, match="not JSON"):
+        model.load_parameters(CASES / "model_params_garbled.json")
+
+
+@pytest.mark.parametrize("group, key", [("loop", "pole2_hz"), ("slew", "fall_v_per_us"),
+                                        ("output_stage", "control_v"), ("source", "capacitance_f")])
+def test_missing_parameter_fails(tmp_path, group, key):
+    params = parameters()
+    del params[group][key]
+    with pytest.raises(model.ParameterError, match=f"{group}.{key} is missing"):
+        model.load_parameters(write(tmp_path / "params.json", params))
+
+
+def test_garbled_parameter_value_fails(tmp_path):
+    params = parameters()
+    params["loop"]["a0"][1] = "3000"
+    with pytest.raises(model.ParameterError, match="loop.a0"):
+        model.load_parameters(write(tmp_path / "params.json", params))
+
+
+def test_output_stage_that_turns_back_fails(tmp_path):
+    params = parameters()
+    params["output_stage"]["vout_v"][5] = params["output_stage"]["vout_v"][3]
+    with pytest.raises(model.ParameterError, match="output stage"):
+        model.load_parameters(write(tmp_path / "params.json", params))
+
+
+def test_model_command_fails_on_a_missing_file(tmp_path, capsys):
+    assert model.main([str(tmp_path / "absent.json")]) == 1
+    assert "not found" in capsys.readouterr().err
+
+
+# OFDM envelope and tracking error
+
+def test_ofdm_envelope_is_band_limited_and_in_range():
+    times, envelope = model.ofdm_envelope(symbols=8, seed=3)
+    assert len(envelope) == 8 * 80 * 20
+    assert times[1] == pytest.approx(1 / 400e6)
+    assert envelope.min() == pytest.approx(0.35, abs=1e-12)
+    assert envelope.max() == pytest.approx(1.3, abs=1e-12)
+    power = np.abs(np.fft.rfft(envelope - envelope.mean())) ** 2
+    frequency = np.fft.rfftfreq(len(envelope), times[1])
+    assert power[frequency > 5e6].sum() < 1e-20 * power.sum()
+    # the band is filled up to its edge, not cut far below it
+    assert power[(frequency > 3e6) & (frequency <= 5e6)].sum() > 0.05 * power.sum()
+
+
+def test_ofdm_envelope_repeats_with_its_seed():
+    _, first = model.ofdm_envelope(symbols=4, seed=7)
+    _, again = model.ofdm_envelope(symbols=4, seed=7)
+    _, other = model.ofdm_envelope(symbols=4, seed=8)
+    assert np.array_equal(first, again)
+    assert not np.allclose(first, other)
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01])
+def test_tracking_error_of_a_delayed_and_offset_copy(offset):
+    times, envelope = model.ofdm_envelope(symbols=4, seed=1)
+    rate = 1 / times[1]
+    measured = model.delayed(envelope, rate, 7.3e-9) + offset
+    error_db, delay = model.tracking_error_db(envelope, measured, rate)
+    assert delay == pytest.approx(7.3e-9, abs=0.01e-9)
+    # relative to the rms about the mean, which is well below the rms with the mean
+    assert error_db == pytest.approx(20 * math.log10(abs(offset) / np.std(envelope)), abs=0.01)
+
+
+def test_ofdm_error_of_a_linear_loop_is_small_and_delay_is_the_group_delay():
+    follower = model.Follower(parameters(pole2=200e6))
+    error_db, delay = model.ofdm_error_db(follower, symbols=4)
+    # one pole at A0 f1 = 15 MHz: group delay about 1/(2 pi 15 MHz)
+    assert delay == pytest.approx(1 / (2 * math.pi * 15e6), rel=0.15)
+    assert -45 < error_db < -30
+
+
+# the bench's readers and extraction
+
+def test_read_figure_takes_the_last_value():
+    log = "Note: x\nthd_dbc = -4.5e+01\nfundamental = 0.47\nthd_dbc = -4.7e+01\n"
+    assert bench.read_figure(log, "thd_dbc") == -47.0
+
+
+@pytest.mark.parametrize("log", ["fundamental = 0.47\n", "thd_dbc = nan\n", "thd_dbc = -4.7e+01x\n",
+                                 "thd_dbc_other = -47\n"])
+def test_read_figure_fails_on_a_missing_or_garbled_value(log):
+    with pytest.raises(bench.BenchError):
+        bench.read_figure(log, "thd_dbc")
+
+
+def test_read_columns_fails_on_missing_short_and_garbled_files(tmp_path):
+    with pytest.raises(bench.BenchError, match="not written"):
+        bench.read_columns(tmp_path / "absent.txt", 4)
+    (tmp_path / "short.txt").write_text("1 2 3 4\n1 2 3\n")
+    with pytest.raises(bench.BenchError, match="4 finite numbers"):
+        bench.read_columns(tmp_path / "short.txt", 4)
+    (tmp_path / "garbled.txt").write_text("1 2 3 4\n1 2 x 4\n")
+    with pytest.raises(bench.BenchError, match="not a row of numbers"):
+        bench.read_columns(tmp_path / "garbled.txt", 4)
+
+
+def test_loop_parameters_of_a_known_two_pole_loop():
+    frequency = 10 ** np.arange(3, np.log10(300e6) + 1e-9, 1 / 20)
+    s = 2j * np.pi * frequency
+    a0, pole1, pole2 = 3000.0, 5e3, 50e6
+    loop_gain = a0 / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+    fitted = bench.loop_parameters(frequency, loop_gain, np.full(len(frequency), 4.5 + 0j))
+    assert fitted["a0"] == pytest.approx(a0, rel=1e-3)
+    assert fitted["pole1_hz"] == pytest.approx(pole1, rel=1e-3)
+    assert fitted["pole2_hz"] == pytest.approx(pole2, rel=1e-3)
+    assert fitted["a2"] == 4.5
+    crossing = np.abs(loop_gain)
+    fu = np.exp(np.interp(0, -np.log(crossing), np.log(frequency)))
+    assert fitted["fu_hz"] == pytest.approx(fu, rel=2e-3)
+    assert fitted["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(
+        a0 / ((1 + 1j * fu / pole1) * (1 + 1j * fu / pole2)))), abs=0.2)
+
+
+def test_loop_parameters_fail_without_a_crossing():
+    frequency = np.logspace(3, 8, 50)
+    with pytest.raises(bench.BenchError, match="cross unity"):
+        bench.loop_parameters(frequency, 0.5 / (1 + 1j * frequency / 1e4), np.ones(50, dtype=complex))
+
+
+def test_output_stage_curve_from_a_ramp():
+    times = np.linspace(0, 2e-6, 2001)
+    vout = 0.3 + 0.5e6 * times
+    control = 1.2 - 0.2 * vout
+    curve = bench.output_stage_curve(times, vout, control, 0.0, 2e-6)
+    assert curve["vout_v"][0] == pytest.approx(0.3)
+    assert curve["vout_v"][-1] == pytest.approx(1.3)
+    assert len(curve["vout_v"]) == 101
+    assert curve["control_v"][-1] == pytest.approx(1.2 - 0.2 * 1.3, abs=1e-7)
+
+
+def test_output_stage_curve_stops_where_the_output_clips():
+    times = np.linspace(0, 2e-6, 2001)
+    vout = np.minimum(0.3 + 0.5e6 * times, 1.1)
+    control = 1.2 - 0.1e6 * times
+    curve = bench.output_stage_curve(times, vout, control, 0.0, 2e-6)
+    assert curve["vout_v"][-1] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("rise, fall", [(5.0, 10.0), (10.0, 5.0)])
+def test_steepest_slope_in_each_direction(rise, fall):
+    times = np.linspace(0, 1e-6, 5001)
+    vout = np.interp(times, [0, 0.1e-6, 0.1e-6 + 0.5 / rise * 1e-6, 0.6e-6, 0.6e-6 + 0.5 / fall * 1e-6, 1e-6],
+                     [0.4, 0.4, 0.9, 0.9, 0.4, 0.4])
+    found_rise, found_fall = bench.steepest_slope(times, vout, 0, 1e-6)
+    assert found_rise == pytest.approx(rise, rel=1e-3)
+    assert found_fall == pytest.approx(fall, rel=1e-3)
