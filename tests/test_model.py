@@ -1,4 +1,4 @@
-import copy
+import importlib.util
 import json
 import math
 import sys
@@ -10,10 +10,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
-sys.path.insert(0, str(ROOT / "benches"))
 
 import zander_model as model  # noqa: E402
-import model as bench  # noqa: E402
+
+# the bench script shares its name with the model's folder, so it is loaded from its path
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 
 def parameters(a0=3000.0, pole1=5e3, pole2=60e6, a2=4.0, slew=1e3):

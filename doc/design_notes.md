@@ -156,3 +156,27 @@ On the current design, with zander_core extracted, every crossing meets its row.
 ## Probe names on the extracted core
 
 The extracted core is flat, and a net inside a child takes the name of its path with an underscore (xinput/sd becomes xinput_sd). The stb bench read the tail node as v(xdut.xcore.xinput.sd), which ngspice did not find on the extracted core, so its operating point failed. The tail probes now use the flat names, which exist only on the extracted core. Benches that must read devices (the replica bench) run in the sweeps on the schematic.
+
+## Behavioural model
+
+The model (`model/zander_model.py`) solves the follower in time with a fixed step of 50 ps. The source's 1 kOhm and 0.5 pF feed a front end of gain A0/A2 with the loop's first pole, whose output is the control node GP. The output stage's static transfer from GP to VOUT into 200 Ohm gives the output's target, and VOUT moves towards it through the second pole, with its rate clamped to the slew rates measured in each direction. The loop gain of the model at each level is then A0 / ((1 + s/w1)(1 + s/w2)). THD is summed over the same 2000 points as the transistor benches, and the OFDM error is taken over a periodic record of 16 symbols after the best fractional delay, against the envelope's rms about its mean.
+
+The model bench (`benches/model.py`) extracts every parameter at its own corner from one deck on the extracted core. A slow ramp of VIN over 0.30 to 1.35 V gives GP against VOUT in steps of 10 mV, steps between 0.35 and 1.3 V give the slew rates, and an AC analysis at 11 levels gives the loop gain and A2. The inverse loop gain is fitted by c0 + c1 s + c2 s^2, whose roots are the two poles, so the fit holds the in-band gain that sets the harmonics. It reproduces the extracted crossover within 2.1 % at tt (14.1 to 18.7 MHz against 14.2 to 19.0 MHz).
+
+| corner | model THD (dBc) | transistor THD, same sine (dBc) | thd_error_db | OFDM error (dB) | slew rise, fall (V/us) |
+|---|---|---|---|---|---|
+| tt | -47.37 | -47.34 | 0.04 | -38.95 | 11.7, 12.2 |
+| ss_cold | -47.06 | | | -40.01 | 8.35, 8.52 |
+| ff_hot | -47.05 | | | -39.26 | 16.2, 16.9 |
+
+These figures come from `signoff sim signoff/zander.toml model --corner C` at revision 6eee211, with zander_core extracted from the drawn layout and the other blocks as schematics. The transistor THD is the bench's own transient at tt. Row function of the sign-off run under Results in the README gives -46.3 and -45.9 dBc at ss_cold and ff_hot, so the model reads 0.8 and 1.2 dB low there. With the slew clamp removed the OFDM error at tt is unchanged (-38.95 dB), because the envelope's steepest slope (8.9 V/us) stays below the 11.7 V/us of the output. At ss_cold the slew rates are below that slope. The bench takes 2 min 20 s of one core at tt and about 1 min 15 s at the other corners.
+
+The planted fault fault_circuit_model gives the nmos pair's tail mirror the size of the tail compensation mirror. Above the handover the crossover then falls from about 20 to 6.5 MHz at ff_hot, and the model's THD is -26.8, -23.6 and -29.3 dBc at tt, ss_cold and ff_hot, within 1.8 dB of the transistors at tt.
+
+## Model extraction too slow on a DC sweep
+
+The first model deck took the output stage's transfer from a DC sweep of VIN. Every point of the sweep fell back to gmin stepping, and 23 points took 67 s. The transfer now comes from a ramp of 0.525 V/us in the transient that also holds the steps, where VOUT lags by 6 mV and CL draws 10 uA against the 1.75 mA or more of the load, so the whole deck takes 48 s at tt.
+
+## Loop gain by voltage injection alone
+
+The Middlebrook probe of the stability bench needs two AC analyses, each with an operating point of about 2.7 s on the extracted core. The model deck injects only the voltage at VFB, whose gate input has far higher impedance than VOUT. At 0.35, 0.9 and 1.3 V at tt the voltage-injection loop gain differs from the double injection by at most 0.16 % in magnitude and 0.11 degrees up to 15 MHz, and by 1.2 % and 0.22 degrees at 42 MHz.
