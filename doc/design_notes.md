@@ -171,6 +171,8 @@ The model bench (`benches/model.py`) extracts every parameter at its own corner 
 
 These figures come from `signoff sim signoff/zander.toml model --corner C` at revision 6eee211, with zander_core extracted from the drawn layout and the other blocks as schematics. The transistor THD is the bench's own transient at tt. Row function of the sign-off run under Results in the README gives -46.3 and -45.9 dBc at ss_cold and ff_hot, so the model reads 0.8 and 1.2 dB low there. With the slew clamp removed the OFDM error at tt is unchanged (-38.95 dB), because the envelope's steepest slope (8.9 V/us) stays below the 11.7 V/us of the output. At ss_cold the slew rates are below that slope. The bench takes 2 min 20 s of one core at tt and about 1 min 15 s at the other corners.
 
+`make model-params` runs the model bench at tt and keeps its parameters in `doc/model/params_tt.json`, and `make model-records` writes the model's longer records from them to `doc/model/`: THD against amplitude (-61.0 dBc at 0.05 V to -47.4 dBc at 0.475 V about 0.825 V), THD against frequency at full swing (-67.3 dBc at 0.1 MHz, -41.4 dBc at 2 MHz and -22.3 dBc at 5 MHz, where the sine's 14.9 V/us exceeds the slew rate) and the OFDM error over four records of 128 symbols (-38.7 to -39.3 dB). These come from the run at revision 619298d.
+
 The planted fault fault_circuit_model gives the nmos pair's tail mirror the size of the tail compensation mirror. Above the handover the crossover then falls from about 20 to 6.5 MHz at ff_hot, and the model's THD is -26.8, -23.6 and -29.3 dBc at tt, ss_cold and ff_hot, within 1.8 dB of the transistors at tt.
 
 ## Model extraction too slow on a DC sweep
