@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import zander_model  # noqa: E402
 
-LEVELS = ["030", "035", "045", "060", "075", "085", "095", "105", "120", "130", "135"]
+DECK = ROOT / "benches" / "model_blocks.sp"
 RAMP = (0.2e-6, 2.2e-6)
 FALL = (2.4e-6, 2.8e-6)
 RISE = (2.8e-6, 3.2e-6)
@@ -124,6 +124,14 @@ def steepest_slope(times, vout, start, stop, secant=SECANT_S):
     return slope.max() / 1e6, -slope.min() / 1e6
 
 
+def deck_levels(deck=DECK):
+    """The levels of the loop-gain analyses, as the deck's foreach lists them (VIN in cV)."""
+    match = re.search(r"^\s*foreach level ((?:\s*\d{3})+)\s*$", Path(deck).read_text(), flags=re.M)
+    if not match:
+        raise BenchError(f"{deck} lists no levels")
+    return match.group(1).split()
+
+
 def extract(folder, corner):
     tran = read_columns(folder / "model_tran.txt", 4)
     times, vout, control = tran[:, 0], tran[:, 1], tran[:, 3]
@@ -133,7 +141,7 @@ def extract(folder, corner):
         raise BenchError("the steps did not move VOUT")
 
     loop = {key: [] for key in ["vout_v", "a0", "pole1_hz", "pole2_hz", "fu_hz", "pm_deg", "a2"]}
-    for level in LEVELS:
+    for level in deck_levels():
         data = read_columns(folder / f"model_loop_{level}.txt", 6)
         fitted = loop_parameters(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
         loop["vout_v"].append(int(level) / 100)
@@ -155,6 +163,10 @@ def extract(folder, corner):
 def prepare(folder):
     """Links the corner's header and netlist where the decks look for them, and ngspice's settings."""
     folder.mkdir(parents=True, exist_ok=True)
+    # files of an earlier run in the same folder must never stand in for this one's
+    for pattern in ["model_tran.txt", "model_loop_*.txt", "model_params.json", "model_*.log"]:
+        for stale in folder.glob(pattern):
+            stale.unlink()
     for name, variable in [("model_header.spice", "SIGNOFF_HEADER"), ("model_netlist.spice", "SIGNOFF_NETLIST")]:
         source = os.environ.get(variable)
         if not source or not Path(source).is_file():

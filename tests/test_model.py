@@ -299,3 +299,11 @@ def test_steepest_slope_in_each_direction(rise, fall):
     found_rise, found_fall = bench.steepest_slope(times, vout, 0, 1e-6)
     assert found_rise == pytest.approx(rise, rel=1e-3)
     assert found_fall == pytest.approx(fall, rel=1e-3)
+
+
+def test_deck_levels_are_read_from_the_deck(tmp_path):
+    assert bench.deck_levels()[0] == "030" and bench.deck_levels()[-1] == "135"
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\nforeach vin 1 2\n.endc\n")
+    with pytest.raises(bench.BenchError, match="lists no levels"):
+        bench.deck_levels(deck)
