@@ -1,7 +1,7 @@
 CONFIG := signoff/zander.toml
 PYTHON ?= python3
 
-.PHONY: all rtl product gmid sweeps python layout logic flow test clean plots datasheet
+.PHONY: all rtl product gmid sweeps model-params model-records python layout logic flow test clean plots datasheet
 
 all: product
 
@@ -36,6 +36,12 @@ plots: layout python
 # REVISION names the revision of the run folders when it is not the checkout's own
 datasheet:
 	$(PYTHON) benches/datasheet.py $(if $(REVISION),--revision $(REVISION))
+model-params: rtl layout python
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/zander_records.py params
+
+model-records: python
+	$(PYTHON) model/zander_records.py records
 
 python:
 	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy gdstk
