@@ -82,3 +82,20 @@ def test_run_without_its_deck_fails(tmp_path):
     shutil.copy(CASES / "runs" / "bias" / "cells.spice", tmp_path)
     with pytest.raises(datasheet.DatasheetError, match="run.sp is missing"):
         datasheet.run_source(tmp_path, CELLS)
+
+
+def test_splice_replaces_the_marked_part_alone():
+    text = f"intro\n{datasheet.BEGIN}\nold table\n{datasheet.END}\ncurves\n"
+    block = f"{datasheet.BEGIN}\nnew table\n{datasheet.END}"
+    assert datasheet.splice(text, block) == f"intro\n{block}\ncurves\n"
+
+
+@pytest.mark.parametrize("text", [
+    "no markers at all\n",
+    f"{datasheet.BEGIN}\nonly the first\n",
+    f"{datasheet.END}\nreversed\n{datasheet.BEGIN}\n",
+    f"{datasheet.BEGIN}\n{datasheet.BEGIN}\ntwice\n{datasheet.END}\n",
+])
+def test_splice_without_its_markers_fails(text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.splice(text, "block")

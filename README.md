@@ -113,7 +113,7 @@ make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
 make logic    # the SAR testbench and reset test in Icarus
 make flow     # the SAR through the OpenROAD flow on sky130hd into build/flow/, with its slack at both corners
 make plots    # the datasheet's curves, from signoff sim runs of the benches, written to doc/plots/
-make datasheet  # doc/electrical_characteristics.md from the signoff run folders in build/signoff/
+make datasheet  # the electrical characteristics of doc/datasheet.md, from the signoff run folders in build/signoff/
 ```
 
 `make datasheet` checks that the run folders' inputs equal the files of the checkout's revision, and fails otherwise. For folders of another revision, name it (`make datasheet REVISION=d554af7`). Every curve of `make plots` names its command, revision and netlist under the picture.
