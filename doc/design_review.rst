@@ -41,8 +41,11 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - blocker
      - Both pairs run at gm/ID of about 16 to 18 at full tail, and A2 at the crest is 3.8 at
        ss_cold (R11). Track THD is -47.3, -46.3 and -45.9 dBc at tt, ss_cold and ff_hot. The
-       model that takes A2 and crossover against VOUT is not built yet.
-     - track at every corner, product at tt; model rows pending
+       model takes the loop gain, its poles and A2 at 11 levels of VOUT, and GP against VOUT
+       into the PA load, from the extracted core at each corner. Its THD is -47.4, -47.1 and
+       -47.1 dBc, within 0.04 dB of the transistors at tt.
+     - track at every corner, product at tt; thd_model at every corner and model_agreement at
+       tt; THD against amplitude and frequency (make model-records)
    * - R4
      - With only the stacks trimmed, Iq goes as I_AB squared over the floating pair's current, so
        DAC steps double in Iq, and truncation adds a whole step.

@@ -6,6 +6,8 @@ The amplifier has two stages. A complementary LVT input pair with a tail switch 
 
 `zander_core` (the input stage and the class-AB output stage) is drawn by one gdstk script and checked by DRC, LVS and a capacitance-only extraction. Rows 1, 2, 3, 6, 7 and the function rows run on its extracted netlist, with the drawn VDDO and VOUT metal in series. The bias, the DAC and the comparator are schematics with estimated wire loads between the blocks.
 
+A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve and slew limits from simulations of the extracted core at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
+
 ## Block diagram
 
 ```
@@ -51,7 +53,7 @@ The amplifier has two stages. A complementary LVT input pair with a tail switch 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 3d64504. In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO and VOUT metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. No figure comes from the model, which does not exist yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 0444b3d (29.5 minutes on 8 cores). In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO and VOUT metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted core at the same corner, logic_bench and logic_reset from the RTL in Icarus, and the flow rows from the routed SAR. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -63,7 +65,7 @@ Every figure below comes from one clean-clone run of `.ci/run` (which calls `mak
 | wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.64 | 0.84 | 0.50 | met |
 | iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 300.5 | 298.9 | 296.8 | met |
 | iq_trim_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 293.3 to 304.3 | 287.6 to 305.2 | met |
-| thd_model, THD on the model (dBc) | at most -40 | | | | model not built |
+| thd_model, THD on the model (dBc) | at most -40 | -47.4 | -47.1 | -47.1 | met |
 | idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.538 | | | met |
 | ipd, power-down current (uA) | at most 10 | | | 2.14 | met |
 | function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.3 | -46.3 | -45.9 | met |
@@ -71,8 +73,13 @@ Every figure below comes from one clean-clone run of `.ci/run` (which calls `mak
 | startup, bias after a slow ramp over normal enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
 | offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -5.4 to 6.0 | | | met (stretch) |
 | noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.9 | 19.0 | 19.3 | met (stretch) |
-| model_agreement, ofdm | | | | | model not built |
-| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | | | | not built |
+| model_agreement, model against transistor THD (dB) | at most 3 | 0.04 | | | met |
+| ofdm, tracking error on the model (dB), stretch | at most -30 | -39.0 | -40.0 | -39.3 | met (stretch) |
+| logic_bench, failed checks of the SAR testbench | 0 | 0 | | | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | met |
+| flow_violations, routing and antenna | 0 | 0 | | | met |
+| flow_setup, worst setup slack over ss and ff (ns) | at least 0 | 17.22 | | | met |
+| flow_hold, worst hold slack over ss and ff (ns) | at least 0 | 0.101 | | | met |
 
 The project adds rows of its own in the same run.
 
@@ -88,9 +95,9 @@ The project adds rows of its own in the same run.
 
 Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (20 at ss_cold, 9 at ff_hot) and are met there: 25.6 and 40.7 MHz, at least 59.7 degrees, 0.84 and 0.50 us, -46.3 and -45.8 dBc.
 
-`signoff/zander_core.toml` ends SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched (netgen: circuits match uniquely), core_bw met, and the planted layout fault caught by LVS. `signoff/zander_crossed.toml` ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.26 uA (at most 10), phase margin at 0.9 V at ss with low resistors 60.1 degrees, wake 0.65, 0.72 and 0.84 us at ff cold, sf cold and ff with high resistors, and the lowest VOUT after enable with the PA idle -19.7 and -16.6 mV at ff cold and sf cold (the design review's bound is -20 mV). `signoff/zander.toml` ends SIGNOFF OPEN, because the model, the logic bench and the flow are not built, and its planted circuit fault (the start-up kick left out) is caught by row wake.
+`signoff/zander_core.toml` ends SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched (netgen: circuits match uniquely), core_bw met, and the planted layout fault caught by LVS. `signoff/zander_crossed.toml` ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.26 uA (at most 10), phase margin at 0.9 V at ss with low resistors 60.1 degrees, wake 0.65, 0.72 and 0.84 us at ff cold, sf cold and ff with high resistors, and the lowest VOUT after enable with the PA idle -19.7 and -16.6 mV at ff cold and sf cold (the design review's bound is -20 mV). `signoff/zander.toml` ends SIGNOFF PASS with its three planted faults caught: the start-up kick left out (row wake), the NMOS pair's tail mirror given the size of the tail compensation mirror below it (row thd_model, -23.6 dBc at ss_cold on the model), and the SAR's settle counter reloaded one short (row logic_bench, 17,849 failed checks).
 
-Open rows, unbuilt parts and the review's budget lines that are still missed are listed in `signoff/pending`, which CI prints. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
+Every part of the specification is built. The review's budget lines that are still missed are listed in `signoff/pending`, which CI prints, each with its figure. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
 
 ## Building and testing
 
@@ -101,18 +108,20 @@ The project needs these tools on the machine:
 - Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction.
 - Icarus Verilog (`iverilog`, with the `ivlng` co-simulation library of ngspice).
 - OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the SAR's flow.
-- Python 3 with numpy, pytest and gdstk.
+- Python 3 with numpy, pytest and gdstk, and matplotlib for `make plots`.
 
 From a fresh clone:
 
 ```
-make          # builds the SAR RTL and runs the product sequence at tt, printing its figures
+make          # runs the product sequence at tt and prints the wake time, the trim code, Iq after the trim and the THD
 make layout   # draws zander_core into build/layout/zander_core.gds
 make test     # runs the tests, then signoff run on every configuration in signoff/, and prints signoff/pending
 make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
 make logic    # the SAR testbench and reset test in Icarus
 make flow     # the SAR through the OpenROAD flow on sky130hd into build/flow/, with its slack at both corners
 make plots    # the datasheet's curves, from signoff sim runs of the benches, written to doc/plots/
+make model-params   # the model bench at tt, whose parameters are kept in doc/model/params_tt.json
+make model-records  # THD against amplitude and frequency and long OFDM records on the model, into doc/model/
 make datasheet  # the electrical characteristics of doc/datasheet.md, from the signoff run folders in build/signoff/
 ```
 
@@ -122,7 +131,7 @@ make datasheet  # the electrical characteristics of doc/datasheet.md, from the s
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/zander.toml` | models | every row of the specification and the project's own rows, with zander_core extracted, and the planted circuit fault |
+| `signoff/zander.toml` | models | every row of the specification and the project's own rows, with zander_core extracted, the model, logic and flow benches, and the planted faults in circuits and logic |
 | `signoff/zander_core.toml` | analog | DRC, LVS and extraction of zander_core, row core_bw, and the planted layout fault |
 | `signoff/zander_crossed.toml` | models | the crossings of process, supply, temperature and passives that keep a thin margin |
 
@@ -137,6 +146,7 @@ make datasheet  # the electrical characteristics of doc/datasheet.md, from the s
 | `layout/` | the gdstk script of zander_core and its picture's generator |
 | `rtl/` | `zander_sar.sv`, its d_cosim wrapper, its testbench and its reset test |
 | `flow/` | the OpenROAD flow configuration, constraints and timing script of the SAR, and the reader of its reports |
+| `model/` | the behavioural model of the follower and the generator of its long records |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes, the review table, the gm/ID tables, the sweeps, the layout picture, the curves (`plots/`) and the electrical characteristics |
 | `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation, the flow's report reader, the spectrum of the curves and the datasheet table; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |

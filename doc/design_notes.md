@@ -199,9 +199,11 @@ The slip first considered for the planted fault was the decision reading the fir
 | run time | 121 s for the flow, 2 minutes 4 s for the bench |
 
 These figures come from `signoff sim signoff/zander.toml flow --corner tt` on the routed SAR at revision aca3c11, whose flow files are unchanged since, and an earlier run gave the same slacks in 149 s. KLayout's DRC of the flow's GDS (the flow's own `drc` target, run once by hand) found no violation. After the clock tree, 41 endpoints missed the hold margin at the fast corner and the flow inserted 21 hold buffers. The detailed router started with 15 violations and cleared them in four more passes.
+
 ## Curves ran every row of a bench
 
 The first `signoff sim` of the wake bench for its curve also ran the ten mismatch samples of row wake_mismatch and the runs at codes 20 and 9 of the trimmed rows, several at once, which took about five cores for three minutes. `make plots` now runs each curve's bench alone at one corner with `--samples 0`, `-j 1` and `--at code=16`, which folds the trimmed rows into the one run at code 16, and keeps three such runs going at a time.
+
 ## Behavioural model
 
 The model (`model/zander_model.py`) solves the follower in time with a fixed step of 50 ps. The source's 1 kOhm and 0.5 pF feed a front end of gain A0/A2 with the loop's first pole, whose output is the control node GP. The output stage's static transfer from GP to VOUT into 200 Ohm gives the output's target, and VOUT moves towards it through the second pole, with its rate clamped to the slew rates measured in each direction. The loop gain of the model at each level is then A0 / ((1 + s/w1)(1 + s/w2)). THD is summed over the same 2000 points as the transistor benches, and the OFDM error is taken over a periodic record of 16 symbols after the best fractional delay, against the envelope's rms about its mean.
@@ -227,3 +229,7 @@ The first model deck took the output stage's transfer from a DC sweep of VIN. Ev
 ## Loop gain by voltage injection alone
 
 The Middlebrook probe of the stability bench needs two AC analyses, each with an operating point of about 2.7 s on the extracted core. The model deck injects only the voltage at VFB, whose gate input has far higher impedance than VOUT. At 0.35, 0.9 and 1.3 V at tt the voltage-injection loop gain differs from the double injection by at most 0.16 % in magnitude and 0.11 degrees up to 15 MHz, and by 1.2 % and 0.22 degrees at 42 MHz.
+
+## Product sequence lands one code higher than the trim bench
+
+With the product sequence in `make`, the SAR found code 17 at tt, with 305.1 uA after the trim, where the trim bench finds code 16 and 300.5 uA. The product bench holds VIN at the sine's offset of 0.825 V during the search and the trim bench at 0.9 V, so the two searches see MPO at different drain voltages. Both land within the 10 % of row 4. These figures are from the product and trim benches of the sign-off run at revision 0444b3d, both with the extracted core and the RTL, and `signoff sim signoff/zander.toml product --corner tt` gave the same.
