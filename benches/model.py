@@ -14,7 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import sweeps  # noqa: E402
 import zander_model  # noqa: E402
 
 DECK = ROOT / "benches" / "model_blocks.sp"
@@ -23,7 +25,6 @@ FALL = (2.4e-6, 2.8e-6)
 RISE = (2.8e-6, 3.2e-6)
 CURVE_STEP_V = 0.01
 SECANT_S = 2e-9
-FIGURE_LINE = r"^\s*{name}\s*=\s*(\S+)\s*$"
 
 
 class BenchError(Exception):
@@ -54,16 +55,13 @@ def read_columns(path, columns):
 
 def read_figure(log, name):
     """The last value printed as 'name = number' in an ngspice log."""
-    matches = re.findall(FIGURE_LINE.format(name=re.escape(name)), log, flags=re.M)
-    if not matches:
-        raise BenchError(f"{name} was not printed")
     try:
-        value = float(matches[-1])
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {matches[-1]!r}")
-    if not math.isfinite(value):
-        raise BenchError(f"{name} is not finite: {matches[-1]!r}")
-    return value
+        figures = sweeps.read_figures(log)
+    except sweeps.SweepError as error:
+        raise BenchError(str(error))
+    if name not in figures:
+        raise BenchError(f"{name} was not printed")
+    return figures[name]
 
 
 def loop_parameters(frequency, loop_gain, stage_gain):

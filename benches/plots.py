@@ -15,6 +15,9 @@ import numpy
 
 import sweeps
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import zander_model  # noqa: E402
+
 CONFIG = "signoff/zander.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -90,13 +93,7 @@ def harmonics(time, signal, fundamental_hz, count):
     periods = len(time) * step.mean() * fundamental_hz
     if periods < 1 or abs(periods - round(periods)) > 1e-6:
         raise PlotError(f"the window holds {periods:.4f} periods, not a whole number")
-    omega = 2 * math.pi * fundamental_hz
-    amplitudes = []
-    for k in range(1, count + 1):
-        inphase = 2 * numpy.mean(signal * numpy.cos(k * omega * time))
-        quadrature = 2 * numpy.mean(signal * numpy.sin(k * omega * time))
-        amplitudes.append(math.hypot(inphase, quadrature))
-    return numpy.array(amplitudes)
+    return zander_model.harmonic_amplitudes(time, signal, fundamental_hz, count)
 
 
 def harmonics_dbc(amplitudes):

@@ -227,6 +227,17 @@ class Follower:
         return np.array(out)
 
 
+def harmonic_amplitudes(times, signal, frequency, count=9):
+    """Amplitudes of harmonics 1 to count from direct Fourier sums over the samples given."""
+    omega = 2 * np.pi * frequency
+    amplitudes = []
+    for k in range(1, count + 1):
+        inphase = 2 * np.mean(signal * np.cos(k * omega * times))
+        quadrature = 2 * np.mean(signal * np.sin(k * omega * times))
+        amplitudes.append(math.hypot(inphase, quadrature))
+    return np.array(amplitudes)
+
+
 def fourier_thd_dbc(times, vout, frequency=1e6, start=4e-6, periods=4, points=2000):
     """THD from harmonics 2 to 9 over whole periods, as the transistor benches sum it."""
     times = np.asarray(times, dtype=float)
@@ -236,16 +247,9 @@ def fourier_thd_dbc(times, vout, frequency=1e6, start=4e-6, periods=4, points=20
         raise ValueError("the THD window lies outside the record")
     window_times = start + spacing * np.arange(points)
     window = np.interp(window_times, times, vout)
-    omega = 2 * np.pi * frequency
-    harmonic_power = 0.0
-    fundamental = None
-    for k in range(1, 10):
-        inphase = 2 * np.mean(window * np.cos(k * omega * window_times))
-        quadrature = 2 * np.mean(window * np.sin(k * omega * window_times))
-        if k == 1:
-            fundamental = math.hypot(inphase, quadrature)
-        else:
-            harmonic_power += inphase ** 2 + quadrature ** 2
+    amplitudes = harmonic_amplitudes(window_times, window, frequency)
+    fundamental = amplitudes[0]
+    harmonic_power = float(np.sum(amplitudes[1:] ** 2))
     if fundamental == 0:
         raise ValueError("no fundamental in the THD window")
     if harmonic_power == 0:
