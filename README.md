@@ -53,45 +53,45 @@ A behavioural model of the follower (`model/zander_model.py`) takes its loop gai
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 0444b3d (29.5 minutes on 8 cores). In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO and VOUT metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted core at the same corner, logic_bench and logic_reset from the RTL in Icarus, and the flow rows from the routed SAR. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 41eea1e (29.4 minutes on 8 cores, with an empty HOME). The run at 0444b3d before it gave every figure the same. In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO and VOUT metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted core at the same corner, logic_bench and logic_reset from the RTL in Icarus, and the flow rows from the routed SAR. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 33.3 | 25.8 | 40.2 | met |
-| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 33.3 | 25.8 | 40.2 | met |
-| pm_035, phase margin at 0.35 V (deg) | at least 50 | 74.8 | 73.8 | 76.1 | met |
-| pm_130, phase margin at 1.3 V (deg) | at least 50 | 66.5 | 74.9 | 62.0 | met |
-| pm_090, phase margin at 0.9 V (deg) | at least 50 | 63.4 | 66.5 | 61.4 | met |
-| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.64 | 0.84 | 0.50 | met |
-| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 300.5 | 298.9 | 296.8 | met |
-| iq_trim_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 293.3 to 304.3 | 287.6 to 305.2 | met |
-| thd_model, THD on the model (dBc) | at most -40 | -47.4 | -47.1 | -47.1 | met |
-| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.538 | | | met |
-| ipd, power-down current (uA) | at most 10 | | | 2.14 | met |
-| function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.3 | -46.3 | -45.9 | met |
-| function_tt, product sequence THD (dBc) | at most -40 | -47.3 | | | met |
-| startup, bias after a slow ramp over normal enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
-| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -5.4 to 6.0 | | | met (stretch) |
-| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.9 | 19.0 | 19.3 | met (stretch) |
-| model_agreement, model against transistor THD (dB) | at most 3 | 0.04 | | | met |
-| ofdm, tracking error on the model (dB), stretch | at most -30 | -39.0 | -40.0 | -39.3 | met (stretch) |
-| logic_bench, failed checks of the SAR testbench | 0 | 0 | | | met |
-| logic_reset, outputs unknown after reset | 0 | 0 | | | met |
-| flow_violations, routing and antenna | 0 | 0 | | | met |
-| flow_setup, worst setup slack over ss and ff (ns) | at least 0 | 17.22 | | | met |
-| flow_hold, worst hold slack over ss and ff (ns) | at least 0 | 0.101 | | | met |
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 33.3 | 25.8 | 40.2 | extracted core | met |
+| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 33.3 | 25.8 | 40.2 | extracted core | met |
+| pm_035, phase margin at 0.35 V (deg) | at least 50 | 74.8 | 73.8 | 76.1 | extracted core | met |
+| pm_130, phase margin at 1.3 V (deg) | at least 50 | 66.5 | 74.9 | 62.0 | extracted core | met |
+| pm_090, phase margin at 0.9 V (deg) | at least 50 | 63.4 | 66.5 | 61.4 | extracted core | met |
+| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.64 | 0.84 | 0.50 | extracted core | met |
+| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 300.5 | 298.9 | 296.8 | extracted core, RTL | met |
+| iq_trim_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 293.3 to 304.3 | 287.6 to 305.2 | extracted core | met |
+| thd_model, THD on the model (dBc) | at most -40 | -47.4 | -47.1 | -47.1 | model (extracted core) | met |
+| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.538 | | | extracted core | met |
+| ipd, power-down current (uA) | at most 10 | | | 2.14 | extracted core | met |
+| function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.3 | -46.3 | -45.9 | extracted core | met |
+| function_tt, product sequence THD (dBc) | at most -40 | -47.3 | | | extracted core, RTL | met |
+| startup, bias after a slow ramp over normal enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias) | met |
+| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -5.4 to 6.0 | | | extracted core | met (stretch) |
+| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.9 | 19.0 | 19.3 | extracted core | met (stretch) |
+| model_agreement, model against transistor THD (dB) | at most 3 | 0.04 | | | model (extracted core) | met |
+| ofdm, tracking error on the model (dB), stretch | at most -30 | -39.0 | -40.0 | -39.3 | model (extracted core) | met (stretch) |
+| logic_bench, failed checks of the SAR testbench | 0 | 0 | | | RTL | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
+| flow_violations, routing and antenna | 0 | 0 | | | routed SAR | met |
+| flow_setup, worst setup slack over ss and ff (ns) | at least 0 | 17.22 | | | routed SAR | met |
+| flow_hold, worst hold slack over ss and ff (ns) | at least 0 | 0.101 | | | routed SAR | met |
 
 The project adds rows of its own in the same run.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 300.5 | 290.0 | 316.3 | met |
-| iq_hold_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 284.4 to 300.1 | 309.0 to 324.6 | met |
-| iq_step, larger Iq step beside the landing code (%) | at most 4 | 3.34 | 3.06 | 3.37 | met |
-| iq_monotonic, backward Iq steps over 32 codes, 5 samples | 0 | | 0 | | met |
-| crest_gain, dVOUT/dGP at the 1.3 V crest | at least 3 | | 3.77 | | met |
-| wake_mismatch (us) | at most 2 | 0.62 to 0.67 | 0.79 to 0.91 | 0.49 to 0.52 | met |
-| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.11 to -0.01 | -0.67 to -0.26 | 0.15 to 0.34 | met |
+| row | limit | tt | ss_cold | ff_hot | source | status |
+|---|---|---|---|---|---|---|
+| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 300.5 | 290.0 | 316.3 | extracted core | met |
+| iq_hold_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 284.4 to 300.1 | 309.0 to 324.6 | extracted core | met |
+| iq_step, larger Iq step beside the landing code (%) | at most 4 | 3.34 | 3.06 | 3.37 | extracted core | met |
+| iq_monotonic, backward Iq steps over 32 codes, 5 samples | 0 | | 0 | extracted core | | met |
+| crest_gain, dVOUT/dGP at the 1.3 V crest | at least 3 | | 3.77 | extracted core | | met |
+| wake_mismatch (us) | at most 2 | 0.62 to 0.67 | 0.79 to 0.91 | 0.49 to 0.52 | extracted core | met |
+| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.11 to -0.01 | -0.67 to -0.26 | 0.15 to 0.34 | extracted core | met |
 
 Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (20 at ss_cold, 9 at ff_hot) and are met there: 25.6 and 40.7 MHz, at least 59.7 degrees, 0.84 and 0.50 us, -46.3 and -45.8 dBc.
 
