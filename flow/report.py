@@ -1,4 +1,7 @@
-"""Violation and slack figures of the routed SAR, read from the flow's reports and the timing logs."""
+"""Violation and slack figures of the routed SAR, read from the flow's reports and the timing logs.
+
+Violations add the router's DRC markers, the antenna checker's nets, and the slew, capacitance
+and fanout violators that the timer counts at each corner."""
 
 import argparse
 import math
@@ -43,13 +46,31 @@ def antenna_violations(antenna_report, route_log):
     return nets
 
 
-def slacks(timing_log):
+ELECTRICAL = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations")
+
+
+def timing_values(timing_log, keys):
     values = {}
-    for key in ("liberty", "setup_slack_ns", "hold_slack_ns"):
+    for key in keys:
         found = re.findall(rf"^{key} (\S+)\s*$", timing_log, flags=re.M)
         if len(found) != 1:
             raise ReportError(f"{len(found)} lines of {key} in a timing log, expected 1")
         values[key] = found[0]
+    return values
+
+
+def electrical_violations(timing_log):
+    """Slew, capacitance and fanout violators that the timer counts at one corner."""
+    total = 0
+    for key, value in timing_values(timing_log, ELECTRICAL).items():
+        if not re.fullmatch(r"\d+", value):
+            raise ReportError(f"unreadable {key}: {value}")
+        total += int(value)
+    return total
+
+
+def slacks(timing_log):
+    values = timing_values(timing_log, ("liberty", "setup_slack_ns", "hold_slack_ns"))
     try:
         setup, hold = float(values["setup_slack_ns"]), float(values["hold_slack_ns"])
     except ValueError as error:
@@ -79,8 +100,10 @@ def main(argv=None):
 
     try:
         route_log = read(args.route_log)
+        timing_logs = [read(path) for path in args.timing]
         violations = routing_violations(read(args.drc), route_log) + antenna_violations(read(args.antenna), route_log)
-        setup, hold = worst_slacks([read(path) for path in args.timing])
+        violations += sum(electrical_violations(text) for text in timing_logs)
+        setup, hold = worst_slacks(timing_logs)
     except ReportError as error:
         print(f"flow report: {error}")
         return 1

@@ -12,3 +12,6 @@ check_setup -verbose
 puts "liberty [file tail $::env(LIBERTY)]"
 puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"
+puts "max_slew_violations [sta::max_slew_violation_count]"
+puts "max_capacitance_violations [sta::max_capacitance_violation_count]"
+puts "max_fanout_violations [sta::max_fanout_violation_count]"

@@ -31,6 +31,13 @@ def test_violations_add_drc_and_antenna_from_the_last_pass():
     assert report.antenna_violations(text("antenna_one.log"), text("route_dirty.log")) == 1
 
 
+def test_timer_violators_add_to_the_route_count(capsys):
+    for slow, fast in [("sta_electrical.log", "sta_fast.log"), ("sta_fast.log", "sta_electrical.log")]:
+        status, out = run(capsys, "drc_two.rpt", "antenna_one.log", "route_dirty.log", slow, fast)
+        assert status == 0
+        assert out.splitlines()[0] == "violations = 10"
+
+
 def test_worst_slack_in_either_order():
     logs = [text("sta_slow.log"), text("sta_fast.log")]
     assert report.worst_slacks(logs) == (1.5, 0.05)
@@ -60,7 +67,10 @@ def test_unreadable_route_fails(capsys, drc, antenna, route):
     ("sta_garbled.log", "sta_fast.log"),
     ("sta_fast.log", "sta_fast.log"),
     ("sta_slow.log", "sta_missing.log"),
-], ids=["missing_hold", "infinite_slack", "corner_twice", "missing_log"])
+    ("sta_no_fanout.log", "sta_fast.log"),
+    ("sta_slow.log", "sta_slew_garbled.log"),
+], ids=["missing_hold", "infinite_slack", "corner_twice", "missing_log", "missing_fanout_count",
+        "garbled_slew_count"])
 def test_unreadable_timing_fails(capsys, slow, fast):
     status, out = run(capsys, "drc_empty.rpt", "antenna_empty.log", "route_clean.log", slow, fast)
     assert status == 1
