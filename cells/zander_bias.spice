@@ -38,10 +38,12 @@ XMnref nb_drain NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 
 * The beta multiplier's current rises with temperature, which made Iq rise 19 % from 27 to 85 C.
 * The sink adds a current VGS/R that falls with temperature, and the two shares are chosen for a
 * flat Iq at a fixed code rather than a flat sink current. Both shares go as 1/R.
-* NB copy, half of I_U, the rising share
-XMdac dac_drain NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.98 l=1 nf=1 ad=0.284 as=0.284 pd=2.54 ps=2.54
+* The falling share is set a little above flat at tt, because a fast pmos makes Iq rise with
+* temperature and the held code at fs, 85 C and 1.98 V is the highest of every crossing.
+* NB copy, 0.39 I_U, the rising share
+XMdac dac_drain NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.78 l=1 nf=1 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 * NC copy, holds the sink at the reference's drain voltage
-XMdac_cas IDAC NC dac_drain VSS sky130_fd_pr__nfet_01v8 w=0.98 l=0.5 nf=1 ad=0.284 as=0.284 pd=2.54 ps=2.54
+XMdac_cas IDAC NC dac_drain VSS sky130_fd_pr__nfet_01v8 w=0.78 l=0.5 nf=1 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
 
 * falling share
 * PB copy, I_U / 2 for the sense device
@@ -52,8 +54,8 @@ XMct_feed_cas ct_drain PC ct_feed VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1
 XMct_sense ct_drain ct_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 * follower that holds the sense VGS across the resistor and sinks its current from IDAC
 XMct_follow IDAC ct_drain ct_gate VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 104 kOhm at tt, half of I_U through it
-XRct ct_gate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=104
+* 90 kOhm at tt, about 0.58 I_U through it
+XRct ct_gate VSS VSS sky130_fd_pr__res_high_po w=0.35 l=90
 * dominant pole of the sense loop
 XCct ct_drain VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

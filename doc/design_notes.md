@@ -135,6 +135,20 @@ In the first attempt the 7.3 % at ff_hot was mostly the replica switch, which le
 
 With the third setting the worst ratios over 1.62 to 1.98 V are 1.024 (ss, 1.98 V, -20 C) and 1.034 (ff, 1.62 V, 85 C), so the 3 % share of temperature is met at tt and ss and missed by 0.4 % at ff. Iq at code 16 moves -3.6 % and +3.5 % from 1.62 to 1.98 V at 27 C. Iq at code 16 at tt is 300.1 uA. The bias now draws 30.4 uA (25.3 uA before) and the DAC 24.6 uA (31.0 uA before), of which 10 uA is I_AB into the NMOS stack.
 
+## Held code above 330 uA at fs, 85 C, 1.98 V
+
+With the third setting of the shares, the code found at 27 C and 1.8 V and held at fs, 85 C and 1.98 V gave 329.5 uA, and three of the ten fixed-seed mismatch samples passed 330 uA (up to 332.8 uA). The crossings were never held before, because the hold bench ran only at the three locked corners. At fs the same die gave 290.0 uA at -20 C and 1.62 V, and at sf 308.8 and 288.3 uA. The NMOS sense device of the falling share sits at a lower VGS where the NMOS is fast, so there the falling share is the smaller part of the sink and Iq rises most with temperature. The rising share is now 0.39 I_U (XMdac 0.78/1, was 0.98/1) and the falling share's resistor 90 kOhm (was 104 kOhm), which moves about a tenth of the sink from the rising to the falling share.
+
+| setting | fs, 85 C, 1.98 V | sf, 85 C, 1.98 V | fs, -20 C, 1.62 V | sf, -20 C, 1.62 V | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| 3: 0.49 I_U, 104 kOhm | 329.5 | 308.8 | 290.0 | 288.3 | 300.5 | 290.0 | 316.3 |
+| 4: 0.41 I_U, 89 kOhm | 316.0 | 295.4 | 296.7 | 294.1 | 297.6 | 297.8 | 310.4 |
+| 5: 0.39 I_U, 90 kOhm | 319.6 | 293.1 | 304.2 | 294.4 | 295.9 | 306.0 | 307.3 |
+
+Each figure is Iq in uA with the code found at 27 C and 1.8 V held at the named temperature and supply, from `signoff sim` of the hold bench with the drawn core extracted and the other blocks as schematics. Setting 4 found code 15 at tt, so setting 5 takes a little from the rising share to bring code 16 back to the middle at tt. With setting 5 and the ten mismatch samples at each of the four crossings the held Iq is 285.7 to 324.1 uA.
+
+The price is the temperature share at tt and ss. At 1.8 V the held Iq at -20 and 85 C over its value at 27 C is 1.046 and 0.959 at tt, 1.053 and 0.946 at ss_cold's process and resistors, and 1.034 and 0.998 at ff_hot's, against 1.012 and 0.997, 1.019 and 0.982, and 0.999 and 1.032 with setting 3. The spread between the process corners (about 5 % at 85 C) is larger than the 3 % share of the held-trim budget, so no ratio of the two shares meets it at every corner, and the ratio is set for the held-code rows, which carry the specification's window. The supply share is unchanged by the reference: from 1.62 to 1.98 V at 27 C the held Iq moves -3.5 and +3.3 % at tt, -3.4 and +3.2 % at ss_cold's process and -3.6 and +3.5 % at ff_hot's.
+
 ## Iq steps of 5 to 7 % and a DAC running backwards
 
 Iq goes as I_AB to the power 1.5 to 1.8, because the floating pair's current is not scaled, so the first DAC's steps of 3.4 to 4.4 % in I_AB gave 5.2 to 6.9 % in Iq. At ss_cold the codes above 24 also lost current, because the cascoded outputs left saturation (below). The steps are now about half as large. The fixed group went from 22 to 44 units, and the segment references are 62.5, 52.75, 44.5 and 37.5 units, so a step is 1.9 to 2.2 % of I_AB and codes 0 and 31 give 0.71 and 1.37 I_U. Quarter units are four units in series with a cascode of their own. The segment sizes that follow from the unit counts gave joins of 1.3 to 2.6 % in Iq against 3 to 3.7 % within a segment, so the sizes were set from the iqcode bench instead. A fixed group of 49 units gave steps of 2.44 to 3.22 % with the output stage of the third attempt above, but one fast-hot mismatch sample trimmed to code 1, so the range was widened again. Iq now steps 2.69 to 3.61 % at every code and corner and never backwards, and the range is 179 to 470 uA at tt, 158 to 412 uA at ss_cold and 222 to 568 uA at ff_hot.
