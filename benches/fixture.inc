@@ -1,5 +1,5 @@
-* supplies, enable and the envelope DAC around the macro, with the drawn core's VDDO and VOUT
-* metal as series resistors (the extraction holds capacitance only)
+* supplies, enable and the envelope DAC around the macro, with the drawn core's VDDO, VOUT and
+* VSS metal as series resistors (the extraction holds capacitance only)
 .include core_metal.inc
 
 VDD VDD 0 {vdd}
@@ -12,6 +12,7 @@ REN ENS EN 100
 RSRC VINS VIN 1k
 CSRC VIN 0 0.5p
 
-XDUT VDD VDDO 0 EN VIN VFB VOUTM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL IREF CMP zander
+XDUT VDD VDDO VSSM EN VIN VFB VOUTM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL IREF CMP zander
 RMOUT VOUTM VOUT {r_vout_metal}
+RMSS VSSM 0 {r_vss_metal}
 CCMP CMP 0 50f

@@ -42,15 +42,15 @@ XMCN CD SD VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.6 ps=6.6
 * 15 uA at gm/ID 10, tables
 XMCD CD CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=2 ad=5.22 as=5.22 pd=37.2 ps=37.2
 * returns half the nmos tail to each side, so the branch current holds over the common mode
-XMC1 FL CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=3 ad=10.4 as=10.4 pd=74 ps=74
+XMC1 FL CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
 * matched to XMC1
-XMC2 FR CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=3 ad=10.4 as=10.4 pd=74 ps=74
+XMC2 FR CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
 
 * summing stage, top
 * 30 uA branch current, three PB units
-XMS1 FL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=3 ad=10.4 as=10.4 pd=74 ps=74
+XMS1 FL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
 * matched to XMS1
-XMS2 FR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=3 ad=10.4 as=10.4 pd=74 ps=74
+XMS2 FR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
 * cascode at half the density of the PC reference, so the sources above keep their margin
 XMK1 LT PC FL VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=12 ad=41.8 as=41.8 pd=295 ps=295
 * matched to XMK1

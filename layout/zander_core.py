@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Device sizes are read from cells/zander_input.spice and cells/zander_classab.spice by
-instance name, so a resize there needs no edit here; a new device needs a place in floorplan()."""
-
 import math
 import pathlib
 import re
@@ -23,7 +20,7 @@ LAYERS = {
 TEXTS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
 
 # sheet resistance (ohm/sq) and resistance of one cut (ohm), as in the kit's Magic extraction rules
-SHEET = {"m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
+SHEET = {"poly": 48.2, "m1": 0.125, "m2": 0.125, "m3": 0.047, "m4": 0.047, "m5": 0.029}
 CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
 
 # finger array geometry
@@ -38,8 +35,11 @@ STRAP_WIDTH = 0.32
 STRAP_SPACE = 0.3
 SLOT = 0.8
 ARRAY_GAP = 1.2
+GROUP_GAP = 4.0
+ROW_GAP = 4.0
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
+COLUMN_WIDTH = 0.26
 
 
 def snap(value):
@@ -71,15 +71,16 @@ class Drawing:
     def __init__(self):
         self.shapes = []
         self.labels = []
+        self.dy = 0.0
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
+        y0, y1 = sorted((snap(y0 + self.dy), snap(y1 + self.dy)))
         if x1 > x0 and y1 > y0:
             self.shapes.append((layer, x0, y0, x1, y1))
 
     def label(self, layer, text, x, y):
-        self.labels.append((layer, text, snap(x), snap(y)))
+        self.labels.append((layer, text, snap(x), snap(y + self.dy)))
 
     def cuts(self, layer, x0, y0, x1, y1, size, space, margin):
         """An array of square cuts centred in a box, at least margin from its edges."""
@@ -109,21 +110,74 @@ class Drawing:
         self.rect("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.rect("m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    def write(self, path, name):
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        cell = library.new_cell(name)
-        for layer, x0, y0, x1, y1 in self.shapes:
-            number, datatype = LAYERS[layer]
-            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-        for layer, text, x, y in self.labels:
-            number, datatype = TEXTS[layer]
-            cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
-        path.parent.mkdir(parents=True, exist_ok=True)
-        library.write_gds(path)
+    def top(self, since=0):
+        return max(shape[4] for shape in self.shapes[since:])
 
     def extent(self):
         return (min(s[1] for s in self.shapes), min(s[2] for s in self.shapes),
                 max(s[3] for s in self.shapes), max(s[4] for s in self.shapes))
+
+    def write(self, path, name):
+        """Writes the cell with its lower left corner at the origin."""
+        dx, dy = -self.extent()[0], -self.extent()[1]
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        cell = library.new_cell(name)
+        for layer, x0, y0, x1, y1 in self.shapes:
+            number, datatype = LAYERS[layer]
+            cell.add(gdstk.rectangle((snap(x0 + dx), snap(y0 + dy)), (snap(x1 + dx), snap(y1 + dy)),
+                                     layer=number, datatype=datatype))
+        for layer, text, x, y in self.labels:
+            number, datatype = TEXTS[layer]
+            cell.add(gdstk.Label(text, (snap(x + dx), snap(y + dy)), layer=number, texttype=datatype))
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(path)
+
+
+def stack_to_m5(d, x, y, half):
+    """Vias from metal1 up to metal5 at (x, y) under a metal5 plate."""
+    d.via1(x, y)
+    d.via2(x, y)
+    d.via3(x, y)
+    d.rect("m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    d.rect("m4", x - half, y - half, x + half, y + half)
+    d.rect("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+# taps
+
+def tap_column(d, well, x, height):
+    """A tap column from the tap row up to height, tied on metal1 to the rail."""
+    implant = {"n": "nsdm", "p": "psdm"}[well]
+    d.rect("tap", x - 0.15, TAP_Y[0], x + 0.15, height)
+    d.rect(implant, x - 0.275, TAP_Y[0], x + 0.275, height + 0.125)
+    yl = TAP_Y[1] + 0.1
+    while yl + 0.17 <= height - 0.13:
+        d.rect("licon", x - 0.085, yl, x + 0.085, yl + 0.17)
+        yl += 0.34
+    li_top = yl - 0.34 + 0.25
+    d.rect("li", x - 0.085, TAP_Y[0], x + 0.085, li_top)
+    ym = TAP_Y[1] + 0.1
+    while ym + 0.17 <= li_top:
+        d.rect("mcon", x - 0.085, ym, x + 0.085, ym + 0.17)
+        ym += 0.36
+    d.rect("m1", x - 0.115, TAP_Y[0], x + 0.115, ym - 0.36 + 0.23)
+
+
+def tap_rail(d, well, start, end):
+    """The tap row and its metal1 rail under a group, from start to end."""
+    implant = {"n": "nsdm", "p": "psdm"}[well]
+    yc = (TAP_Y[0] + TAP_Y[1]) / 2
+    d.rect("tap", start, TAP_Y[0], end, TAP_Y[1])
+    d.rect(implant, start - 0.875, TAP_Y[0] - 0.125, end + 0.875, TAP_Y[1] + 0.125)
+    d.rect("li", start, yc - 0.085, end, yc + 0.085)
+    for i in range(int((end - start - 0.3) // 0.34)):
+        xl = start + 0.15 + i * 0.34
+        d.rect("licon", xl, yc - 0.085, xl + 0.17, yc + 0.085)
+    for i in range(int((end - start - 0.3) // 0.36)):
+        xm = start + 0.15 + i * 0.36
+        d.rect("mcon", xm, yc - 0.085, xm + 0.17, yc + 0.085)
+    d.rect("m1", start - 0.75, RAIL_Y[0], end + 0.75, RAIL_Y[1])
+    d.rect("tap", start - 0.75, TAP_Y[0], end + 0.75, TAP_Y[1])
 
 
 # finger arrays
@@ -397,8 +451,8 @@ def run_of(m, count, start_with_source=True):
 
 
 class Cells:
-    def __init__(self):
-        self.devices = read_cells("zander_input", "zander_classab")
+    def __init__(self, *names):
+        self.devices = read_cells(*names)
 
     def mos(self, name):
         device = self.devices[name]
@@ -443,44 +497,69 @@ class Cells:
         islands = with_dummies(islands, a["b"])
         return Array(f"{a['name']}_{b['name']}", a["channel"], a["lvt"], islands, a["b"], **options)
 
-    def output(self, main, replica):
-        """MPO with MPR's drain-sharing finger pairs spread evenly among its own.
+    def output(self, main, replica, segment=20.0):
+        """MPO with MPR's drain-sharing finger pairs among its own, placed as a mirror image about
+        the array's centre, in an odd number of segments between tap columns.
 
-        An odd finger of either device goes to an end, with its drain on the array's edge.
+        A finger left over by an odd count sits on an island of its own at the centre.
         """
         o, r = self.mos(main), self.mos(replica)
         assert o["finger"] == r["finger"] and o["l"] == r["l"] and o["s"] == r["s"] and o["g"] == r["g"]
         pairs_o, pairs_r = o["nf"] // 2, r["nf"] // 2
-        total = pairs_o + pairs_r
-        owners = []
+
+        # left half, replica pairs spread evenly, then the mirror image
+        half_o, half_r = pairs_o // 2, pairs_r // 2
+        left = []
         placed = 0
-        for k in range(total):
-            # replica pair k sits where the running share of replica pairs first reaches the next unit
-            if placed < pairs_r and (k + 0.5) * pairs_r / total >= placed + 0.5:
-                owners.append(r)
+        for k in range(half_o + half_r):
+            if placed < half_r and (k + 0.5) * half_r / (half_o + half_r) >= placed + 0.5:
+                left.append(r)
                 placed += 1
             else:
-                owners.append(o)
+                left.append(o)
+        middle = [o] * (pairs_o % 2) + [r] * (pairs_r % 2)
+        owners = left + middle + left[::-1]
         units = [[Finger(w["g"], w["s"], w["d"], w["name"], w["l"], w["finger"]),
                   Finger(w["g"], w["d"], w["s"], w["name"], w["l"], w["finger"])] for w in owners]
-        if r["nf"] % 2:
-            units[0].insert(0, Finger(r["g"], r["d"], r["s"], r["name"], r["l"], r["finger"]))
-        if o["nf"] % 2:
-            units[-1].append(Finger(o["g"], o["s"], o["d"], o["name"], o["l"], o["finger"]))
-        self.output_order = ("r" if r["nf"] % 2 else "") + "".join("R" if w is r else "O" for w in owners) \
-            + ("o" if o["nf"] % 2 else "")
-        # segments of about 20 um between tap columns, each with its own dummies
-        pitch = o["l"] + 0.29
-        count = max(1, round(sum(len(u) for u in units) * pitch / 20.0))
+        singles = [[Finger(w["g"], w["s"], w["d"], w["name"], w["l"], w["finger"])]
+                   for w in (o, r) if w["nf"] % 2]
+
+        # segments of about 20 um, an odd count so that one of them holds the centre
+        pitch = o["l"] + END_COLUMN
+        count = max(1, round((o["nf"] + r["nf"]) * pitch / segment))
+        count += 1 - count % 2
+        per_segment = (len(units) + len(singles)) / count
+        inner = max(0, min(len(left), round((per_segment - len(middle) - len(singles)) / 2)))
+        outer = len(left) - inner
+        sides = count // 2
+        bounds = [round(outer * k / sides) for k in range(sides + 1)] if sides else [0]
+        lefts = [units[bounds[k]:bounds[k + 1]] for k in range(sides)]
+        rights = [units[len(units) - bounds[k + 1]:len(units) - bounds[k]] for k in reversed(range(sides))]
+        centre_left = units[outer:len(left) + len(middle)]
+        centre_right = units[len(units) - len(left):len(units) - outer]
+
+        def flat(group):
+            return [finger for unit in group for finger in unit]
+
+        segments = [[flat(group)] for group in lefts]
+        segments.append([island for island in [flat(centre_left)] + singles + [flat(centre_right)] if island])
+        segments += [[flat(group)] for group in rights]
         islands, tap_after = [], []
-        for k in range(count):
-            segment = [f for unit in units[k * len(units) // count:(k + 1) * len(units) // count] for f in unit]
-            islands += with_dummies([segment], o["b"])
+        for segment_islands in segments:
+            islands += with_dummies(segment_islands, o["b"])
             tap_after.append(len(islands) - 1)
+        self.output_order = " | ".join(
+            " ".join("".join("R" if f.device == r["name"] else "O" for f in island[::2]) if len(island) > 1
+                     else ("r" if island[0].device == r["name"] else "o")
+                     for island in segment_islands)
+            for segment_islands in segments)
         return Array(f"{main}_{replica}", "p", o["lvt"], islands, o["b"],
                      straps=[r["d"], o["s"], o["d"]], strap_widths={o["s"]: 6.0, o["d"]: 6.0},
                      strap_spaces={o["s"]: 0.1, o["d"]: 1.4}, pins=[r["d"], o["g"] + "/gate"],
                      lead=2.0, top_tap=True, tap_after=tap_after[:-1])
+
+    def resistors(self, chains, segment=13.5):
+        return Resistors(self.devices, chains, segment)
 
 
 # resistor string
@@ -501,10 +580,12 @@ class Resistors:
                 count = max(1, math.ceil(device["l"] / segment - 1e-9))
                 parts.append((name, device["nets"][0], device["nets"][1], device["l"] / count, count, device["w"]))
             self.chains.append(parts)
+        self.name = "_".join(name for chain in chains for name in chain)
         self.body = max(part[3] for parts in self.chains for part in parts)
         self.footprint = 2.0 + sum(part[4] * (part[5] + self.SPACE) for parts in self.chains for part in parts) \
             + 1.0 * (len(self.chains) - 1)
-        self.bottom = 0.0
+        self.bottom = 0.3 + self.HEAD
+        self.top = self.bottom + self.body + self.HEAD
 
     def draw(self, d, x0):
         pins = []
@@ -569,161 +650,171 @@ def draw_mim(d, x0, y0, width, length):
     return (x0 + 0.1, y0 + 0.1, x0 + width - 0.1, y0 + length - 0.1)
 
 
-# floorplan
-
-def floorplan(cells):
-    """Groups of the row, left to right: (well, rail net, arrays)."""
-    n_group = [
-        cells.single("XMRE"), cells.single("XMRD"),
-        cells.single("XMSD"), cells.single("XMTN"), cells.single("XMCN"),
-        cells.matched("XMN1", "XMN2", "source"),
-        cells.matched("XMB1", "XMB2", "source"),
-        cells.matched("XMD1", "XMD2", "apart"),
-        cells.single("XMBN"),
-        cells.matched("XMSN1", "XMSN2", "stack"),
-        cells.single("XMFG"), cells.single("XMXN"), cells.single("XMXO"),
-        cells.single("XMIN"), cells.single("XMCIN"), cells.single("XMEIN"),
-        cells.single("XMRS"), cells.single("XMRS2"),
-        cells.single("XMNO", dummies=True),
-    ]
-    p_group = [
-        cells.single("XMTP"),
-        cells.matched("XMP1", "XMP2", "source"),
-        cells.single("XMSW"),
-        cells.single("XMCD"),
-        cells.matched("XMC1", "XMC2", "source"),
-        cells.matched("XMS1", "XMS2", "source"),
-        cells.matched("XMK1", "XMK2", "apart"),
-        cells.single("XMBP"),
-        cells.matched("XMSP1", "XMSP2", "stack"),
-        cells.single("XMXP"), cells.single("XMIP"), cells.single("XMDN"), cells.single("XMCIP"),
-        cells.single("XMEIP"), cells.single("XMRC1"), cells.single("XMRC2"),
-        cells.single("XMRSP"), cells.single("XMRSP2"),
-    ]
-    o_group = [cells.single("XMDP"), cells.output("XMPO", "XMPR")]
-    return [("p", "VSS", n_group), ("n", "VDD", p_group), ("n", "VDDO", o_group)]
+def mim_tabs(d, box, x_top, x_bottom=None):
+    """Pins above a MIM: the top plate rises on metal4 to a via3 at x_top, the bottom plate on
+    metal3 at x_bottom. Returns their (x, y), each on metal3."""
+    # the via3 keeps 1.34 um of any other metal3 from the capacitor
+    x0, y0, x1, y1 = box
+    y_top = y1 + 1.6
+    d.rect("m4", x_top - 0.3, y1 - 0.3, x_top + 0.3, y_top + 0.2)
+    d.via3(x_top, y_top)
+    pins = [(x_top, y_top)]
+    if x_bottom is not None:
+        pins.append((x_bottom, y1 + 0.14))
+    return pins
 
 
-RESISTOR_CHAINS = [["XRR1", "XRR2"], ["XRFL"]]
+# rows
 
-# metal4 tracks from the bottom up; the last five reach over the output stage to its plates
-TRACKS = [
-    "VDD", "EN", "ENB", "PRE", "PREB", "INP", "INN", "NB", "PB", "NC", "PC",
-    "TP", "TN", "SD", "VRD", "VRE", "BR", "BL", "FR", "FL", "CD", "LT", "LB",
-    "VOUT", "VSS", "VREF",
-    "P1", "N1", "FG", "IABP", "IABN", "CAL", "CALB", "RM", "RC", "IREP", "RD",
-    "GN", "GP",
-]
-WIDE = {"VSS": 1.2, "VDD": 1.2, "VOUT": 1.6}
-PORTS = ["VDD", "VDDO", "VSS", "EN", "PRE", "INP", "INN", "NB", "PB", "NC", "PC", "VOUT",
-         "IABP", "IABN", "CAL", "IREP"]
-
-
-def main():
-    cells = Cells()
-    d = Drawing()
-    pins = []
-
-    # resistor chains at the left
-    resistors = Resistors(cells.devices, RESISTOR_CHAINS, 13.5)
-    resistors.bottom = 0.3 + Resistors.HEAD
-    x = 1.0
-    pins += resistors.draw(d, x)
-    x += resistors.footprint + 2.0
-
-    # the row of finger arrays, each group on its own tap rail
-    groups = floorplan(cells)
-    placed = {}
-    strap_top = 0.0
+def draw_row(d, groups, base, x=0.0, stacked=()):
+    """Draws groups (well, rail, items) left to right from x, with the diffusion's lower edge at
+    base. A group with no well holds resistors. Rails in stacked get no pins of their own.
+    Returns the pins, the items with their left edges, and each group's span."""
+    d.dy = base
+    pins, placed, spans = [], {}, []
     yc = (TAP_Y[0] + TAP_Y[1]) / 2
-    tap_layer = {"n": "nsdm", "p": "psdm"}
-    for well, rail, arrays in groups:
-        start = x
-        gaps = []
-        height = max(a.width for a in arrays)
-        for array in arrays:
-            assert array.rail == rail, (array.name, array.rail, rail)
-            if array is not arrays[0]:
+    for well, rail, items in groups:
+        start, gaps = x, []
+        for item in items:
+            if item is not items[0]:
                 gaps.append(x - ARRAY_GAP / 2)
-            pins += array.draw(d, x)
-            placed[array.name] = (array, x)
-            if rail != "VDDO":
-                strap_top = max(strap_top, array.strap_top)
-            x += array.footprint + ARRAY_GAP
+            pins += item.draw(d, x)
+            placed[item.name] = (item, x)
+            x += item.footprint + ARRAY_GAP
         end = x - ARRAY_GAP
+        if well:
+            # a tap column in every gap and at both ends keeps each diffusion within reach of a tap
+            height = max(item.width for item in items)
+            for xt in gaps + [start - 0.6, end + 0.6]:
+                tap_column(d, well, xt, height)
+            tap_rail(d, well, start, end)
+            if well == "n":
+                top = max(item.top if item.top_tap else item.width for item in items) + 0.4
+                d.rect("nwell", start - 1.0, TAP_Y[0] - 0.4, end + 1.0, top)
+            if rail not in stacked:
+                for xr in [start - 0.6, end + 0.6] + gaps:
+                    d.via1(xr, yc)
+                    pins.append((rail, xr, yc, "m2"))
+        spans.append((start, end, gaps))
+        x = end + GROUP_GAP
+    d.dy = 0.0
+    return [(net, px, py + base, layer) for net, px, py, layer in pins], placed, spans
 
-        # a tap column in every gap and at both ends keeps each diffusion within reach of a tap
-        for xt in gaps + [start - 0.6, end + 0.6]:
-            d.rect("tap", xt - 0.15, TAP_Y[0], xt + 0.15, height)
-            d.rect(tap_layer[well], xt - 0.275, TAP_Y[0], xt + 0.275, height + 0.125)
-            yl = TAP_Y[1] + 0.1
-            while yl + 0.17 <= height - 0.13:
-                d.rect("licon", xt - 0.085, yl, xt + 0.085, yl + 0.17)
-                yl += 0.34
-            li_top = yl - 0.34 + 0.25
-            d.rect("li", xt - 0.085, TAP_Y[0], xt + 0.085, li_top)
-            ym = TAP_Y[1] + 0.1
-            while ym + 0.17 <= li_top:
-                d.rect("mcon", xt - 0.085, ym, xt + 0.085, ym + 0.17)
-                ym += 0.36
-            d.rect("m1", xt - 0.115, TAP_Y[0], xt + 0.115, ym - 0.36 + 0.23)
 
-        # tap row and rail under the group
-        d.rect("tap", start, TAP_Y[0], end, TAP_Y[1])
-        d.rect(tap_layer[well], start - 0.875, TAP_Y[0] - 0.125, end + 0.875, TAP_Y[1] + 0.125)
-        d.rect("li", start, yc - 0.085, end, yc + 0.085)
-        for i in range(int((end - start - 0.3) // 0.34)):
-            xl = start + 0.15 + i * 0.34
-            d.rect("licon", xl, yc - 0.085, xl + 0.17, yc + 0.085)
-        for i in range(int((end - start - 0.3) // 0.36)):
-            xm = start + 0.15 + i * 0.36
-            d.rect("mcon", xm, yc - 0.085, xm + 0.17, yc + 0.085)
-        d.rect("m1", start - 0.75, RAIL_Y[0], end + 0.75, RAIL_Y[1])
-        d.rect("tap", start - 0.75, TAP_Y[0], end + 0.75, TAP_Y[1])
-        if well == "n":
-            top = max(a.top if a.top_tap else a.width for a in arrays) + 0.4
-            d.rect("nwell", start - 1.0, TAP_Y[0] - 0.4, end + 1.0, top)
-        if rail == "VDDO":
-            o_start, o_end, o_gaps = start, end, gaps
-        else:
-            for xr in [start - 0.6, end + 0.6] + gaps:
-                d.via1(xr, yc)
-                pins.append((rail, xr, yc, "m2"))
-        x += 4.0 - ARRAY_GAP
+class Router:
+    """Metal4 tracks above each row, metal3 risers from the pins, and a metal3 spine a net at
+    the left edge that joins a net's tracks in several rows."""
 
-    for name, (array, _) in placed.items():
-        devices = []
-        for island in array.islands:
-            for finger in island:
-                if finger.device and finger.device not in devices:
-                    devices.append(finger.device)
-        if len(devices) == 2:
-            order = " ".join("".join("AB"[devices.index(f.device)] if f.device else "d" for f in island)
-                             for island in array.islands)
-            print(f"{name}: A = {devices[0]}, B = {devices[1]}: {order}")
+    def __init__(self, d, spines):
+        self.d = d
+        self.spines = spines
+        self.spine_x = {net: -3.0 - i * TRACK_PITCH for i, net in enumerate(spines or [])}
+        self.spine_y = {}
+        self.risers = []
+        self.rows = []
 
-    output, output_left = placed["XMPO_XMPR"]
-    print("output stage order (O = MPO pair, R = MPR pair, o and r single fingers):", cells.output_order)
-    ox = output_left + output.pad_left
-    columns = (ox - 0.2, ox + output.diff_width + 0.2)
-    vddo_strap, vout_strap = output.strap_y["VDDO"], output.strap_y["VOUT"]
+    def band(self, pins, y):
+        d = self.d
+        nets = {}
+        for net, px, py, layer in pins:
+            nets.setdefault(net, []).append((px, py, layer))
+        self.rows.append(set(nets))
+        for net in sorted(nets, key=lambda n: min(p[0] for p in nets[n])):
+            spined = net in self.spine_x
+            if not spined and len(nets[net]) < 2:
+                if self.spines is None:
+                    continue
+                print(f"warning: {net} has one pin and no other row")
+                continue
+            width = WIDE.get(net, TRACK_WIDTH)
+            ty = y + width / 2
+            y += width + TRACK_PITCH - TRACK_WIDTH
+            xs = [px for px, _, _ in nets[net]]
+            low = (self.spine_x[net] if spined else min(xs)) - 0.2
+            d.rect("m4", low, ty - width / 2, max(xs) + 0.2, ty + width / 2)
+            for px, py, layer in nets[net]:
+                if layer == "m2":
+                    d.via2(px, py)
+                d.rect("m3", px - 0.2, min(py, ty) - 0.2, px + 0.2, max(py, ty) + 0.2)
+                d.via3(px, ty)
+                self.risers.append((net, px, min(py, ty), max(py, ty)))
+            if spined:
+                d.via3(self.spine_x[net], ty)
+                self.spine_y.setdefault(net, []).append(ty)
+        return y
+
+    def finish(self, top):
+        clashes = [(a, b) for i, a in enumerate(self.risers) for b in self.risers[i + 1:]
+                   if a[0] != b[0] and abs(a[1] - b[1]) < 0.7 and min(a[3], b[3]) > max(a[2], b[2]) - 0.7]
+        assert not clashes, clashes[:5]
+        for net, x in self.spine_x.items():
+            ys = self.spine_y.get(net, [top - 2.0])
+            high = top if net in PORTS and net not in EDGE_PORTS else max(ys) + 0.2
+            self.d.rect("m3", x - 0.2, min(ys) - 0.2, x + 0.2, high)
+            if net in PORTS and net not in EDGE_PORTS:
+                self.d.label("m3", net, x, high - 0.3)
+
+
+# output stage
+
+def output_row(cells):
+    stage = cells.output("XMPO", "XMPR")
+    # MNO's source and drain straps share its fingers' height, so that the column metal stays short;
+    # its drain's upper metal reaches up to MPO's drain strap, level with it
+    mno = cells.mos("XMNO")
+    # metal wider than 3 um needs 0.4 um of space
+    half = snap((mno["finger"] - STRAP_Y0 - 0.4) / 2)
+    sink = cells.single("XMNO", dummies=True, straps=[mno["s"], mno["d"]],
+                        strap_widths={mno["s"]: half, mno["d"]: half}, strap_spaces={mno["d"]: 0.4 - STRAP_SPACE},
+                        pins=[mno["g"] + "/gate"], lead=2.0)
+    return stage, sink, [("n", "VDDO", [cells.single("XMDP"), stage]), ("p", "VSS", [sink])]
+
+
+def upper_metal(d, span, y0, y1, layers):
+    """Metal over a metal2 strap between x span, with every via up to the highest layer."""
+    cuts = {}
+    for layer in layers:
+        d.rect(layer, span[0], y0, span[1], y1)
+    if "m3" in layers:
+        cuts["via2"] = d.cuts("via2", span[0], y0, span[1], y1, 0.2, 0.2, 0.1)
+        cuts["via3"] = d.cuts("via3", span[0], y0, span[1], y1, 0.2, 0.2, 0.1)
+    if "m5" in layers:
+        cuts["via4"] = d.cuts("via4", span[0], y0, span[1], y1, 0.8, 0.8, 0.32)
+    return cuts
+
+
+def draw_output(d, cells, stage, sink, placed, spans, pins):
+    """Output straps, VDDO plate, the bridge from MPO's drain strap to MNO's and the capacitors.
+    Returns the row's pins and the geometry of the load current's metal."""
+    (o_start, o_end, o_gaps), _ = spans
+    ox = placed[stage.name][1] + stage.pad_left
+    sx = placed[sink.name][1] + sink.pad_left
+    columns = (ox - 0.2, ox + stage.diff_width + 0.2)
+    sink_columns = (sx - 0.2, sx + sink.diff_width + 0.2)
+    source, drain = stage.strap_y["VDDO"], stage.strap_y["VOUT"]
+    sink_source, sink_drain = sink.strap_y["VSS"], sink.strap_y["VOUT"]
     bottom = RAIL_Y[0] - 0.6
-    block_right = output_left + output.footprint + 1.0
+    yc = (TAP_Y[0] + TAP_Y[1]) / 2
+    up = ("m3", "m4", "m5")
 
-    # output straps: metal2 to metal5 over the finger columns
-    strap_cuts = {}
-    for net, (y0, y1) in (("VDDO", vddo_strap), ("VOUT", vout_strap)):
-        d.rect("m3", columns[0], y0, columns[1], y1)
-        d.rect("m4", columns[0], y0, columns[1], y1)
-        d.rect("m5", columns[0], y0, columns[1], y1)
-        strap_cuts[net] = {
-            "via2": d.cuts("via2", columns[0], y0, columns[1], y1, 0.2, 0.2, 0.1),
-            "via3": d.cuts("via3", columns[0], y0, columns[1], y1, 0.2, 0.2, 0.1),
-            "via4": d.cuts("via4", columns[0], y0, columns[1], y1, 0.8, 0.8, 0.32),
-        }
+    # straps of metal2 to metal5 over MPO's columns; MNO's source keeps off metal5 for its spacing
+    # to the drain's metal5 above
+    sink_top = (sink_drain[0], drain[1])
+    cuts = {
+        "stage_vddo": upper_metal(d, columns, *source, up),
+        "stage_vout": upper_metal(d, columns, *drain, up),
+        "sink_vss": upper_metal(d, sink_columns, *sink_source, ("m3", "m4")),
+        "sink_vout": upper_metal(d, sink_columns, *sink_drain, ("m3",)),
+    }
+    cuts["sink_vout"]["via3"] = d.cuts("via3", sink_columns[0], sink_drain[0], sink_columns[1], sink_drain[1],
+                                       0.2, 0.2, 0.1)
+    cuts["sink_vout"]["via4"] = d.cuts("via4", sink_columns[0], sink_top[0], sink_columns[1], sink_top[1],
+                                       0.8, 0.8, 0.32)
+    for layer in ("m4", "m5"):
+        d.rect(layer, sink_columns[0], sink_top[0], sink_columns[1], sink_top[1])
 
     # VDDO: one metal5 plate from the lower edge over the output group
-    d.rect("m5", o_start - 1.6, bottom, o_end + 1.6, vddo_strap[1])
+    d.rect("m5", o_start - 1.6, bottom, o_end + 1.6, source[1])
     for xs in [o_start - 0.6, o_end + 0.6] + o_gaps:
         stack_to_m5(d, xs, yc, 0.6)
     for net, px, py, layer in list(pins):
@@ -736,153 +827,299 @@ def main():
             d.rect("via4", px - 0.4, py - 0.4, px + 0.4, py + 0.4)
     d.label("m5", "VDDO", (columns[0] + columns[1]) / 2, bottom + 0.5)
 
-    # VOUT: the strap's metal5 runs on to the right edge
-    d.rect("m5", columns[1], vout_strap[0], block_right, vout_strap[1])
-    d.label("m5", "VOUT", block_right - 0.5, (vout_strap[0] + vout_strap[1]) / 2)
+    # VOUT: metal4 and metal5 on from MPO's drain strap to MNO's; metal3 stays clear of the risers between
+    d.rect("m4", columns[1], drain[0], sink_columns[0], drain[1])
+    d.rect("m5", columns[1], drain[0], sink_columns[0], drain[1])
 
-    # capacitors over the output stage in steps of height, each reached by its track from the left
-    plate = vout_strap[1] + 1.0
-    caps = []
-    for name in ("XCR", "XCCN", "XCCP"):
+    # capacitors over MPO's upper fingers, the Miller pair on the drain strap's metal3
+    xc = columns[0] + 2.0
+    for name in ("XCCP", "XCCN", "XCR"):
         device = cells.devices[name]
-        lower = device["nets"][1]
-        base = plate if lower == "VOUT" else plate + 0.6
-        caps.append((base + device["l"], name, device))
-    caps.sort()
-    xc = ox + 2.0
-    boxes = {}
-    previous = 0.0
-    for _, name, device in caps:
-        lower = device["nets"][1]
-        base = plate if lower == "VOUT" else plate + 0.6
-        # each step leaves room for the next plate's track above the one before
-        base = max(base, previous + 2.0 - device["l"])
-        previous = base + device["l"]
-        boxes[name] = (xc, base, xc + device["w"], base + device["l"])
+        upper, lower = device["nets"]
+        # a capacitor keeps 1.34 um from metal3 of another net
+        base = drain[1] + (1.0 if lower == "VOUT" else 1.5)
+        box = (xc, base, xc + device["w"], base + device["l"])
         draw_mim(d, xc, base, device["w"], device["l"])
         if lower == "VOUT":
-            d.rect("m3", xc - 0.14, vout_strap[1] - 0.5, xc + device["w"] + 0.14, base)
+            d.rect("m3", xc - 0.14, drain[1] - 0.5, xc + device["w"] + 0.14, base)
+        middle = xc + device["w"] / 2
+        tabs = mim_tabs(d, box, middle - 1.0, middle + 1.0)
+        pins.append((upper, *tabs[0], "m3"))
+        pins.append((lower, *tabs[1], "m3"))
         xc += device["w"] + 3.0
     assert xc - 3.0 < columns[1]
+    return pins, {"columns": columns, "sink_columns": sink_columns, "bottom": bottom, "cuts": cuts,
+                  "source": source, "drain": drain, "sink_source": sink_source, "sink_drain": sink_drain,
+                  "sink_top": sink_top}
 
-    # tracks, each net's no lower than its plate needs
-    lowest = {"VOUT": vout_strap[1] + 1.0}
-    highest = {}
-    for name, (x0, y0, x1, y1) in boxes.items():
-        upper, lower = cells.devices[name]["nets"]
-        lowest[upper], highest[upper] = y0 + 0.6, y1 - 0.6
-        if lower != "VOUT":
-            lowest[lower], highest[lower] = y0 + 0.6, y1 - 0.6
-    order = [name for _, name, _ in caps]
-    for before, after in zip(order, order[1:]):
-        upper = cells.devices[after]["nets"][0]
-        lowest[upper] = max(lowest[upper], boxes[before][3] + 0.8)
-    y = strap_top + 1.0
-    track_y = {}
-    for net in TRACKS:
-        width = WIDE.get(net, TRACK_WIDTH)
-        y = max(y, lowest.get(net, y) - width / 2)
-        track_y[net] = y + width / 2
-        assert track_y[net] <= highest.get(net, track_y[net]), (net, track_y[net], highest[net])
-        y += width + TRACK_PITCH - TRACK_WIDTH
-    tracks_top = y
-    block_top = max([tracks_top] + [box[3] for box in boxes.values()]) + 1.0
 
-    # the VOUT track meets the output strap's metal5 at the stage's left end
-    d.rect("m5", ox - 1.2, vout_strap[0], ox + 1.0, track_y["VOUT"] + 0.8)
-    d.rect("via4", ox - 0.8, track_y["VOUT"] - 0.4, ox, track_y["VOUT"] + 0.4)
-    # the lower plate of the reference capacitor reaches back to the VSS track on metal3
-    cr = boxes["XCR"]
-    xv = cr[0] - 1.2
-    d.via3(xv, track_y["VSS"])
-    d.rect("m3", xv - 0.2, track_y["VSS"] - 0.2, cr[0], track_y["VSS"] + 0.2)
+def draw_exits(d, geometry, right):
+    """VOUT and VSS leave MNO's straps for the right edge, where they are labelled."""
+    sink_columns, top, source = geometry["sink_columns"], geometry["sink_top"], geometry["sink_source"]
+    for layer in ("m4", "m5"):
+        d.rect(layer, sink_columns[1], top[0], right, top[1])
+    for layer in ("m3", "m4"):
+        d.rect(layer, sink_columns[1], source[0], right, source[1])
+    d.label("m5", "VOUT", right - 0.8, (top[0] + top[1]) / 2)
+    d.label("m4", "VSS", right - 0.8, (source[0] + source[1]) / 2)
 
-    # risers from each pin to its track
-    nets = {}
-    for net, px, py, layer in pins:
-        nets.setdefault(net, []).append((px, py))
-    missing = set(nets) - set(TRACKS)
-    assert not missing, missing
-    risers = []
-    for net, places in nets.items():
-        if len(places) == 1 and net not in PORTS:
-            continue
-        ty = track_y[net]
-        for px, py in places:
-            d.via2(px, py)
-            d.rect("m3", px - 0.2, py - 0.2, px + 0.2, ty + 0.2)
-            d.via3(px, ty)
-            risers.append((net, px, min(py, ty), max(py, ty)))
-    clashes = [(a, b) for i, a in enumerate(risers) for b in risers[i + 1:]
-               if a[0] != b[0] and abs(a[1] - b[1]) < 0.7 and min(a[3], b[3]) > max(a[2], b[2]) - 0.7]
-    assert not clashes, clashes[:5]
 
-    # tracks
-    ends = {
-        "GP": boxes["XCCP"][0] + 0.5, "GN": boxes["XCCN"][0] + 0.5, "VREF": boxes["XCR"][0] + 0.5,
-        "VSS": xv + 0.2, "VOUT": ox + 0.2,
-    }
-    for net in TRACKS:
-        if net not in PORTS and len(nets.get(net, [])) < 2:
-            continue
-        width = WIDE.get(net, TRACK_WIDTH)
+# resistance of the drawn metal
+
+def parallel(*values):
+    return 1 / sum(1 / value for value in values)
+
+
+def sheet(layers):
+    return parallel(*(SHEET[layer] for layer in layers))
+
+
+def column_arm(height, y0, y1):
+    """Metal1 of one source or drain column, from contacts spread evenly over a finger of the
+    given height to a strap over y0..y1 (ohm)."""
+    below = y0 ** 3 / (3 * height ** 2) if y0 <= height else height / 3 + y0 - height
+    above = (height - y1) ** 3 / (3 * height ** 2) if y1 < height else 0.0
+    return SHEET["m1"] / COLUMN_WIDTH * (below + above)
+
+
+def columns_of(array, net):
+    """Each column of the net with the number of device fingers that it serves."""
+    served = []
+    for island in array.islands:
+        nets = [island[0].left] + [finger.right for finger in island]
+        for j, column_net in enumerate(nets):
+            if column_net != net:
+                continue
+            count = sum(1 for k in (j - 1, j) if 0 <= k < len(island) and island[k].device)
+            if count:
+                served.append(count)
+    return served
+
+
+def column_resistance(array, net):
+    """All columns of the net in parallel, each carrying its share of the fingers' current."""
+    y0, y1 = array.strap_y[net]
+    vias = max(1, int((y1 - y0 - 0.17 + 0.17) // 0.32))
+    one = CUT["via1"] / vias + column_arm(array.width, y0, y1)
+    served = columns_of(array, net)
+    return one * sum(k * k for k in served) / sum(served) ** 2
+
+
+def cut_resistance(cuts):
+    return sum(CUT[layer] / count for layer, count in cuts.items())
+
+
+def strap_resistance(length, height, layers, fed="end"):
+    """A strap drawn evenly along its length: fed at one end a third of its end-to-end
+    resistance, fed along its whole length from the side nothing."""
+    end_to_end = sheet(layers) * length / height
+    return end_to_end / 3 if fed == "end" else 0.0
+
+
+def load_routes(stage, sink, geometry, right):
+    columns, sink_columns = geometry["columns"], geometry["sink_columns"]
+    source, drain, top = geometry["source"], geometry["drain"], geometry["sink_top"]
+    sink_source, sink_drain = geometry["sink_source"], geometry["sink_drain"]
+    cuts = geometry["cuts"]
+    full = ("m2", "m3", "m4", "m5")
+    stage_length = columns[1] - columns[0]
+    sink_length = sink_columns[1] - sink_columns[0]
+    exit_length = right - sink_columns[1]
+    upper = sheet(("m4", "m5"))
+
+    # VDDO flows up the plate from the lower edge, so the strap is fed along its length
+    run = source[0] - geometry["bottom"]
+    vddo = (SHEET["m5"] * run / stage_length + cut_resistance(cuts["stage_vddo"])
+            + column_resistance(stage, "VDDO"))
+
+    # MPO's current crosses MNO's drain metal on metal4 and metal5 at the drain strap's height
+    vout_stage = (column_resistance(stage, "VOUT") + cut_resistance(cuts["stage_vout"])
+                  + strap_resistance(stage_length, drain[1] - drain[0], full)
+                  + upper * (sink_columns[0] - columns[1]) / (drain[1] - drain[0])
+                  + upper * (sink_length + exit_length) / (top[1] - top[0]))
+    vout_sink = (column_resistance(sink, "VOUT") + cut_resistance(cuts["sink_vout"])
+                 + strap_resistance(sink_length, sink_drain[1] - sink_drain[0], ("m2", "m3"))
+                 + upper * exit_length / (top[1] - top[0]))
+    vss_sink = (column_resistance(sink, "VSS") + cut_resistance(cuts["sink_vss"])
+                + strap_resistance(sink_length, sink_source[1] - sink_source[0], ("m2", "m3", "m4"))
+                + sheet(("m3", "m4")) * exit_length / (sink_source[1] - sink_source[0]))
+    return {"vddo": vddo, "vout_mpo": vout_stage, "vout_mno": vout_sink, "vss_mno": vss_sink}
+
+
+def gate_route(array, pin_x, left):
+    """From the gate pin along the metal1 gate bar to the farthest finger, then a third of
+    that finger's poly (ohm)."""
+    far = max(abs(left + array.pad_left + x + finger.length / 2 - pin_x)
+              for x, finger in array.gates if finger.device)
+    finger = next(f for _, f in array.gates if f.device)
+    return SHEET["m1"] * far / 0.23 + SHEET["poly"] * finger.width / finger.length / 3
+
+
+def centroids(array):
+    sums = {}
+    for x, finger in array.gates:
+        if finger.device:
+            total, weight = sums.get(finger.device, (0.0, 0.0))
+            sums[finger.device] = (total + (x + finger.length / 2) * finger.width, weight + finger.width)
+    return {device: total / weight for device, (total, weight) in sums.items()}
+
+
+# floorplan
+
+def floorplan(cells):
+    """Rows above the output stage, bottom up, each of groups (well, rail, devices) placed left
+    to right. A row may end short of the widest; its free end is room for devices to come."""
+    class_ab = [
+        ("n", "VDD", [
+            cells.single("XMXP"),
+            cells.single("XMIP"),
+            cells.single("XMDN"),
+            cells.matched("XMSP1", "XMSP2", "stack"),
+            cells.single("XMBP"),
+        ]),
+        ("p", "VSS", [
+            cells.single("XMBN"),
+            cells.matched("XMSN1", "XMSN2", "stack"),
+            cells.single("XMFG"),
+            cells.single("XMXN"),
+            cells.single("XMXO"),
+            cells.single("XMIN"),
+        ]),
+    ]
+    input_pairs = [
+        ("n", "VDD", [
+            cells.single("XMTP"),
+            cells.matched("XMP1", "XMP2", "source"),
+            cells.single("XMSW"),
+            cells.single("XMCD"),
+            cells.matched("XMC1", "XMC2", "source"),
+            cells.matched("XMS1", "XMS2", "source"),
+        ]),
+        ("p", "VSS", [
+            cells.single("XMSD"),
+            cells.single("XMTN"),
+            cells.single("XMCN"),
+            cells.matched("XMN1", "XMN2", "source"),
+        ]),
+    ]
+    summing = [
+        ("n", "VDD", [
+            cells.matched("XMK1", "XMK2", "apart"),
+        ]),
+        ("p", "VSS", [
+            cells.matched("XMB1", "XMB2", "source"),
+            cells.matched("XMD1", "XMD2", "apart"),
+            cells.single("XMRD"),
+            cells.single("XMRE"),
+        ]),
+        (None, None, [
+            cells.resistors([["XRR1", "XRR2"], ["XRFL"]]),
+        ]),
+    ]
+    replica = [
+        ("n", "VDD", [
+            cells.single("XMRSP"),
+            cells.single("XMRSP2"),
+            cells.single("XMRC1"),
+            cells.single("XMRC2"),
+            cells.single("XMCIP"),
+            cells.single("XMEIP"),
+        ]),
+        ("p", "VSS", [
+            cells.single("XMRS"),
+            cells.single("XMRS2"),
+            cells.single("XMCIN"),
+            cells.single("XMEIN"),
+        ]),
+    ]
+    return [class_ab, input_pairs, summing, replica]
+
+
+WIDE = {"VSS": 1.2, "VDD": 1.2}
+PORTS = ["VDD", "VDDO", "VSS", "EN", "PRE", "INP", "INN", "NB", "PB", "NC", "PC", "VOUT",
+         "IABP", "IABN", "CAL", "IREP"]
+# labelled on metal5 at the lower and right edges
+EDGE_PORTS = {"VDDO", "VOUT", "VSS"}
+
+
+def build(cells, membership=None):
+    """Draws the core. membership maps each net to the rows that hold its pins; nets in more
+    than one row, and ports, get a spine. Without it the pins are only collected."""
+    spines = None
+    if membership is not None:
+        spines = [net for net, rows in membership.items() if len(rows) > 1 or net in PORTS]
         # a port that no device uses still gets its labelled stub
-        xs = [px for px, _ in nets.get(net, [(2.0, 0.0)])]
-        low = 0.0 if net in PORTS else min(xs) - 0.2
-        high = max(max(xs) + 0.2, ends.get(net, 0.0))
-        ty = track_y[net]
-        d.rect("m4", low, ty - width / 2, high, ty + width / 2)
-        if net in PORTS:
-            d.label("m4", net, 0.3, ty)
+        spines += [net for net in PORTS if net not in membership and net not in EDGE_PORTS]
+    d = Drawing()
+    router = Router(d, spines)
 
-    # resistance of the output stage's supply and output metal
-    r_vddo = output_metal(output, "VDDO", strap_cuts["VDDO"], columns, vddo_strap[0] - bottom, 0.0)
-    r_vout = output_metal(output, "VOUT", strap_cuts["VOUT"], columns, 0.0, block_right - columns[1])
-    print(f"r_vddo_ohm = {r_vddo:.4f}")
-    print(f"r_vout_ohm = {r_vout:.4f}")
-    METAL_INC.write_text("* made by layout/zander_core.py from the drawn VDDO and VOUT metal of zander_core\n"
-                         f".param r_vddo_metal={r_vddo:.4f} r_vout_metal={r_vout:.4f}\n")
+    stage, sink, groups = output_row(cells)
+    pins, placed, spans = draw_row(d, groups, 0.0, stacked=("VDDO",))
+    pins, geometry = draw_output(d, cells, stage, sink, placed, spans, pins)
+    gate_pin = next(px for net, px, py, layer in pins if net == "GP" and abs(py - PAD_ROW[0]) < 1e-6
+                    and placed[stage.name][1] <= px < placed[stage.name][1] + stage.footprint)
+    router.band(pins, d.top() + 1.0)
+
+    for groups in floorplan(cells):
+        base = d.top() + ROW_GAP + 2.5
+        pins, more, _ = draw_row(d, groups, base)
+        placed.update(more)
+        strap_top = max(item.strap_top for _, _, items in groups for item in items if isinstance(item, Array))
+        router.band(pins, base + strap_top + 1.0)
+
+    router.finish(d.top() + 0.5)
+    right = d.extent()[2] + 1.0
+    draw_exits(d, geometry, right)
+    return d, router, placed, {"stage": stage, "sink": sink, "geometry": geometry, "right": right,
+                               "gate_pin": gate_pin}
+
+
+def main():
+    cells = Cells("zander_input", "zander_classab")
+
+    # first pass finds which rows each net reaches
+    _, router, _, _ = build(cells)
+    membership = {}
+    for row, nets in enumerate(router.rows):
+        for net in nets:
+            membership.setdefault(net, set()).add(row)
+    d, router, placed, info = build(cells, membership)
+
+    # matching
+    for name, (array, _) in placed.items():
+        if not isinstance(array, Array):
+            continue
+        centres = centroids(array)
+        if len(centres) == 2:
+            (a, xa), (b, xb) = centres.items()
+            order = " ".join("".join("AB"[[a, b].index(f.device)] if f.device else "d" for f in island)
+                             for island in array.islands)
+            print(f"{name}: A = {a}, B = {b}: {order}; centroid offset {xa - xb:+.3f} um")
+    stage = info["stage"]
+    print("output stage segments (O = MPO pair, R = MPR pair, o and r single fingers):", cells.output_order)
+    centres = centroids(stage)
+    print(f"MPR centroid offset from MPO {centres['XMPR'] - centres['XMPO']:+.4f} um")
+    print(f"MNO placed {placed[info['sink'].name][1] - (placed[stage.name][1] + stage.footprint):.2f} um "
+          "right of MPO's footprint")
+
+    # load current routes
+    routes = load_routes(stage, info["sink"], info["geometry"], info["right"])
+    for key, value in routes.items():
+        print(f"r_{key}_ohm = {value:.4f}")
+    print(f"r_gp_far_ohm = {gate_route(stage, info['gate_pin'], placed[stage.name][1]):.1f}")
+    vout = max(routes["vout_mpo"], routes["vout_mno"])
+    METAL_INC.write_text(
+        "* generated by layout/zander_core.py from the drawn metal and vias of zander_core, never edited by hand\n"
+        f"* VOUT takes the longer of the routes from MPO's drains ({routes['vout_mpo']:.4f}) "
+        f"and MNO's drains ({routes['vout_mno']:.4f})\n"
+        f".param r_vddo_metal={routes['vddo']:.4f} r_vout_metal={vout:.4f} r_vss_metal={routes['vss_mno']:.4f}\n")
 
     d.write(GDS, "zander_core")
     x0, y0, x1, y1 = d.extent()
-    print(f"extent {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    width, height = x1 - x0, y1 - y0
+    print(f"extent {width:.2f} x {height:.2f} um, {width * height:.0f} um2, "
+          f"aspect {max(width, height) / min(width, height):.2f} to 1")
     print("wrote", GDS)
-
-
-def output_metal(array, net, cuts, columns, run, tail):
-    """Series resistance from the port's metal5 to the finger contacts of one output strap.
-
-    run: metal5 from the block's edge straight onto the strap's whole length (VDDO).
-    tail: metal5 onward from the strap's end to the edge (VOUT). Such a strap is fed at
-    one end and drawn evenly by the columns, a third of its end-to-end resistance, its
-    four metals in parallel. Each column's metal1 carries its current over the finger
-    from the strap, drawn evenly along it.
-    """
-    y0, y1 = array.strap_y[net]
-    height = y1 - y0
-    length = columns[1] - columns[0]
-    active = [c for c in array.columns if c[1] == net and c[4]]
-    per_column = max(1, int((height - 0.17 + 0.17) // 0.32))
-    edge = SHEET["m5"] * run / length + SHEET["m5"] * tail / height
-    along = 0.0
-    if tail:
-        along = 1 / sum(1 / (SHEET[layer] * length / height / 3) for layer in ("m2", "m3", "m4", "m5"))
-    cut = sum(CUT[layer] / count for layer, count in cuts.items())
-    finger = active[0][5]
-    below, above = max(0.0, y0), max(0.0, finger - y1)
-    arms = SHEET["m1"] / (3 * 0.26) * (below ** 3 + above ** 3) / finger ** 2
-    column = (CUT["via1"] / per_column + arms) / len(active)
-    return edge + along + cut + column
-
-
-def stack_to_m5(d, x, y, half):
-    """Vias from metal1 up to metal5 at (x, y) under a metal5 plate."""
-    d.via1(x, y)
-    d.via2(x, y)
-    d.via3(x, y)
-    d.rect("m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    d.rect("m4", x - half, y - half, x + half, y + half)
-    d.rect("via4", x - 0.4, y - 0.4, x + 0.4, y + 0.4)
 
 
 if __name__ == "__main__":
