@@ -1069,9 +1069,11 @@ def build(cells, membership=None):
                     and placed[stage.name][1] <= px < placed[stage.name][1] + stage.footprint)
     router.band(pins, d.top() + 1.0)
 
+    row_ends = [spans[-1][1]]
     for groups in floorplan(cells):
         base = d.top() + ROW_GAP + 2.5
-        pins, more, _ = draw_row(d, groups, base)
+        pins, more, spans = draw_row(d, groups, base)
+        row_ends.append(spans[-1][1])
         placed.update(more)
         strap_top = max(item.strap_top for _, _, items in groups for item in items if isinstance(item, Array))
         router.band(pins, base + strap_top + 1.0)
@@ -1080,7 +1082,7 @@ def build(cells, membership=None):
     right = d.extent()[2] + 1.0
     draw_exits(d, geometry, right)
     return d, router, placed, {"stage": stage, "sink": sink, "geometry": geometry, "right": right,
-                               "gate_pin": gate_pin}
+                               "gate_pin": gate_pin, "row_ends": row_ends}
 
 
 def main():
@@ -1110,6 +1112,9 @@ def main():
     print(f"MPR centroid offset from MPO {round(centres['XMPR'] - centres['XMPO'], 4) + 0.0:+.4f} um")
     print(f"MNO placed {placed[info['sink'].name][1] - (placed[stage.name][1] + stage.footprint):.2f} um "
           "right of MPO's footprint")
+
+    for row, end in enumerate(info["row_ends"]):
+        print(f"row {row}: devices end at {end:.1f} um, {info['right'] - 1.0 - end:.1f} um free to the right")
 
     # load current routes
     routes = load_routes(stage, info["sink"], info["geometry"], info["right"])
