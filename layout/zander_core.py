@@ -1056,7 +1056,7 @@ def build(cells, membership=None):
     than one row, and ports, get a spine. Without it the pins are only collected."""
     spines = None
     if membership is not None:
-        spines = [net for net, rows in membership.items() if len(rows) > 1 or net in PORTS]
+        spines = [net for net in sorted(membership) if len(membership[net]) > 1 or net in PORTS]
         # a port that no device uses still gets its labelled stub
         spines += [net for net in PORTS if net not in membership and net not in EDGE_PORTS]
     d = Drawing()
