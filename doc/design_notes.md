@@ -238,7 +238,7 @@ With the product sequence in `make`, the SAR found code 17 at tt, with 305.1 uA 
 
 The core is drawn as five rows stacked over one another, 159.1 x 164.2 um (26,135 um2, 1.03 to 1). The output stage is the lowest row: XMDP and MPO with MPR in the VDDO well, and MNO 4 um to the right of MPO's footprint on its own VSS taps. VDDO enters on a metal5 plate at the lower edge, and VOUT and VSS leave at the right edge on metal4 and metal5 (VOUT) and metal3 and metal4 (VSS). The Miller capacitors CCP and CCN and the reference capacitor CR sit on MIM over MPO's upper fingers, with CCP and CCN on the drain strap's metal3. The rows above hold, from the bottom, the class-AB pair with the translinear stacks and the precharge switches, the input pairs with their tails and the tail compensation, the summing-stage cascodes and mirrors with the reference string and the level-shift resistor, and the replica's switches. Every row has its own tap rails and a band of metal4 tracks over its fingers, reached by metal3 risers from the pins. A net that appears in more than one row, and every port, has a metal3 spine at the left edge that joins its tracks. The other ports are labelled on their spines at the upper edge, and NB, which no device of the core uses, gets a stub there.
 
-A device is added by one line in `floorplan()` of `layout/zander_core.py`, and its tracks and spines follow from its nets. The rows end short of the widest: the class-AB row has 48.9 um free at its right end, just above the capacitors, for the nulling resistors and the slew boost, and the other rows have 18.1, 27.8 and 53.4 um. MPO's columns have about 27 um free to the right of CR for further MIM.
+A device is added by one line in `floorplan()` of `layout/zander_core.py`, and its tracks and spines follow from its nets. The rows end short of the widest: the class-AB row has 48.9 um free at its right end, just above the capacitors, for the nulling resistors and the slew boost, and the other rows have 18.1, 27.8 and 53.4 um. MPO's columns have 37 um free to the right of CR for further MIM.
 
 | matched devices | placement | centroid offset (um) |
 |---|---|---|
@@ -257,7 +257,7 @@ Every other pair and stack is common-centroid with zero offset. MPO's and MPR's 
 | VSS, MNO's sources to the pin | 0.1794 |
 | GP, pin to MPO's farthest finger (metal1, then a third of the poly finger) | 542.4 |
 
-The script computes these from the drawn metal and vias and writes them to `benches/core_metal.inc`. The benches hold VDDO, VOUT (the longer of its two routes, 0.2205 Ohm) and the VSS return in series with the macro through `benches/fixture.inc`, the only deck that instantiates it. Of the GP route, 62 Ohm is metal1 and 480 Ohm the poly finger.
+The script computes these from the drawn metal and vias and writes them to `benches/core_metal.inc`. The benches hold VDDO, VOUT (the longer of its two routes, 0.2205 Ohm) and the VSS return in series with the macro through `benches/fixture.inc`, the only deck that instantiates it. Of the GP route, 60 Ohm is metal1 and 482 Ohm the poly finger.
 
 `signoff run signoff/zander_core.toml` at revision 6e216d0 ends SIGNOFF PASS: no DRC error in KLayout or Magic, LVS matched, and the planted layout fault caught by LVS (MPO drawn W=1920 against 1560, MPR W=30 against 390). Row core_bw on the extracted core is 33.43, 25.89 and 40.25 MHz at tt, ss_cold and ff_hot. `signoff sim signoff/zander.toml stb --corner ss_cold` on the same extracted core gives phase margins of 74.1, 75.7 and 67.2 degrees at 0.35, 1.3 and 0.9 V, and at least 66.1 degrees at the trim codes 20 and 9.
 
