@@ -74,8 +74,8 @@ end
 
 * the same die at the corner's own temperature and supply
 option temp=$temp_corner
-tran 5n 3u
-meas tran iq avg i(vddo) from=2u to=3u
+tran 5n 1.5u
+meas tran iq avg i(vddo) from=1u to=1.5u
 let iq_ua = -iq*1e6
 let trim_code = $code
 print iq_ua trim_code

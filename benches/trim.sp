@@ -9,9 +9,9 @@ CL VOUT 0 20p
 
 .control
 save i(vddo) v(done) v(cal) v(ts4) v(ts3) v(ts2) v(ts1) v(ts0)
-tran 5n 9u
+tran 5n 7.6u
 meas tran t_done when v(done)=0.9 rise=1
-meas tran iq avg i(vddo) from=8u to=9u
+meas tran iq avg i(vddo) from=7.1u to=7.6u
 let last = length(time) - 1
 let trim_code = 16*(v(ts4)[last] gt 0.9) + 8*(v(ts3)[last] gt 0.9) + 4*(v(ts2)[last] gt 0.9) + 2*(v(ts1)[last] gt 0.9) + (v(ts0)[last] gt 0.9)
 let iq_ua = -iq*1e6

@@ -1,5 +1,5 @@
 zander wake: EN rises with VIN at 0.9 V, time until VOUT stays within 9 mV of it
-.param en0=0 t_en=1u t_stop=6u
+.param en0=0 t_en=1u t_stop=3.5u
 .include zander_cells.inc
 .include fixture.inc
 .include trim_code.inc

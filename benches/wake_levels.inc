@@ -15,7 +15,7 @@ meas tran vout_low min v(vout) from=$enable_time
 let vout_low_mv = vout_low*1e3
 print vout_low_mv
 alter rl = 1e12
-run
+tran 2n 2.5u
 meas tran vout_low_idle min v(vout) from=$enable_time
 let vout_low_idle_mv = vout_low_idle*1e3
 print vout_low_idle_mv
