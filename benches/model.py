@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Model bench: extracts the follower's parameters at the corner, runs the model on them, and at
-tt compares the model's THD with the transistors' on the same sine."""
+"""Model bench: extracts the follower's parameters at the corner, runs the model on them, runs the
+transistors on a fixed segment of the model's OFDM envelope, and at tt compares the model's THD
+with the transistors' on the same sine."""
 
 import json
 import math
@@ -24,7 +25,15 @@ RAMP = (0.2e-6, 2.2e-6)
 FALL = (2.4e-6, 2.8e-6)
 RISE = (2.8e-6, 3.2e-6)
 CURVE_STEP_V = 0.01
-SECANT_S = 2e-9
+BAND_LOW_V = 0.35
+BAND_HIGH_V = 1.30
+BANDS = 10
+SMALL_PULSE_V = 0.01
+# open-loop pulses of the front-end analysis: small pair, then large pair, each read after its
+# first 5 ns so that the second pole has settled
+PULSE_WINDOWS = [(16e-9, 25e-9), (33e-9, 42e-9), (60e-9, 69e-9), (77e-9, 86e-9)]
+OFDM_LENGTH_S = 8e-6
+OFDM_LEAD_S = 2e-6
 
 
 class BenchError(Exception):
@@ -115,36 +124,107 @@ def output_stage_curve(times, vout, control, start, stop, step=CURVE_STEP_V):
             "vout_v": [round(value, 4) for value in levels]}
 
 
-def steepest_slope(times, vout, start, stop, secant=SECANT_S):
-    """Largest rise and fall rates in V/us over a window, from secants of 2 ns."""
-    grid = np.arange(start + secant, stop - secant, secant / 8)
-    slope = (np.interp(grid + secant / 2, times, vout) - np.interp(grid - secant / 2, times, vout)) / secant
-    return slope.max() / 1e6, -slope.min() / 1e6
+def first_crossing(times, vout, level, falling):
+    """Time at which VOUT first passes a level in the direction given, interpolated."""
+    beyond = vout <= level if falling else vout >= level
+    if beyond[0]:
+        raise BenchError(f"VOUT starts {'below' if falling else 'above'} {level:.4g} V")
+    if not beyond.any():
+        raise BenchError(f"VOUT never {'falls' if falling else 'rises'} past {level:.4g} V")
+    index = int(np.argmax(beyond))
+    fraction = (level - vout[index - 1]) / (vout[index] - vout[index - 1])
+    return times[index - 1] + fraction * (times[index] - times[index - 1])
+
+
+def band_rates(times, vout, start, stop, falling, low=BAND_LOW_V, high=BAND_HIGH_V, bands=BANDS):
+    """Centre and rate in V/us of each equal band of VOUT, lowest band first, along one step.
+
+    A band's rate is its width over the time VOUT takes to cross it.
+    """
+    window = (times >= start) & (times <= stop)
+    times, vout = times[window], vout[window]
+    if len(times) < 2:
+        raise BenchError("the step holds too few points")
+    edges = np.linspace(low, high, bands + 1)
+    crossings = np.array([first_crossing(times, vout, edge, falling) for edge in edges])
+    durations = np.abs(np.diff(crossings))
+    if np.any(durations <= 0):
+        raise BenchError("VOUT crossed a band in no time")
+    return (edges[:-1] + edges[1:]) / 2, (edges[1] - edges[0]) / durations / 1e6
+
+
+def sustained_rate(rates):
+    """The least of the band rates."""
+    rates = np.asarray(rates, dtype=float)
+    if len(rates) == 0 or not np.all(np.isfinite(rates)):
+        raise BenchError("no band rates")
+    return float(rates.min())
+
+
+def plateau_rate(times, vout, start, stop):
+    """Rate in V/us of a straight-line fit to VOUT over a window."""
+    grid = np.linspace(start, stop, 41)
+    if times[0] > start or times[-1] < stop:
+        raise BenchError("a pulse window lies outside the record")
+    return float(np.polyfit(grid, np.interp(grid, times, vout), 1)[0]) / 1e6
+
+
+def front_end_range(times, vout, small=SMALL_PULSE_V, windows=PULSE_WINDOWS):
+    """The front end's linear range in each direction, from open-loop pulses of its input.
+
+    With the loop open VOUT moves at a rate proportional to the front end's output current, so
+    the rate on a large pulse over the slope of rate against a small error is Itail/gm1. The
+    order of the pulses is read from the first small one.
+    """
+    first_small, second_small, first_large, second_large = (
+        plateau_rate(times, vout, *window) for window in windows)
+    if first_small * second_small >= 0 or first_large * second_large >= 0 \
+            or first_small * first_large <= 0:
+        raise BenchError("the open-loop pulses did not move VOUT up and down in turn")
+    if first_small > 0:
+        small_rise, small_fall, large_rise, large_fall = first_small, second_small, first_large, second_large
+    else:
+        small_rise, small_fall, large_rise, large_fall = second_small, first_small, second_large, first_large
+    gain = (small_rise - small_fall) / (2 * small)
+    return {"range_rise_v": large_rise / gain, "range_fall_v": -large_fall / gain,
+            "gbw_hz": gain * 1e6 / (2 * np.pi)}
 
 
 def deck_levels(deck=DECK):
-    """The levels of the loop-gain analyses, as the deck's foreach lists them (VIN in cV)."""
-    match = re.search(r"^\s*foreach level ((?:\s*\d{3})+)\s*$", Path(deck).read_text(), flags=re.M)
-    if not match:
-        raise BenchError(f"{deck} lists no levels")
-    return match.group(1).split()
+    """The levels of the loop-gain and front-end analyses, as the deck's two foreach lines list
+    them (VIN in cV)."""
+    found = re.findall(r"^\s*foreach level ((?:\s*\d{3})+)\s*$", Path(deck).read_text(), flags=re.M)
+    if len(found) != 2:
+        raise BenchError(f"{deck} lists no levels for the loop gain and the front end")
+    return [levels.split() for levels in found]
+
+
+def rounded(value):
+    return round(value, 6 - int(math.floor(math.log10(abs(value)))))
 
 
 def extract(folder, corner):
     tran = read_columns(folder / "model_tran.txt", 4)
     times, vout, control = tran[:, 0], tran[:, 1], tran[:, 3]
-    rise, _ = steepest_slope(times, vout, *RISE)
-    _, fall = steepest_slope(times, vout, *FALL)
-    if rise <= 0 or fall <= 0:
-        raise BenchError("the steps did not move VOUT")
+    centres, rise = band_rates(times, vout, *RISE, falling=False)
+    _, fall = band_rates(times, vout, *FALL, falling=True)
 
+    loop_levels, front_levels = deck_levels()
     loop = {key: [] for key in ["vout_v", "a0", "pole1_hz", "pole2_hz", "fu_hz", "pm_deg", "a2"]}
-    for level in deck_levels():
+    for level in loop_levels:
         data = read_columns(folder / f"model_loop_{level}.txt", 6)
         fitted = loop_parameters(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
         loop["vout_v"].append(int(level) / 100)
         for key, value in fitted.items():
-            loop[key].append(round(value, 6 - int(math.floor(math.log10(abs(value))))))
+            loop[key].append(rounded(value))
+
+    front = {key: [] for key in ["vout_v", "range_rise_v", "range_fall_v", "gbw_hz"]}
+    for level in front_levels:
+        data = read_columns(folder / f"model_front_{level}.txt", 2)
+        found = front_end_range(data[:, 0], data[:, 1])
+        front["vout_v"].append(int(level) / 100)
+        for key, value in found.items():
+            front[key].append(rounded(value))
 
     return {
         "generated_by": "benches/model.py, the model bench of signoff/zander.toml",
@@ -154,7 +234,10 @@ def extract(folder, corner):
         "load": {"resistance_ohm": 200.0, "capacitance_f": 20e-12},
         "loop": loop,
         "output_stage": output_stage_curve(times, vout, control, *RAMP),
-        "slew": {"rise_v_per_us": round(rise, 4), "fall_v_per_us": round(fall, 4)},
+        "front_end": front,
+        "slew": {"vout_v": [round(value, 4) for value in centres],
+                 "rise_v_per_us": [round(value, 4) for value in rise],
+                 "fall_v_per_us": [round(value, 4) for value in fall]},
     }
 
 
@@ -162,7 +245,8 @@ def prepare(folder):
     """Links the corner's header and netlist where the decks look for them, and ngspice's settings."""
     folder.mkdir(parents=True, exist_ok=True)
     # files of an earlier run in the same folder must never stand in for this one's
-    for pattern in ["model_tran.txt", "model_loop_*.txt", "model_params.json", "model_*.log"]:
+    for pattern in ["model_tran.txt", "model_loop_*.txt", "model_front_*.txt", "model_ofdm.txt",
+                    "model_ofdm_source.inc", "model_params.json", "model_*.log"]:
         for stale in folder.glob(pattern):
             stale.unlink()
     for name, variable in [("model_header.spice", "SIGNOFF_HEADER"), ("model_netlist.spice", "SIGNOFF_NETLIST")]:
@@ -175,6 +259,31 @@ def prepare(folder):
         link.symlink_to(Path(source).resolve())
     # the kit's models need HSPICE compatibility, which must be set before the deck is read
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+
+def write_ofdm_source(folder, length=OFDM_LENGTH_S, lead_in=OFDM_LEAD_S):
+    """Lead-in and segment as an inline PWL in an include, since ngspice refuses PWL files.
+
+    The PWL is a function of a behavioural source rather than a PWL source, because a PWL
+    source puts a breakpoint at each of its 4000 points and the run then takes three times longer.
+    """
+    _, rate, _, _, source = zander_model.ofdm_segment(length=length, lead_in=lead_in)
+    lines = [f"+ {index / rate:.6e}, {value:.6f}," for index, value in enumerate(source)]
+    lines[-1] = lines[-1][:-1] + ")"
+    text = "\n".join(["BIN VINS 0 V = pwl(time,"] + lines + [f".param t_ofdm={(len(source) - 1) / rate:.6e}", ""])
+    (folder / "model_ofdm_source.inc").write_text(text)
+
+
+def transistor_segment(path, length=OFDM_LENGTH_S, lead_in=OFDM_LEAD_S):
+    """Tracking error of the transistors' VOUT on the segment, read at the envelope's samples."""
+    envelope, rate, start, lead, source = zander_model.ofdm_segment(length=length, lead_in=lead_in)
+    data = read_columns(path, 2)
+    times = lead + np.arange(len(source) - lead)
+    sample_times = times / rate
+    if data[0, 0] > 0 or data[-1, 0] < sample_times[-1] * (1 - 1e-9):
+        raise BenchError(f"{path} does not cover the segment")
+    measured = np.interp(sample_times, data[:, 0], data[:, 1])
+    return zander_model.segment_error_db(envelope, measured, rate, start)
 
 
 def start(folder, deck):
@@ -206,20 +315,23 @@ def main():
     if not os.environ.get("SIGNOFF_DIR") or None in corner.values():
         raise BenchError("the SIGNOFF_ environment is incomplete")
     prepare(folder)
+    write_ofdm_source(folder)
 
-    blocks = start(folder, "model_blocks")
-    track = start(folder, "model_track") if corner["name"] == "tt" else None
+    # two ngspice runs at a time at most: the sine of tt waits for the blocks
+    running = {"model_blocks": start(folder, "model_blocks"), "model_ofdm": start(folder, "model_ofdm")}
     try:
-        return model_figures(folder, corner, blocks, track)
+        return model_figures(folder, corner, running)
     finally:
-        for process in [blocks, track]:
-            if process and process.poll() is None:
+        for process in running.values():
+            if process.poll() is None:
                 process.kill()
                 process.wait()
 
 
-def model_figures(folder, corner, blocks, track):
-    finish(folder, "model_blocks", blocks, "model_blocks_done")
+def model_figures(folder, corner, running):
+    finish(folder, "model_blocks", running["model_blocks"], "model_blocks_done")
+    if corner["name"] == "tt":
+        running["model_track"] = start(folder, "model_track")
     params = extract(folder, corner)
     with open(folder / "model_params.json", "w") as handle:
         json.dump(params, handle, indent=1)
@@ -228,14 +340,27 @@ def model_figures(folder, corner, blocks, track):
     follower = zander_model.Follower(zander_model.load_parameters(folder / "model_params.json"))
     thd = zander_model.sine_thd_dbc(follower)
     ofdm, delay = zander_model.ofdm_error_db(follower)
+    segment_model, segment_model_delay = zander_model.ofdm_segment_error_db(
+        follower, length=OFDM_LENGTH_S, lead_in=OFDM_LEAD_S)
     print(f"thd_dbc = {thd:.4f}")
     print(f"ofdm_err_db = {ofdm:.4f}")
     print(f"ofdm_delay_ns = {delay * 1e9:.4f}")
-    print(f"slew_rise_v_us = {params['slew']['rise_v_per_us']:.4f}")
-    print(f"slew_fall_v_us = {params['slew']['fall_v_per_us']:.4f}")
+    print(f"slew_rise_v_us = {sustained_rate(params['slew']['rise_v_per_us']):.4f}")
+    print(f"slew_fall_v_us = {sustained_rate(params['slew']['fall_v_per_us']):.4f}")
+    for level, rise, fall in zip(*(params["front_end"][key] for key in ["vout_v", "range_rise_v", "range_fall_v"])):
+        print(f"range_rise_{round(level * 100):03d}_mv = {rise * 1e3:.3f}")
+        print(f"range_fall_{round(level * 100):03d}_mv = {fall * 1e3:.3f}")
 
-    if track:
-        log = finish(folder, "model_track", track, "thd_dbc")
+    finish(folder, "model_ofdm", running["model_ofdm"], "model_ofdm_done")
+    segment, segment_delay = transistor_segment(folder / "model_ofdm.txt")
+    print(f"ofdm_transistor_db = {segment:.4f}")
+    print(f"ofdm_transistor_delay_ns = {segment_delay * 1e9:.4f}")
+    print(f"ofdm_segment_model_db = {segment_model:.4f}")
+    print(f"ofdm_segment_model_delay_ns = {segment_model_delay * 1e9:.4f}")
+    print(f"ofdm_agreement_db = {abs(segment_model - segment):.4f}")
+
+    if "model_track" in running:
+        log = finish(folder, "model_track", running["model_track"], "thd_dbc")
         transistors = read_figure(log, "thd_dbc")
         print(f"thd_transistor_dbc = {transistors:.4f}")
         print(f"thd_error_db = {abs(thd - transistors):.4f}")

@@ -4,19 +4,22 @@
 The follower is solved in time with a fixed step, each stage explicit:
 
     source      Cs dvp/dt = (vs - vp) / Rs
-    front end   e = vp - vout
+    front end   e = vp - vout, held within -Vfall(vout) and +Vrise(vout)
                 z = A1(vout) e / (1 + s/w1(vout)),   A1 = A0 / A2
                 x = x0 - z                      control node (GP), held within the curve's range
     output      vout_static = F(x)              static transfer into 200 Ohm || 20 pF
-    slew, load  dvout/dt = w2(vout) (F(x) - vout), held within -SR_fall and +SR_rise
+    slew, load  dvout/dt = w2(vout) (F(x) - vout), held within -SRfall(vout) and +SRrise(vout)
 
-so that the small-signal loop gain at each level is A0 / ((1 + s/w1)(1 + s/w2)). The second pole
+so that the small-signal loop gain at each level is A0 / ((1 + s/w1)(1 + s/w2)). The front end's
+input is its linear range, Itail/gm1 of the input stage, at most: a large error then moves VOUT at
+A0 w1 Vrise or A0 w1 Vfall, the front end's own slew, and no faster. SRrise and SRfall are the
+output's sustained rates in bands of VOUT. The second pole
 sits on the output node, where the PA load's 20 pF is, and F holds the load's 200 Ohm. Beyond the
 ends of F the output holds its end value, which is how a clip shows. x0 is the control level that
 gives VOUT = 0.825 V with no error, so the static error at a level is (x0 - F^-1(v)) / A1.
 
-A0, the poles and A2 vary with VOUT and are interpolated linearly between the extracted levels and
-held beyond them. Each first-order stage is updated by its exact exponential over one step, with
+A0, the poles, A2, the linear range and the slew rates vary with VOUT and are interpolated
+linearly between the extracted levels and held beyond them. Each first-order stage is updated by its exact exponential over one step, with
 its input taken from the step before.
 
 Figures:
@@ -25,7 +28,10 @@ Figures:
   sums as the transistor benches' (2000 points, 1 MHz from 4 us in the specification's case).
 - OFDM tracking error, rms(vout - envelope) after the best delay is removed, over the envelope's
   rms about its mean. The mean is taken out of the reference only, which is the stricter of the
-  two readings, since the envelope's rms including its mean is about four times larger.
+  two readings, since the envelope's rms including its mean is about four times larger. It is
+  taken over the whole periodic record, and over a fixed segment of it that the transistors run
+  too, where the whole record is delayed and then cut so that the delay search sees the samples
+  that really precede the segment.
 """
 
 import argparse
@@ -45,7 +51,8 @@ REQUIRED = {
     "source": ["resistance_ohm", "capacitance_f"],
     "loop": ["vout_v", "a0", "pole1_hz", "pole2_hz", "a2"],
     "output_stage": ["control_v", "vout_v"],
-    "slew": ["rise_v_per_us", "fall_v_per_us"],
+    "front_end": ["vout_v", "range_rise_v", "range_fall_v"],
+    "slew": ["vout_v", "rise_v_per_us", "fall_v_per_us"],
 }
 
 
@@ -101,9 +108,17 @@ def check_parameters(params, name="parameters"):
     for key in ["resistance_ohm", "capacitance_f"]:
         if params["source"][key] <= 0:
             raise ParameterError(f"{name}: source.{key} must be positive")
-    for key in REQUIRED["slew"]:
-        if params["slew"][key] <= 0:
-            raise ParameterError(f"{name}: slew.{key} must be positive")
+    for group in ["front_end", "slew"]:
+        table = params[group]
+        count = len(table["vout_v"]) if isinstance(table["vout_v"], list) else 0
+        for key in REQUIRED[group]:
+            if not isinstance(table[key], list) or len(table[key]) != count:
+                raise ParameterError(f"{name}: {group}.{key} must be a list as long as {group}.vout_v")
+        if count < 1 or np.any(np.diff(table["vout_v"]) <= 0):
+            raise ParameterError(f"{name}: {group}.vout_v must rise")
+        for key in REQUIRED[group][1:]:
+            if min(table[key]) <= 0:
+                raise ParameterError(f"{name}: {group}.{key} must be positive")
 
 
 class Follower:
@@ -122,7 +137,15 @@ class Follower:
         def at_grid(key):
             return np.interp(grid, levels, np.array(loop[key], dtype=float))
 
+        def table_at_grid(group, key, scale=1.0):
+            table = params[group]
+            return list(scale * np.interp(grid, table["vout_v"], table[key]))
+
         self.front_gain = list(at_grid("a0") / at_grid("a2"))
+        self.range_rise = table_at_grid("front_end", "range_rise_v")
+        self.range_fall = table_at_grid("front_end", "range_fall_v")
+        self.rise_limit = table_at_grid("slew", "rise_v_per_us", 1e6 * step)
+        self.fall_limit = table_at_grid("slew", "fall_v_per_us", 1e6 * step)
         self.front_factor = list(1 - np.exp(-2 * np.pi * at_grid("pole1_hz") * step))
         self.output_factor = list(1 - np.exp(-2 * np.pi * at_grid("pole2_hz") * step))
         self.level_last = len(grid) - 1
@@ -140,8 +163,6 @@ class Follower:
         self.curve_control = control
         self.curve_vout = vout
 
-        self.rise_limit = params["slew"]["rise_v_per_us"] * 1e6 * step
-        self.fall_limit = params["slew"]["fall_v_per_us"] * 1e6 * step
         tau = params["source"]["resistance_ohm"] * params["source"]["capacitance_f"]
         self.source_factor = 1 - math.exp(-step / tau)
         self.balance = self.control_of(BALANCE_V)
@@ -161,16 +182,18 @@ class Follower:
         low, high = self.curve_vout[-1], self.curve_vout[0]
         for _ in range(80):
             vout = (low + high) / 2
-            gain = self.front_gain[self._level(vout)]
-            control = min(max(self.balance - gain * (vin - vout), self.control_low), self.control_high)
-            if self.output_of(control) > vout:
+            if self.output_of(self._dc_control(vin, vout)) > vout:
                 low = vout
             else:
                 high = vout
         vout = (low + high) / 2
-        gain = self.front_gain[self._level(vout)]
-        control = min(max(self.balance - gain * (vin - vout), self.control_low), self.control_high)
-        return vout, self.balance - control
+        return vout, self.balance - self._dc_control(vin, vout)
+
+    def _dc_control(self, vin, vout):
+        level = self._level(vout)
+        error = min(max(vin - vout, -self.range_fall[level]), self.range_rise[level])
+        control = self.balance - self.front_gain[level] * error
+        return min(max(control, self.control_low), self.control_high)
 
     def run(self, source):
         """VOUT at every step for a source voltage given at every step, from its DC state."""
@@ -187,18 +210,25 @@ class Follower:
         control_low, control_high = self.control_low, self.control_high
         control_scale, curve_last = self.control_scale, self.curve_last
         balance = self.balance
+        range_rise, range_fall = self.range_rise, self.range_fall
         rise_limit, fall_limit = self.rise_limit, self.fall_limit
         source_factor = self.source_factor
 
         for n, drive in enumerate(source):
             pin += (drive - pin) * source_factor
-            error = pin - vout
 
             level = int((vout - level_low) * level_scale + 0.5)
             if level < 0:
                 level = 0
             elif level > level_last:
                 level = level_last
+
+            # the input stage carries at most its tail, so the error saturates at Itail/gm1
+            error = pin - vout
+            if error > range_rise[level]:
+                error = range_rise[level]
+            elif error < -range_fall[level]:
+                error = -range_fall[level]
             state += (front_gain[level] * error - state) * front_factor[level]
 
             # the control node cannot leave the curve's range, so the front end never winds up
@@ -218,10 +248,10 @@ class Follower:
                 target = curve[index] + (curve[index + 1] - curve[index]) * (position - index)
 
             change = (target - vout) * output_factor[level]
-            if change > rise_limit:
-                change = rise_limit
-            elif change < -fall_limit:
-                change = -fall_limit
+            if change > rise_limit[level]:
+                change = rise_limit[level]
+            elif change < -fall_limit[level]:
+                change = -fall_limit[level]
             vout += change
             out[n] = vout
         return np.array(out)
@@ -317,10 +347,15 @@ def delayed(signal, rate, delay):
     return np.fft.irfft(spectrum * np.exp(-2j * np.pi * frequency * delay), len(signal))
 
 
-def best_delay(reference, measured, rate, low=-50e-9, high=150e-9, grid=0.5e-9):
-    """Delay of the reference that gives the least rms difference, by grid and golden section."""
+def best_delay(reference, measured, rate, low=-50e-9, high=150e-9, grid=0.5e-9, start=0):
+    """Delay of the reference that gives the least rms difference, by grid and golden section.
+
+    The measured samples may cover only part of the periodic reference, from index start on.
+    """
+    window = np.arange(start, start + len(measured)) % len(reference)
+
     def rms_error(delay):
-        return math.sqrt(np.mean((measured - delayed(reference, rate, delay)) ** 2))
+        return math.sqrt(np.mean((measured - delayed(reference, rate, delay)[window]) ** 2))
 
     candidates = np.arange(low, high + grid / 2, grid)
     errors = [rms_error(delay) for delay in candidates]
@@ -348,6 +383,62 @@ def tracking_error_db(reference, measured, rate):
     measured = np.asarray(measured, dtype=float)
     delay, error = best_delay(reference, measured, rate)
     return 20 * math.log10(error / np.std(reference)), delay
+
+
+def segment_error_db(reference, measured, rate, start):
+    """Tracking error over a segment of a periodic reference, from index start, in dB.
+
+    The reference is delayed whole and then cut, and the error is taken over the segment's own
+    rms about its mean.
+    """
+    reference = np.asarray(reference, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if not 1 < len(measured) <= len(reference):
+        raise ValueError("the segment must hold two samples or more and fit in the record")
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("the segment holds samples that are not finite")
+    window = np.arange(start, start + len(measured)) % len(reference)
+    delay, error = best_delay(reference, measured, rate, start=start)
+    return 20 * math.log10(error / np.std(reference[window])), delay
+
+
+def steepest_stretch(envelope, rate, length, grid=0.1e-6):
+    """Start index of the stretch of a periodic record whose slope has the largest rms."""
+    count = int(round(length * rate))
+    slope = np.diff(np.r_[envelope, envelope[:1]]) * rate
+    squared = np.r_[slope, slope[:count]] ** 2
+    total = np.r_[0, np.cumsum(squared)]
+    starts = np.arange(0, len(envelope), max(int(round(grid * rate)), 1))
+    return int(starts[np.argmax(total[starts + count] - total[starts])])
+
+
+def ofdm_segment(symbols=16, seed=1, length=8e-6, lead_in=2e-6):
+    """The stretch of the envelope with the steepest slopes, and the lead-in that precedes it.
+
+    Returns the whole record, its sample rate, the segment's start index in it, the number of
+    lead-in samples and the source (lead-in, then segment) that the follower is driven with.
+    """
+    times, envelope = ofdm_envelope(symbols, seed)
+    rate = 1 / (times[1] - times[0])
+    start = steepest_stretch(envelope, rate, length)
+    lead = int(round(lead_in * rate))
+    count = int(round(length * rate))
+    source = np.take(envelope, np.arange(start - lead, start + count), mode="wrap")
+    return envelope, rate, start, lead, source
+
+
+def ofdm_segment_error_db(follower, symbols=16, seed=1, length=8e-6, lead_in=2e-6):
+    """Tracking error of the follower on the fixed segment, driven from its DC state at the
+    start of the lead-in, as the transistors are."""
+    envelope, rate, start, lead, source = ofdm_segment(symbols, seed, length, lead_in)
+    ratio = 1 / rate / follower.step
+    if abs(ratio - round(ratio)) > 1e-9:
+        raise ValueError("the model's step must divide the envelope's sample spacing")
+    ratio = int(round(ratio))
+    coarse = np.arange(len(source)) / rate
+    fine = np.arange((len(source) - 1) * ratio + 1) * follower.step
+    vout = follower.run(np.interp(fine, coarse, source))
+    return segment_error_db(envelope, vout[lead * ratio::ratio], rate, start)
 
 
 def ofdm_error_db(follower, symbols=16, seed=1, lead_in=2e-6):

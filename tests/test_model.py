@@ -19,7 +19,7 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 
-def parameters(a0=3000.0, pole1=5e3, pole2=60e6, a2=4.0, slew=1e3):
+def parameters(a0=3000.0, pole1=5e3, pole2=60e6, a2=4.0, slew=1e3, linear_range=10.0):
     """One loop at every level and a straight output stage of gain a2 over 0.3 to 1.5 V."""
     levels = [0.3, 0.9, 1.5]
     return {
@@ -27,7 +27,8 @@ def parameters(a0=3000.0, pole1=5e3, pole2=60e6, a2=4.0, slew=1e3):
         "loop": {"vout_v": levels, "a0": [a0] * 3, "pole1_hz": [pole1] * 3, "pole2_hz": [pole2] * 3,
                  "a2": [a2] * 3},
         "output_stage": straight_stage(a2, 0.3, 1.5),
-        "slew": {"rise_v_per_us": slew, "fall_v_per_us": slew},
+        "front_end": {"vout_v": [0.9], "range_rise_v": [linear_range], "range_fall_v": [linear_range]},
+        "slew": {"vout_v": [0.9], "rise_v_per_us": [slew], "fall_v_per_us": [slew]},
     }
 
 
@@ -89,7 +90,7 @@ def test_sine_faster_than_the_slew_limit_becomes_a_triangle():
 @pytest.mark.parametrize("rise, fall", [(1.0, 5.0), (5.0, 1.0)])
 def test_slew_limits_apply_each_to_its_own_direction(rise, fall):
     params = parameters(pole1=50e3, pole2=2e9)
-    params["slew"] = {"rise_v_per_us": rise, "fall_v_per_us": fall}
+    params["slew"] = {"vout_v": [0.9], "rise_v_per_us": [rise], "fall_v_per_us": [fall]}
     follower = model.Follower(params, step=20e-12)
     times, vout, start = model.sine_record(follower)
     slope = np.diff(vout) / np.diff(times) / 1e6
@@ -155,7 +156,8 @@ def test_garbled_parameter_file_fails():
 
 
 @pytest.mark.parametrize("group, key", [("loop", "pole2_hz"), ("slew", "fall_v_per_us"),
-                                        ("output_stage", "control_v"), ("source", "capacitance_f")])
+                                        ("output_stage", "control_v"), ("source", "capacitance_f"),
+                                        ("front_end", "range_fall_v")])
 def test_missing_parameter_fails(tmp_path, group, key):
     params = parameters()
     del params[group][key]
@@ -167,6 +169,16 @@ def test_garbled_parameter_value_fails(tmp_path):
     params = parameters()
     params["loop"]["a0"][1] = "3000"
     with pytest.raises(model.ParameterError, match="loop.a0"):
+        model.load_parameters(write(tmp_path / "params.json", params))
+
+
+@pytest.mark.parametrize("group, key, value", [("slew", "rise_v_per_us", [5.0, 6.0]),
+                                               ("slew", "fall_v_per_us", 5.0),
+                                               ("front_end", "range_rise_v", [-0.05])])
+def test_slew_or_front_end_table_of_the_wrong_shape_fails(tmp_path, group, key, value):
+    params = parameters()
+    params[group][key] = value
+    with pytest.raises(model.ParameterError, match=f"{group}.{key} must be"):
         model.load_parameters(write(tmp_path / "params.json", params))
 
 
@@ -291,19 +303,208 @@ def test_output_stage_curve_stops_where_the_output_clips():
     assert curve["vout_v"][-1] == pytest.approx(1.1)
 
 
-@pytest.mark.parametrize("rise, fall", [(5.0, 10.0), (10.0, 5.0)])
-def test_steepest_slope_in_each_direction(rise, fall):
-    times = np.linspace(0, 1e-6, 5001)
-    vout = np.interp(times, [0, 0.1e-6, 0.1e-6 + 0.5 / rise * 1e-6, 0.6e-6, 0.6e-6 + 0.5 / fall * 1e-6, 1e-6],
-                     [0.4, 0.4, 0.9, 0.9, 0.4, 0.4])
-    found_rise, found_fall = bench.steepest_slope(times, vout, 0, 1e-6)
-    assert found_rise == pytest.approx(rise, rel=1e-3)
-    assert found_fall == pytest.approx(fall, rel=1e-3)
+# band rates of the steps
+
+def two_rate_step(upper_rate, lower_rate, falling, knee=0.8, low=0.25, high=1.40):
+    """VOUT between low and high at upper_rate above the knee and lower_rate below it, in V/us."""
+    upper_time = (high - knee) / upper_rate * 1e-6
+    lower_time = (knee - low) / lower_rate * 1e-6
+    if falling:
+        corners_t = [0, 10e-9, 10e-9 + upper_time, 10e-9 + upper_time + lower_time, 1e-6]
+        corners_v = [high, high, knee, low, low]
+    else:
+        corners_t = [0, 10e-9, 10e-9 + lower_time, 10e-9 + lower_time + upper_time, 1e-6]
+        corners_v = [low, low, knee, high, high]
+    times = np.linspace(0, 1e-6, 4001)
+    return times, np.interp(times, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+@pytest.mark.parametrize("upper_rate, lower_rate", [(4.0, 10.0), (10.0, 4.0)])
+def test_band_rates_of_a_two_rate_step(falling, upper_rate, lower_rate):
+    times, vout = two_rate_step(upper_rate, lower_rate, falling)
+    centres, rates = bench.band_rates(times, vout, 0, 1e-6, falling=falling)
+    assert len(rates) == 10
+    assert centres[0] == pytest.approx(0.3975) and centres[-1] == pytest.approx(1.2525)
+    # bands from 0.35 to 0.73 V lie below the knee at 0.8 V, and from 0.825 to 1.3 V above it
+    assert rates[:4] == pytest.approx([lower_rate] * 4, rel=1e-3)
+    assert rates[5:] == pytest.approx([upper_rate] * 5, rel=1e-3)
+    assert min(upper_rate, lower_rate) < rates[4] < max(upper_rate, lower_rate)
+    assert bench.sustained_rate(rates) == pytest.approx(4.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("falling", [True, False])
+def test_band_rates_fail_on_a_step_of_the_other_direction(falling):
+    times, vout = two_rate_step(4.0, 10.0, not falling)
+    with pytest.raises(bench.BenchError, match="VOUT starts"):
+        bench.band_rates(times, vout, 0, 1e-6, falling=falling)
+
+
+def test_band_rates_fail_on_a_step_that_stops_short():
+    times, vout = two_rate_step(4.0, 10.0, True, low=0.4)
+    with pytest.raises(bench.BenchError, match="never falls past 0.35"):
+        bench.band_rates(times, vout, 0, 1e-6, falling=True)
+
+
+@pytest.mark.parametrize("rates", [[6.0, 3.0, 9.0, 12.0], [12.0, 9.0, 3.0, 6.0]])
+def test_sustained_rate_is_the_least_band(rates):
+    assert bench.sustained_rate(rates) == 3.0
+
+
+@pytest.mark.parametrize("rates", [[], [5.0, math.nan]])
+def test_sustained_rate_fails_without_rates(rates):
+    with pytest.raises(bench.BenchError):
+        bench.sustained_rate(rates)
+
+
+# the front end's linear range from the open-loop pulses
+
+def open_loop_record(order, small_rate, rise_rate, fall_rate):
+    """VOUT at the rates of the deck's pulses, in V/us, the first of each pair in the order given."""
+    times = np.linspace(0, 100e-9, 2001)
+    if order > 0:
+        plateaus = [(11e-9, 26e-9, small_rate), (28e-9, 43e-9, -small_rate),
+                    (55e-9, 70e-9, rise_rate), (72e-9, 87e-9, -fall_rate)]
+    else:
+        plateaus = [(11e-9, 26e-9, -small_rate), (28e-9, 43e-9, small_rate),
+                    (55e-9, 70e-9, -fall_rate), (72e-9, 87e-9, rise_rate)]
+    rate = np.zeros(len(times))
+    for begin, end, value in plateaus:
+        rate[(times >= begin) & (times < end)] = value * 1e6
+    return times, 0.9 + np.r_[0, np.cumsum(rate[:-1] * np.diff(times))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("rise_rate, fall_rate", [(6.0, 12.0), (12.0, 6.0)])
+def test_front_end_range_of_known_pulses(order, rise_rate, fall_rate):
+    # 15 MHz gain-bandwidth: 94.25 V/us for each volt of error, 0.94 V/us at 10 mV
+    gain = 2 * math.pi * 15e6 / 1e6
+    times, vout = open_loop_record(order, gain * 0.01, rise_rate, fall_rate)
+    found = bench.front_end_range(times, vout)
+    assert found["range_rise_v"] == pytest.approx(rise_rate / gain, rel=1e-3)
+    assert found["range_fall_v"] == pytest.approx(fall_rate / gain, rel=1e-3)
+    assert found["gbw_hz"] == pytest.approx(15e6, rel=1e-3)
+
+
+def test_front_end_range_fails_when_the_pulses_do_not_alternate():
+    times, vout = open_loop_record(1, 0.9, 6.0, 12.0)
+    with pytest.raises(bench.BenchError, match="up and down"):
+        bench.front_end_range(times, np.abs(vout - 0.9))
+    with pytest.raises(bench.BenchError, match="outside the record"):
+        bench.front_end_range(times[:1000], vout[:1000])
+
+
+def test_saturating_front_end_gives_its_own_slew():
+    # A0 w1 = 3000 x 2 pi x 5 kHz, so a large error moves VOUT at 94.25 V/us for each volt of range
+    params = parameters(pole2=2e9)
+    params["front_end"] = {"vout_v": [0.9], "range_rise_v": [0.02], "range_fall_v": [0.04]}
+    follower = model.Follower(params, step=50e-12)
+    times = follower.step * np.arange(40000)
+    source = np.where((times > 0.2e-6) & (times < 1.0e-6), 1.1, 0.5)
+    vout = follower.run(source)
+    slope = np.gradient(vout, times) / 1e6
+    rising = (times > 0.2e-6) & (vout > 0.6) & (vout < 1.0) & (times < 1.0e-6)
+    falling = (times > 1.0e-6) & (vout > 0.6) & (vout < 1.0)
+    per_volt = 3000 * 2 * math.pi * 5e3 / 1e6
+    assert np.median(slope[rising]) == pytest.approx(per_volt * 0.02, rel=0.02)
+    assert np.median(-slope[falling]) == pytest.approx(per_volt * 0.04, rel=0.02)
+
+
+def test_wide_front_end_range_leaves_the_step_to_the_loop():
+    params = parameters(pole2=2e9)
+    follower = model.Follower(params, step=50e-12)
+    source = np.r_[np.full(100, 0.5), np.full(20000, 1.1)]
+    vout = follower.run(source)
+    # a linear loop of 15 MHz settles within 0.5 us, where a 20 mV range would need 3 us
+    assert vout[10000] == pytest.approx(1.1, abs=2e-3)
+
+
+def test_slew_limit_follows_the_band_of_vout():
+    params = parameters(pole1=50e3, pole2=2e9)
+    params["slew"] = {"vout_v": [0.5, 1.0], "rise_v_per_us": [4.0, 4.0], "fall_v_per_us": [1.0, 3.0]}
+    follower = model.Follower(params, step=20e-12)
+    times = follower.step * np.arange(100000)
+    source = np.where(times < 0.1e-6, 1.2, 0.3)
+    vout = follower.run(source)
+    slope = -np.gradient(vout, times) / 1e6
+    for level, rate in [(1.1, 3.0), (0.75, 2.0), (0.45, 1.0)]:
+        index = int(np.argmax(vout < level))
+        assert slope[index] == pytest.approx(rate, rel=0.01)
+
+
+# the OFDM segment
+
+@pytest.mark.parametrize("start", [0, 3000, 6100])
+def test_segment_error_of_a_delayed_and_scaled_record(start):
+    times, envelope = model.ofdm_envelope(symbols=4, seed=1)
+    rate = 1 / times[1]
+    window = np.arange(start, start + 1200) % len(envelope)
+    copy = model.delayed(envelope, rate, 7.3e-9)[window]
+    measured = copy.mean() + 0.9 * (copy - copy.mean())
+    error_db, delay = model.segment_error_db(envelope, measured, rate, start)
+    # on a segment the scaled copy pulls the best delay a little off the true one
+    assert delay == pytest.approx(7.3e-9, abs=0.3e-9)
+    assert error_db == pytest.approx(20 * math.log10(0.1 * np.std(copy) / np.std(envelope[window])), abs=0.01)
+
+
+def test_segment_error_fails_on_a_garbled_segment():
+    times, envelope = model.ofdm_envelope(symbols=4, seed=1)
+    measured = envelope[:100].copy()
+    measured[50] = math.nan
+    with pytest.raises(ValueError, match="not finite"):
+        model.segment_error_db(envelope, measured, 1 / times[1], 0)
+    with pytest.raises(ValueError, match="fit in the record"):
+        model.segment_error_db(envelope, np.r_[envelope, envelope], 1 / times[1], 0)
+
+
+def test_steepest_stretch_finds_the_fast_burst():
+    rate = 100e6
+    times = np.arange(10000) / rate
+    record = 0.8 + 0.01 * np.sin(2 * np.pi * 0.1e6 * times)
+    burst = (times >= 60e-6) & (times < 70e-6)
+    record[burst] += 0.2 * np.sin(2 * np.pi * 2e6 * (times[burst] - 60e-6))
+    start = model.steepest_stretch(record, rate, 10e-6)
+    assert times[start] == pytest.approx(60e-6, abs=0.2e-6)
+
+
+def test_ofdm_segment_source_is_the_record_before_and_over_the_segment():
+    envelope, rate, start, lead, source = model.ofdm_segment(symbols=4, seed=1, length=2e-6, lead_in=1e-6)
+    assert lead == 400 and len(source) == 1200
+    assert np.array_equal(source, np.take(envelope, np.arange(start - 400, start + 800), mode="wrap"))
+
+
+def test_written_ofdm_source_holds_the_segment(tmp_path):
+    bench.write_ofdm_source(tmp_path, length=1e-6, lead_in=0.5e-6)
+    lines = (tmp_path / "model_ofdm_source.inc").read_text().splitlines()
+    assert lines[0] == "BIN VINS 0 V = pwl(time,"
+    assert lines[-2].endswith(")")
+    points = np.array([[float(item) for item in line[1:].strip(",)").split(",")] for line in lines[1:-1]])
+    _, rate, _, _, source = model.ofdm_segment(length=1e-6, lead_in=0.5e-6)
+    assert np.allclose(points[:, 1], source, atol=1e-6)
+    assert lines[-1] == f".param t_ofdm={(len(source) - 1) / rate:.6e}"
+
+
+def test_transistor_segment_of_a_perfect_copy_and_of_bad_records(tmp_path):
+    envelope, rate, start, lead, source = model.ofdm_segment(length=1e-6, lead_in=0.5e-6)
+    times = np.arange(len(source)) / rate
+    path = tmp_path / "model_ofdm.txt"
+    np.savetxt(path, np.c_[times, source + 0.002])
+    error_db, _ = bench.transistor_segment(path, length=1e-6, lead_in=0.5e-6)
+    segment = np.take(envelope, np.arange(start, start + len(source) - lead), mode="wrap")
+    # the delay search trims a little of the offset away
+    assert error_db == pytest.approx(20 * math.log10(0.002 / np.std(segment)), abs=0.1)
+    np.savetxt(path, np.c_[times, source][: len(source) // 2])
+    with pytest.raises(bench.BenchError, match="does not cover"):
+        bench.transistor_segment(path, length=1e-6, lead_in=0.5e-6)
+    with pytest.raises(bench.BenchError, match="not written"):
+        bench.transistor_segment(tmp_path / "absent.txt", length=1e-6, lead_in=0.5e-6)
 
 
 def test_deck_levels_are_read_from_the_deck(tmp_path):
-    assert bench.deck_levels()[0] == "030" and bench.deck_levels()[-1] == "135"
+    loop_levels, front_levels = bench.deck_levels()
+    assert loop_levels[0] == "030" and loop_levels[-1] == "135"
+    assert front_levels == ["045", "060", "075", "090", "105", "120"]
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.control\nforeach vin 1 2\n.endc\n")
+    deck.write_text("title\n.control\nforeach level 030 090\n.endc\n")
     with pytest.raises(bench.BenchError, match="lists no levels"):
         bench.deck_levels(deck)
