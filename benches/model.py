@@ -29,9 +29,10 @@ BAND_LOW_V = 0.35
 BAND_HIGH_V = 1.30
 BANDS = 10
 SMALL_PULSE_V = 0.01
-# open-loop pulses of the front-end analysis: small pair, then large pair, each read after its
-# first 5 ns so that the second pole has settled
-PULSE_WINDOWS = [(16e-9, 25e-9), (33e-9, 42e-9), (60e-9, 69e-9), (77e-9, 86e-9)]
+LARGE_PULSES_V = [0.03, 0.06, 0.1, 0.3]
+PULSE_S = 15e-9
+PULSE_SETTLE_S = 5e-9
+RECOVERY_S = 60e-9
 OFDM_LENGTH_S = 8e-6
 OFDM_LEAD_S = 2e-6
 
@@ -169,24 +170,65 @@ def plateau_rate(times, vout, start, stop):
     return float(np.polyfit(grid, np.interp(grid, times, vout), 1)[0]) / 1e6
 
 
-def front_end_range(times, vout, small=SMALL_PULSE_V, windows=PULSE_WINDOWS):
-    """The front end's linear range in each direction, from open-loop pulses of its input.
+def pulse_schedule(small=SMALL_PULSE_V, large=LARGE_PULSES_V):
+    """Open-loop pulses of the front end's input error, for VOUT rising first.
 
-    With the loop open VOUT moves at a rate proportional to the front end's output current, so
-    the rate on a large pulse over the slope of rate against a small error is Itail/gm1. The
-    order of the pulses is read from the first small one.
+    The loop is held open from the operating point through the small pair, then closed again for
+    a recovery before each large pulse, so that every pulse starts from VOUT at its level. Returns
+    the injected voltage and the hold switch's control as PWL points, each pulse's window and
+    error, and the stop time.
     """
-    first_small, second_small, first_large, second_large = (
-        plateau_rate(times, vout, *window) for window in windows)
-    if first_small * second_small >= 0 or first_large * second_large >= 0 \
-            or first_small * first_large <= 0:
-        raise BenchError("the open-loop pulses did not move VOUT up and down in turn")
-    if first_small > 0:
-        small_rise, small_fall, large_rise, large_fall = first_small, second_small, first_large, second_large
-    else:
-        small_rise, small_fall, large_rise, large_fall = second_small, first_small, second_large, first_large
-    gain = (small_rise - small_fall) / (2 * small)
-    return {"range_rise_v": large_rise / gain, "range_fall_v": -large_fall / gain,
+    injected, hold, windows = [(0.0, 0.0), (10e-9, 0.0)], [(0.0, 0.0)], []
+    time = 10e-9
+
+    def pulse(time, error):
+        if time > injected[-1][0]:
+            injected.append((time, 0.0))
+        injected.extend([(time + 1e-9, -error), (time + 1e-9 + PULSE_S, -error), (time + 2e-9 + PULSE_S, 0.0)])
+        windows.append((time + 1e-9 + PULSE_SETTLE_S, time + PULSE_S, error))
+        return time + 2e-9 + PULSE_S
+
+    time = pulse(time, small)
+    time = pulse(time, -small)
+    for amplitude in large:
+        for error in [amplitude, -amplitude]:
+            hold.extend([(time, 0.0), (time + 0.5e-9, 1.0), (time + RECOVERY_S, 1.0),
+                         (time + RECOVERY_S + 0.5e-9, 0.0)])
+            time = pulse(time + RECOVERY_S + 1e-9, error)
+    return {"injected": injected, "hold": hold, "windows": windows, "stop": time + 5e-9}
+
+
+def write_pulses(folder, schedule=None):
+    """The injection source and hold switch of the open-loop pulses, scaled by probe and order."""
+    schedule = schedule or pulse_schedule()
+
+    def pwl(points, scale):
+        return " ".join(f"{time:.4e} {{{scale}*({value:.4g})}}" for time, value in points)
+
+    text = "\n".join([
+        f"VZ VFB VBRK DC 0 AC 1 PWL({pwl(schedule['injected'], 'probe*order')})",
+        f"VHOLD HOLD 0 PWL({pwl(schedule['hold'], 'probe')})",
+        f".csparam t_front={schedule['stop']:.4e}", ""])
+    (folder / "model_pulses.inc").write_text(text)
+
+
+def front_end_transfer(times, vout, schedule=None):
+    """The front end's large-signal transfer, in volts of effective error against the error.
+
+    With the loop open VOUT moves at a rate proportional to the front end's output current, so the
+    rate on each pulse over the slope of rate against a small error is that current over gm1. It
+    saturates at Itail/gm1. The order of the pulses is read from the first small one.
+    """
+    schedule = schedule or pulse_schedule()
+    rates = [plateau_rate(times, vout, start, stop) for start, stop, _ in schedule["windows"]]
+    errors = [error for _, _, error in schedule["windows"]]
+    order = 1 if rates[0] > 0 else -1
+    errors = [order * error for error in errors]
+    if any(rate * error <= 0 for rate, error in zip(rates, errors)):
+        raise BenchError("the open-loop pulses did not move VOUT with their errors")
+    gain = (rates[0] - rates[1]) / (errors[0] - errors[1])
+    pairs = sorted(zip(errors + [0.0], rates + [0.0]))
+    return {"error_v": [error for error, _ in pairs], "effective_v": [rate / gain for _, rate in pairs],
             "gbw_hz": gain * 1e6 / (2 * np.pi)}
 
 
@@ -218,13 +260,14 @@ def extract(folder, corner):
         for key, value in fitted.items():
             loop[key].append(rounded(value))
 
-    front = {key: [] for key in ["vout_v", "range_rise_v", "range_fall_v", "gbw_hz"]}
+    front = {"vout_v": [], "error_v": None, "effective_v": [], "gbw_hz": []}
     for level in front_levels:
         data = read_columns(folder / f"model_front_{level}.txt", 2)
-        found = front_end_range(data[:, 0], data[:, 1])
+        found = front_end_transfer(data[:, 0], data[:, 1])
         front["vout_v"].append(int(level) / 100)
-        for key, value in found.items():
-            front[key].append(rounded(value))
+        front["error_v"] = [round(value, 4) for value in found["error_v"]]
+        front["effective_v"].append([round(value, 6) for value in found["effective_v"]])
+        front["gbw_hz"].append(rounded(found["gbw_hz"]))
 
     return {
         "generated_by": "benches/model.py, the model bench of signoff/zander.toml",
@@ -246,7 +289,7 @@ def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     # files of an earlier run in the same folder must never stand in for this one's
     for pattern in ["model_tran.txt", "model_loop_*.txt", "model_front_*.txt", "model_ofdm.txt",
-                    "model_ofdm_source.inc", "model_params.json", "model_*.log"]:
+                    "model_ofdm_source.inc", "model_pulses.inc", "model_params.json", "model_*.log"]:
         for stale in folder.glob(pattern):
             stale.unlink()
     for name, variable in [("model_header.spice", "SIGNOFF_HEADER"), ("model_netlist.spice", "SIGNOFF_NETLIST")]:
@@ -315,6 +358,7 @@ def main():
     if not os.environ.get("SIGNOFF_DIR") or None in corner.values():
         raise BenchError("the SIGNOFF_ environment is incomplete")
     prepare(folder)
+    write_pulses(folder)
     write_ofdm_source(folder)
 
     # two ngspice runs at a time at most: the sine of tt waits for the blocks
@@ -347,9 +391,9 @@ def model_figures(folder, corner, running):
     print(f"ofdm_delay_ns = {delay * 1e9:.4f}")
     print(f"slew_rise_v_us = {sustained_rate(params['slew']['rise_v_per_us']):.4f}")
     print(f"slew_fall_v_us = {sustained_rate(params['slew']['fall_v_per_us']):.4f}")
-    for level, rise, fall in zip(*(params["front_end"][key] for key in ["vout_v", "range_rise_v", "range_fall_v"])):
-        print(f"range_rise_{round(level * 100):03d}_mv = {rise * 1e3:.3f}")
-        print(f"range_fall_{round(level * 100):03d}_mv = {fall * 1e3:.3f}")
+    for level, effective in zip(params["front_end"]["vout_v"], params["front_end"]["effective_v"]):
+        print(f"range_rise_{round(level * 100):03d}_mv = {effective[-1] * 1e3:.3f}")
+        print(f"range_fall_{round(level * 100):03d}_mv = {-effective[0] * 1e3:.3f}")
 
     finish(folder, "model_ofdm", running["model_ofdm"], "model_ofdm_done")
     segment, segment_delay = transistor_segment(folder / "model_ofdm.txt")

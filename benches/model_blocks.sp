@@ -15,12 +15,13 @@ VIN VINS 0 DC {vin} PWL(0 {swing(0.30)} 0.2u {swing(0.30)} 2.2u {swing(1.35)} 2.
 
 * loop broken at VFB by voltage injection, a short for the transient
 * With r_break and c_break raised the feedback is held at its operating point, so the pulses of VZ
-* drive the open loop for the front end's large-signal transfer.
+* drive the open loop for the front end's large-signal transfer, and SBRK closes the loop between
+* pulses. The pulses are written by the model bench into its run folder.
 RBRK VOUT VBRK {r_break}
 CBRK VBRK 0 {c_break}
-VZ VFB VBRK DC 0 AC 1 PWL(0 0 10n 0 11n {-probe*order*10m} 26n {-probe*order*10m}
-+ 28n {probe*order*10m} 43n {probe*order*10m} 44n 0 54n 0 55n {-probe*order*0.3} 70n {-probe*order*0.3}
-+ 72n {probe*order*0.3} 87n {probe*order*0.3} 88n 0 100n 0)
+SBRK VOUT VBRK HOLD 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1t)
+.include model_pulses.inc
 RL VOUT 0 200
 CL VOUT 0 20p
 
@@ -45,20 +46,20 @@ foreach level 030 035 045 060 075 085 095 105 120 130 135
   destroy all
 end
 
-* front end in open loop: 10 mV and 0.3 V pulses of each sign, the large pair ordered so that
-* VOUT swings away from the nearer end of its range first
+* front end in open loop, each pulse ordered so that VOUT swings away from the nearer end of its
+* range first
 save v(vout)
 alterparam ramp = 0
 alterparam probe = 1
 alterparam r_break = 1g
-alterparam c_break = 10n
-foreach level 045 060 075 090 105 120
+alterparam c_break = 10p
+foreach level 045 075 090 105 120
   let vin_level = $level/100
   let first = 1 - 2*(vin_level gt 1)
   alterparam vin = $&vin_level
   alterparam order = $&first
   reset
-  tran 0.1n 100n 0 0.1n
+  tran 1n $&t_front 0 1n
   wrdata model_front_{$level}.txt v(vout)
   destroy all
 end

@@ -4,22 +4,24 @@
 The follower is solved in time with a fixed step, each stage explicit:
 
     source      Cs dvp/dt = (vs - vp) / Rs
-    front end   e = vp - vout, held within -Vfall(vout) and +Vrise(vout)
+    front end   e = G(vp - vout; vout)            measured large-signal transfer, -Vfall..+Vrise
                 z = A1(vout) e / (1 + s/w1(vout)),   A1 = A0 / A2
                 x = x0 - z                      control node (GP), held within the curve's range
     output      vout_static = F(x)              static transfer into 200 Ohm || 20 pF
     slew, load  dvout/dt = w2(vout) (F(x) - vout), held within -SRfall(vout) and +SRrise(vout)
 
-so that the small-signal loop gain at each level is A0 / ((1 + s/w1)(1 + s/w2)). The front end's
-input is its linear range, Itail/gm1 of the input stage, at most: a large error then moves VOUT at
-A0 w1 Vrise or A0 w1 Vfall, the front end's own slew, and no faster. SRrise and SRfall are the
-output's sustained rates in bands of VOUT. The second pole
+so that the small-signal loop gain at each level is A0 / ((1 + s/w1)(1 + s/w2)). G is the front
+end's output current over gm1, in volts of input error: it has unit slope at zero and saturates at
+its linear range, Vrise or Vfall, which is Itail/gm1 of the input stage. A large error then moves
+VOUT at A0 w1 Vrise or A0 w1 Vfall, the front end's own slew, and no faster. SRrise and SRfall are
+the output's sustained rates in bands of VOUT. The second pole
 sits on the output node, where the PA load's 20 pF is, and F holds the load's 200 Ohm. Beyond the
 ends of F the output holds its end value, which is how a clip shows. x0 is the control level that
 gives VOUT = 0.825 V with no error, so the static error at a level is (x0 - F^-1(v)) / A1.
 
-A0, the poles, A2, the linear range and the slew rates vary with VOUT and are interpolated
-linearly between the extracted levels and held beyond them. Each first-order stage is updated by its exact exponential over one step, with
+A0, the poles, A2, G and the slew rates vary with VOUT and are interpolated linearly between the
+extracted levels and held beyond them. G is interpolated linearly between its errors and held beyond
+the largest. Each first-order stage is updated by its exact exponential over one step, with
 its input taken from the step before.
 
 Figures:
@@ -36,6 +38,7 @@ Figures:
 
 import argparse
 import json
+from bisect import bisect_right
 import math
 import sys
 
@@ -51,7 +54,7 @@ REQUIRED = {
     "source": ["resistance_ohm", "capacitance_f"],
     "loop": ["vout_v", "a0", "pole1_hz", "pole2_hz", "a2"],
     "output_stage": ["control_v", "vout_v"],
-    "front_end": ["vout_v", "range_rise_v", "range_fall_v"],
+    "front_end": ["vout_v", "error_v", "effective_v"],
     "slew": ["vout_v", "rise_v_per_us", "fall_v_per_us"],
 }
 
@@ -83,6 +86,7 @@ def check_parameters(params, name="parameters"):
                 raise ParameterError(f"{name}: parameter {group}.{key} is missing")
             value = params[group][key]
             values = value if isinstance(value, list) else [value]
+            values = [item for row in values for item in (row if isinstance(row, list) else [row])]
             if not values or not all(isinstance(item, (int, float)) and math.isfinite(item)
                                      for item in values):
                 raise ParameterError(f"{name}: parameter {group}.{key} is not a finite number or list")
@@ -108,17 +112,28 @@ def check_parameters(params, name="parameters"):
     for key in ["resistance_ohm", "capacitance_f"]:
         if params["source"][key] <= 0:
             raise ParameterError(f"{name}: source.{key} must be positive")
-    for group in ["front_end", "slew"]:
+    for group, keys in [("front_end", ["effective_v"]), ("slew", ["rise_v_per_us", "fall_v_per_us"])]:
         table = params[group]
         count = len(table["vout_v"]) if isinstance(table["vout_v"], list) else 0
-        for key in REQUIRED[group]:
+        for key in keys:
             if not isinstance(table[key], list) or len(table[key]) != count:
                 raise ParameterError(f"{name}: {group}.{key} must be a list as long as {group}.vout_v")
         if count < 1 or np.any(np.diff(table["vout_v"]) <= 0):
             raise ParameterError(f"{name}: {group}.vout_v must rise")
-        for key in REQUIRED[group][1:]:
-            if min(table[key]) <= 0:
-                raise ParameterError(f"{name}: {group}.{key} must be positive")
+    for key in ["rise_v_per_us", "fall_v_per_us"]:
+        if min(params["slew"][key]) <= 0:
+            raise ParameterError(f"{name}: slew.{key} must be positive")
+
+    front = params["front_end"]
+    errors = np.array(front["error_v"], dtype=float) if isinstance(front["error_v"], list) else np.array([])
+    if len(errors) < 3 or np.any(np.diff(errors) <= 0) or 0 not in errors or errors[0] >= 0:
+        raise ParameterError(f"{name}: front_end.error_v must rise through zero, with errors of each sign")
+    for row in front["effective_v"]:
+        if not isinstance(row, list) or len(row) != len(errors):
+            raise ParameterError(f"{name}: front_end.effective_v must hold a list as long as error_v a level")
+        row = np.array(row, dtype=float)
+        if np.any(row[errors < 0] >= 0) or np.any(row[errors > 0] <= 0) or np.any(row[errors == 0] != 0):
+            raise ParameterError(f"{name}: front_end.effective_v must take the sign of its error")
 
 
 class Follower:
@@ -142,8 +157,11 @@ class Follower:
             return list(scale * np.interp(grid, table["vout_v"], table[key]))
 
         self.front_gain = list(at_grid("a0") / at_grid("a2"))
-        self.range_rise = table_at_grid("front_end", "range_rise_v")
-        self.range_fall = table_at_grid("front_end", "range_fall_v")
+        front = params["front_end"]
+        self.front_errors = [float(value) for value in front["error_v"]]
+        effective = np.array(front["effective_v"], dtype=float)
+        self.front_transfer = [list(row) for row in np.array(
+            [np.interp(grid, front["vout_v"], column) for column in effective.T]).T]
         self.rise_limit = table_at_grid("slew", "rise_v_per_us", 1e6 * step)
         self.fall_limit = table_at_grid("slew", "fall_v_per_us", 1e6 * step)
         self.front_factor = list(1 - np.exp(-2 * np.pi * at_grid("pole1_hz") * step))
@@ -189,10 +207,13 @@ class Follower:
         vout = (low + high) / 2
         return vout, self.balance - self._dc_control(vin, vout)
 
+    def transfer(self, error, level):
+        """The front end's effective error G at a level index of the VOUT grid."""
+        return float(np.interp(error, self.front_errors, self.front_transfer[level]))
+
     def _dc_control(self, vin, vout):
         level = self._level(vout)
-        error = min(max(vin - vout, -self.range_fall[level]), self.range_rise[level])
-        control = self.balance - self.front_gain[level] * error
+        control = self.balance - self.front_gain[level] * self.transfer(vin - vout, level)
         return min(max(control, self.control_low), self.control_high)
 
     def run(self, source):
@@ -210,7 +231,8 @@ class Follower:
         control_low, control_high = self.control_low, self.control_high
         control_scale, curve_last = self.control_scale, self.curve_last
         balance = self.balance
-        range_rise, range_fall = self.range_rise, self.range_fall
+        errors, transfer = self.front_errors, self.front_transfer
+        last_error = len(errors) - 1
         rise_limit, fall_limit = self.rise_limit, self.fall_limit
         source_factor = self.source_factor
 
@@ -225,10 +247,14 @@ class Follower:
 
             # the input stage carries at most its tail, so the error saturates at Itail/gm1
             error = pin - vout
-            if error > range_rise[level]:
-                error = range_rise[level]
-            elif error < -range_fall[level]:
-                error = -range_fall[level]
+            shape = transfer[level]
+            k = bisect_right(errors, error)
+            if k == 0:
+                error = shape[0]
+            elif k > last_error:
+                error = shape[last_error]
+            else:
+                error = shape[k - 1] + (shape[k] - shape[k - 1]) * (error - errors[k - 1]) / (errors[k] - errors[k - 1])
             state += (front_gain[level] * error - state) * front_factor[level]
 
             # the control node cannot leave the curve's range, so the front end never winds up

@@ -27,9 +27,16 @@ def parameters(a0=3000.0, pole1=5e3, pole2=60e6, a2=4.0, slew=1e3, linear_range=
         "loop": {"vout_v": levels, "a0": [a0] * 3, "pole1_hz": [pole1] * 3, "pole2_hz": [pole2] * 3,
                  "a2": [a2] * 3},
         "output_stage": straight_stage(a2, 0.3, 1.5),
-        "front_end": {"vout_v": [0.9], "range_rise_v": [linear_range], "range_fall_v": [linear_range]},
+        "front_end": clipped_front_end(linear_range, linear_range),
         "slew": {"vout_v": [0.9], "rise_v_per_us": [slew], "fall_v_per_us": [slew]},
     }
+
+
+def clipped_front_end(rise, fall, levels=(0.9,)):
+    """A front end of unit gain that clips at +rise and -fall volts of error."""
+    errors = [-2 * fall, -fall, 0.0, rise, 2 * rise]
+    return {"vout_v": list(levels), "error_v": errors,
+            "effective_v": [[-fall, -fall, 0.0, rise, rise] for _ in levels]}
 
 
 def straight_stage(a2, low, high, points=25):
@@ -157,7 +164,7 @@ def test_garbled_parameter_file_fails():
 
 @pytest.mark.parametrize("group, key", [("loop", "pole2_hz"), ("slew", "fall_v_per_us"),
                                         ("output_stage", "control_v"), ("source", "capacitance_f"),
-                                        ("front_end", "range_fall_v")])
+                                        ("front_end", "effective_v")])
 def test_missing_parameter_fails(tmp_path, group, key):
     params = parameters()
     del params[group][key]
@@ -174,11 +181,14 @@ def test_garbled_parameter_value_fails(tmp_path):
 
 @pytest.mark.parametrize("group, key, value", [("slew", "rise_v_per_us", [5.0, 6.0]),
                                                ("slew", "fall_v_per_us", 5.0),
-                                               ("front_end", "range_rise_v", [-0.05])])
+                                               ("slew", "fall_v_per_us", [-5.0]),
+                                               ("front_end", "effective_v", [[-0.1, -0.1, 0.0, 0.1]]),
+                                               ("front_end", "effective_v", [[-0.1, 0.1, 0.0, 0.1, 0.1]]),
+                                               ("front_end", "error_v", [0.0, 0.1, 0.2, 0.3, 0.4])])
 def test_slew_or_front_end_table_of_the_wrong_shape_fails(tmp_path, group, key, value):
     params = parameters()
     params[group][key] = value
-    with pytest.raises(model.ParameterError, match=f"{group}.{key} must be"):
+    with pytest.raises(model.ParameterError, match=f"{group}.{key} must"):
         model.load_parameters(write(tmp_path / "params.json", params))
 
 
@@ -357,47 +367,68 @@ def test_sustained_rate_fails_without_rates(rates):
         bench.sustained_rate(rates)
 
 
-# the front end's linear range from the open-loop pulses
+# the front end's transfer from the open-loop pulses
 
-def open_loop_record(order, small_rate, rise_rate, fall_rate):
-    """VOUT at the rates of the deck's pulses, in V/us, the first of each pair in the order given."""
-    times = np.linspace(0, 100e-9, 2001)
-    if order > 0:
-        plateaus = [(11e-9, 26e-9, small_rate), (28e-9, 43e-9, -small_rate),
-                    (55e-9, 70e-9, rise_rate), (72e-9, 87e-9, -fall_rate)]
-    else:
-        plateaus = [(11e-9, 26e-9, -small_rate), (28e-9, 43e-9, small_rate),
-                    (55e-9, 70e-9, -fall_rate), (72e-9, 87e-9, rise_rate)]
+def open_loop_record(order, rate_of):
+    """VOUT on the bench's pulse schedule, moving at rate_of(error) in V/us on each pulse and held
+    still between them, the first pulse of each pair in the order given."""
+    schedule = bench.pulse_schedule()
+    times = np.linspace(0, schedule["stop"], 20001)
     rate = np.zeros(len(times))
-    for begin, end, value in plateaus:
-        rate[(times >= begin) & (times < end)] = value * 1e6
-    return times, 0.9 + np.r_[0, np.cumsum(rate[:-1] * np.diff(times))]
+    for start, stop, error in schedule["windows"]:
+        rate[(times >= start - 4e-9) & (times < stop + 1e-9)] = rate_of(order * error) * 1e6
+    return times, 0.9 + np.r_[0, np.cumsum(rate[:-1] * np.diff(times))], schedule
 
 
 @pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("rise_rate, fall_rate", [(6.0, 12.0), (12.0, 6.0)])
-def test_front_end_range_of_known_pulses(order, rise_rate, fall_rate):
-    # 15 MHz gain-bandwidth: 94.25 V/us for each volt of error, 0.94 V/us at 10 mV
+@pytest.mark.parametrize("rise, fall", [(0.06, 0.12), (0.12, 0.06)])
+def test_front_end_transfer_of_a_known_front_end(order, rise, fall):
+    # 15 MHz gain-bandwidth: 94.25 V/us for each volt of error, clipped at +rise and -fall
     gain = 2 * math.pi * 15e6 / 1e6
-    times, vout = open_loop_record(order, gain * 0.01, rise_rate, fall_rate)
-    found = bench.front_end_range(times, vout)
-    assert found["range_rise_v"] == pytest.approx(rise_rate / gain, rel=1e-3)
-    assert found["range_fall_v"] == pytest.approx(fall_rate / gain, rel=1e-3)
+    times, vout, _ = open_loop_record(order, lambda error: gain * min(max(error, -fall), rise))
+    found = bench.front_end_transfer(times, vout)
     assert found["gbw_hz"] == pytest.approx(15e6, rel=1e-3)
+    assert found["error_v"] == [-0.3, -0.1, -0.06, -0.03, -0.01, 0.0, 0.01, 0.03, 0.06, 0.1, 0.3]
+    transfer = dict(zip(found["error_v"], found["effective_v"]))
+    assert transfer[0.3] == pytest.approx(rise, rel=1e-3)
+    assert transfer[-0.3] == pytest.approx(-fall, rel=1e-3)
+    assert transfer[0.03] == pytest.approx(0.03, rel=1e-3)
+    assert transfer[-0.1] == pytest.approx(-min(0.1, fall), rel=1e-3)
 
 
-def test_front_end_range_fails_when_the_pulses_do_not_alternate():
-    times, vout = open_loop_record(1, 0.9, 6.0, 12.0)
-    with pytest.raises(bench.BenchError, match="up and down"):
-        bench.front_end_range(times, np.abs(vout - 0.9))
+def test_front_end_transfer_fails_when_a_pulse_moves_the_wrong_way():
+    times, vout, _ = open_loop_record(1, lambda error: 94.0 * error if abs(error) < 0.2 else -94.0 * error)
+    with pytest.raises(bench.BenchError, match="did not move VOUT"):
+        bench.front_end_transfer(times, vout)
     with pytest.raises(bench.BenchError, match="outside the record"):
-        bench.front_end_range(times[:1000], vout[:1000])
+        bench.front_end_transfer(times[:5000], vout[:5000])
+
+
+def test_pulses_written_for_the_deck(tmp_path):
+    bench.write_pulses(tmp_path)
+    lines = (tmp_path / "model_pulses.inc").read_text().splitlines()
+    assert lines[0].startswith("VZ VFB VBRK DC 0 AC 1 PWL(0.0000e+00 {probe*order*(0)}")
+    assert "{probe*order*(-0.3)}" in lines[0] and "{probe*order*(0.3)}" in lines[0]
+    assert lines[1].startswith("VHOLD HOLD 0 PWL(")
+    stop = bench.pulse_schedule()["stop"]
+    assert lines[2] == f".csparam t_front={stop:.4e}"
+    schedule = bench.pulse_schedule()
+    for points in [schedule["injected"], schedule["hold"]]:
+        assert np.all(np.diff([time for time, _ in points]) > 0)
+    # the injection rests at zero while the loop is closed, and holds each error over its window
+    times, values = np.array(schedule["injected"]).T
+    hold_times, hold_values = np.array(schedule["hold"]).T
+    closed = np.linspace(0, schedule["stop"], 5001)
+    closed = closed[np.interp(closed, hold_times, hold_values) > 0]
+    assert np.all(np.interp(closed, times, values) == 0)
+    for start, stop, error in schedule["windows"]:
+        assert np.all(np.interp(np.linspace(start, stop, 11), times, values) == -error)
 
 
 def test_saturating_front_end_gives_its_own_slew():
     # A0 w1 = 3000 x 2 pi x 5 kHz, so a large error moves VOUT at 94.25 V/us for each volt of range
     params = parameters(pole2=2e9)
-    params["front_end"] = {"vout_v": [0.9], "range_rise_v": [0.02], "range_fall_v": [0.04]}
+    params["front_end"] = clipped_front_end(0.02, 0.04)
     follower = model.Follower(params, step=50e-12)
     times = follower.step * np.arange(40000)
     source = np.where((times > 0.2e-6) & (times < 1.0e-6), 1.1, 0.5)
@@ -503,7 +534,7 @@ def test_transistor_segment_of_a_perfect_copy_and_of_bad_records(tmp_path):
 def test_deck_levels_are_read_from_the_deck(tmp_path):
     loop_levels, front_levels = bench.deck_levels()
     assert loop_levels[0] == "030" and loop_levels[-1] == "135"
-    assert front_levels == ["045", "060", "075", "090", "105", "120"]
+    assert front_levels == ["045", "075", "090", "105", "120"]
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.control\nforeach level 030 090\n.endc\n")
     with pytest.raises(bench.BenchError, match="lists no levels"):
