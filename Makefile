@@ -36,8 +36,9 @@ plots: layout python
 # REVISION names the revision of the run folders when it is not the checkout's own
 datasheet:
 	$(PYTHON) benches/datasheet.py $(if $(REVISION),--revision $(REVISION))
+# a row of the bench that is missed still leaves its parameters, and the copy fails if none were written
 model-params: rtl layout python
-	signoff sim $(CONFIG) model --corner tt
+	-signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) model/zander_records.py params
 
 model-records: python

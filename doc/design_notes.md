@@ -206,9 +206,9 @@ The first `signoff sim` of the wake bench for its curve also ran the ten mismatc
 
 ## Behavioural model
 
-The model (`model/zander_model.py`) solves the follower in time with a fixed step of 50 ps. The source's 1 kOhm and 0.5 pF feed a front end of gain A0/A2 with the loop's first pole, whose output is the control node GP. The output stage's static transfer from GP to VOUT into 200 Ohm gives the output's target, and VOUT moves towards it through the second pole, with its rate clamped to the slew rates measured in each direction. The loop gain of the model at each level is then A0 / ((1 + s/w1)(1 + s/w2)). THD is summed over the same 2000 points as the transistor benches, and the OFDM error is taken over a periodic record of 16 symbols after the best fractional delay, against the envelope's rms about its mean.
+The model (`model/zander_model.py`) solves the follower in time with a fixed step of 50 ps. The source's 1 kOhm and 0.5 pF feed a front end of gain A0/A2 with the loop's first pole, whose output is the control node GP. The front end's input error is held within its linear range in each direction, the input stage's Itail/gm1, so that a large error moves VOUT at the front end's own slew and no faster. The output stage's static transfer from GP to VOUT into 200 Ohm gives the output's target, and VOUT moves towards it through the second pole, with its rate clamped to the sustained rate of the band of VOUT that it is in, rising or falling. The loop gain of the model at each level is then A0 / ((1 + s/w1)(1 + s/w2)). THD is summed over the same 2000 points as the transistor benches, and the OFDM error is taken over a periodic record of 16 symbols after the best fractional delay, against the envelope's rms about its mean.
 
-The model bench (`benches/model.py`) extracts every parameter at its own corner from one deck on the extracted core. A slow ramp of VIN over 0.30 to 1.35 V gives GP against VOUT in steps of 10 mV, steps between 0.35 and 1.3 V give the slew rates, and an AC analysis at 11 levels gives the loop gain and A2. The inverse loop gain is fitted by c0 + c1 s + c2 s^2, whose roots are the two poles, so the fit holds the in-band gain that sets the harmonics. It reproduces the extracted crossover within 2.1 % at tt (14.1 to 18.7 MHz against 14.2 to 19.0 MHz).
+The model bench (`benches/model.py`) extracts every parameter at its own corner from one deck on the extracted core. A slow ramp of VIN over 0.30 to 1.35 V gives GP against VOUT in steps of 10 mV, steps of VIN from 1.40 to 0.25 V and back give the band rates, an AC analysis at 11 levels gives the loop gain and A2, and open-loop pulses at six levels give the front end's linear range. The slew figures are defined in the section on sustained slew below. The inverse loop gain is fitted by c0 + c1 s + c2 s^2, whose roots are the two poles, so the fit holds the in-band gain that sets the harmonics. It reproduces the extracted crossover within 2.1 % at tt (14.1 to 18.7 MHz against 14.2 to 19.0 MHz).
 
 | corner | model THD (dBc) | transistor THD, same sine (dBc) | thd_error_db | OFDM error (dB) | slew rise, fall (V/us) |
 |---|---|---|---|---|---|
