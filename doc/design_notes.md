@@ -218,7 +218,7 @@ The model bench (`benches/model.py`) extracts every parameter at its own corner 
 
 These figures come from `signoff sim signoff/zander.toml model --corner C` at revision 6eee211, with zander_core extracted from the drawn layout and the other blocks as schematics. The transistor THD is the bench's own transient at tt. Row function of the sign-off run under Results in the README gives -46.3 and -45.9 dBc at ss_cold and ff_hot, so the model reads 0.8 and 1.2 dB low there. With the slew clamp removed the OFDM error at tt is unchanged (-38.95 dB), because the envelope's steepest slope (8.9 V/us) stays below the 11.7 V/us of the output. At ss_cold the slew rates are below that slope. The bench takes 2 min 20 s of one core at tt and about 1 min 15 s at the other corners.
 
-`make model-params` runs the model bench at tt and keeps its parameters in `doc/model/params_tt.json`, and `make model-records` writes the model's longer records from them to `doc/model/`: THD against amplitude (-61.0 dBc at 0.05 V to -47.4 dBc at 0.475 V about 0.825 V), THD against frequency at full swing (-67.3 dBc at 0.1 MHz, -41.4 dBc at 2 MHz and -22.3 dBc at 5 MHz, where the sine's 14.9 V/us exceeds the slew rate) and the OFDM error over four records of 128 symbols (-38.7 to -39.3 dB). These come from the run at revision 619298d.
+`make model-params` runs the model bench at tt and keeps its parameters in `doc/model/params_tt.json`, and `make model-records` writes the model's longer records from them to `doc/model/`: THD against amplitude (-60.9 dBc at 0.05 V to -47.3 dBc at 0.475 V about 0.825 V), THD against frequency at full swing (-67.2 dBc at 0.1 MHz, -41.7 dBc at 2 MHz and -17.4 dBc at 5 MHz, where the sine's 14.9 V/us exceeds the slew rates) and the OFDM error over four records of 128 symbols (-36.8 to -38.1 dB). These come from the parameters of the tt run at revision 3f2c3c4, with the slew in bands and the measured front end.
 
 The planted fault fault_circuit_model gives the nmos pair's tail mirror the size of the tail compensation mirror. Above the handover the crossover then falls from about 20 to 6.5 MHz at ff_hot, and the model's THD is -26.8, -23.6 and -29.3 dBc at tt, ss_cold and ff_hot, within 1.8 dB of the transistors at tt.
 
@@ -233,3 +233,50 @@ The Middlebrook probe of the stability bench needs two AC analyses, each with an
 ## Product sequence lands one code higher than the trim bench
 
 With the product sequence in `make`, the SAR found code 17 at tt, with 305.1 uA after the trim, where the trim bench finds code 16 and 300.5 uA. The product bench holds VIN at the sine's offset of 0.825 V during the search and the trim bench at 0.9 V, so the two searches see MPO at different drain voltages. Both land within the 10 % of row 4. These figures are from the product and trim benches of the sign-off run at revision 0444b3d, both with the extracted core and the RTL, and `signoff sim signoff/zander.toml product --corner tt` gave the same.
+
+## Sustained slew and the OFDM segment
+
+The model's slew is the output's sustained rate in bands of VOUT. VIN steps through the DAC source from 1.40 to 0.25 V and from 0.25 to 1.40 V with the PA active load, and VOUT between 0.35 and 1.3 V is cut into ten equal bands of 95 mV. The rate of a band is its width over the time that VOUT takes to cross it, and figures `model.slew_rise_v_us` and `model.slew_fall_v_us` are the least band rate of each direction (rows slew_rise and slew_fall, 12 V/us or more). The model clamps dVOUT/dt to the band rate at the present VOUT, interpolated between band centres and held beyond the end bands.
+
+The front end's large-signal transfer comes from the same deck with the loop held open. CBRK holds the feedback at its operating point and VZ injects an error of 10 mV of each sign, then 30, 60, 100 and 300 mV of each sign, with the loop closed again through SBRK for 60 ns before each large pulse so that every pulse starts from VOUT at its level. With the loop open VOUT moves at a rate proportional to the front end's output current, so each rate over the slope of rate against the 10 mV error is the effective error of the model's front end, and the 300 mV value is Itail/gm1 in that direction. The slope itself gives a gain-bandwidth product 10 % below to 2 % above the loop-gain fit's crossover at the same level, low mostly because the second pole has not quite settled 5 ns after the edge. Small and large pulses share that, so their ratio holds. The transfer is taken at 0.45, 0.75, 0.9, 1.05 and 1.2 V.
+
+The OFDM segment is the 8 us of the seed 1 record with the largest rms slope (it starts at 3.7 us), after 2 us of the record as lead-in. The bench writes it as a PWL include and runs the transistors on it with EN high from the start, code 16 and the PA active load (`benches/model_ofdm.sp`, steps of 2.5 ns). The model runs the same source from its DC state. Both are scored on the segment with the whole record delayed and then cut, against the segment's rms about its mean, and `model.ofdm_agreement_db` is the difference (row ofdm_agreement, 3 dB or less). Row ofdm_transistor holds the transistors at -30 dB or better.
+
+| corner | slew rise (V/us) | slew fall (V/us) | ofdm_transistor_db | ofdm_segment_model_db | ofdm_agreement_db | ofdm_err_db, whole record (model) | thd_dbc (model) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.49 | 5.64 | -34.81 | -36.39 | 1.57 | -37.01 | -47.31 |
+| ss_cold | 6.93 | 4.36 | -25.08 | -26.45 | 1.37 | -27.76 | -47.45 |
+| ff_hot | 14.57 | 7.74 | -36.92 | -38.76 | 1.83 | -39.19 | -47.03 |
+
+The slew rows miss at every corner and ofdm_transistor misses at ss_cold. The model's THD agrees with the transistors within 0.02 dB at tt (-47.31 against -47.34 dBc). The band rates from 0.35 V (first) to 1.3 V (last), in V/us:
+
+| corner | direction | band rates |
+|---|---|---|
+| tt | rise | 10.77, 11.01, 11.19, 11.26, 10.86, 11.25, 10.49, 11.02, 11.85, 11.69 |
+| tt | fall | 5.64, 5.91, 6.19, 6.69, 8.18, 11.14, 12.21, 12.29, 11.36, 8.23 |
+| ss_cold | rise | 8.18, 8.25, 8.29, 8.26, 7.87, 8.05, 7.49, 7.93, 7.95, 6.93 |
+| ss_cold | fall | 4.36, 4.51, 4.65, 4.83, 5.37, 7.42, 8.46, 8.51, 8.16, 6.68 |
+| ff_hot | rise | 14.57, 15.20, 15.60, 15.75, 15.28, 15.87, 15.33, 15.04, 16.46, 16.98 |
+| ff_hot | fall | 7.74, 8.26, 8.91, 10.05, 12.48, 15.77, 17.10, 16.75, 14.67, 12.14 |
+
+The front end saturates at 53 to 61 mV falling and 117 to 130 mV rising at 0.45 V (ss_cold and tt), and at 97 to 136 mV falling at 1.05 and 1.2 V. The falling limit below the handover matches the sustained fall rate there (at ss_cold 2 pi x 13.2 MHz x 52.7 mV gives 4.38 V/us against 4.36 V/us in the lowest band), so the summing stage's current sets both. These figures come from `signoff sim signoff/zander.toml model --corner C` on zander_core extracted from the drawn layout, with the bias, DAC and comparator as schematics, at revision 5201ef8 (tt through `make model-params`). The bench took 1 min 48 s of CPU at ss_cold, 1 min 41 s at ff_hot and 1 min 58 s at tt with the sine, of which the OFDM transient is about 28 s.
+
+### Front end at the wrong level
+
+The first open-loop pulses ran at 0.30 V for every level, because VIN's PWL, not its DC value, sets the source in a transient. The PWL's values now pass through `swing()`, which holds VIN at the level when `ramp` is 0.
+
+### OFDM transient three times too slow
+
+With the segment as a PWL source, ngspice put a breakpoint at each of the 4000 points and cut its step after each, so the run took 92 s of CPU at ss_cold. A behavioural source with a `pwl()` function of time has no breakpoints, and the run takes 28 s at steps of 2.5 ns. The transistors' error moved from -25.09 to -25.08 dB and VOUT by 0.76 mV at most.
+
+### Hard clip of the front end
+
+With the front end clipped at its 300 mV values alone, the model read -38.09 dB on the segment at tt against -34.81 dB on the transistors, 3.28 dB apart. The transistors' error was largest on the steepest rises (9.6 mV rms against 3.3 mV on the model), where the front end already compresses at 100 mV (88 mV effective against a 130 mV limit). The model now takes the measured transfer at every pulse amplitude, which brings tt to 1.57 dB. A tanh of the same limits was tried first and read -32.1 dB, because the falling limit is a hard current limit of the summing stage rather than a pair's tanh.
+
+### Recovery before each pulse
+
+The first pulse schedule ramped the injected error over the whole 60 ns recovery, so VOUT had already moved by about the error when the loop opened. The schedule now rests at zero while SBRK is closed, and a test checks this on the written schedule.
+
+### Front-end pulses too costly
+
+At steps of 0.25 ns the pulses at six levels took about 17700 time points, and the bench 2 min 53 s of CPU at ss_cold. Steps of 1 ns at five levels brought it to 1 min 48 s, with the same figures within 0.01 dB.
