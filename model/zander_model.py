@@ -14,10 +14,10 @@ so that the small-signal loop gain at each level is A0 / ((1 + s/w1)(1 + s/w2)).
 end's output current over gm1, in volts of input error: it has unit slope at zero and saturates at
 its linear range, Vrise or Vfall, which is Itail/gm1 of the input stage. A large error then moves
 VOUT at A0 w1 Vrise or A0 w1 Vfall, the front end's own slew, and no faster. SRrise and SRfall are
-the output's sustained rates in bands of VOUT. The second pole
-sits on the output node, where the PA load's 20 pF is, and F holds the load's 200 Ohm. Beyond the
-ends of F the output holds its end value, which is how a clip shows. x0 is the control level that
-gives VOUT = 0.825 V with no error, so the static error at a level is (x0 - F^-1(v)) / A1.
+the output's sustained rates in bands of VOUT. The second pole sits on the output node, where the
+PA load's 20 pF is, and F holds the load's 200 Ohm. Beyond the ends of F the output holds its end
+value, which is how a clip shows. x0 is the control level that gives VOUT = 0.825 V with no error,
+so the static error at a level is (x0 - F^-1(v)) / A1.
 
 A0, the poles, A2, G and the slew rates vary with VOUT and are interpolated linearly between the
 extracted levels and held beyond them. G is interpolated linearly between its errors and held beyond
