@@ -26,9 +26,17 @@ XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=18.4 l=1 nf=4 ad=5.34 as=5.
 
 * miller capacitors, top plate on the gate nodes
 * 1.2 pF, most of Cc sits on the side that sources the PA load; MPO and MPR add 5.4 pF at Iq
-XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=25
-* 1.15 pF, small for the floating pair's pole on GN; at 0.7 pF GN fell faster at enable and kicked VOUT 25 mV below ground
-XCCN GN VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCCP GP CZP sky130_fd_pr__cap_mim_m3_1 w=24 l=25
+* 1.6 pF; with the PA idle a larger CCN holds the margin at 1.3 V, but it slows the rising edge
+XCCN GN CZN sky130_fd_pr__cap_mim_m3_1 w=24 l=34
+
+* nulling resistors
+* With the PA idle the output pole falls to the output stage's own gm over 20 pF. The zero of
+* these resistors sits near that pole and keeps 50 degrees at 1.3 V, where the margin is least.
+* 4.2 kOhm
+XRZP CZP VOUT VSS sky130_fd_pr__res_high_po w=1 l=12
+* 8.4 kOhm, the GN side gains more margin for its resistance
+XRZN CZN VOUT VSS sky130_fd_pr__res_high_po w=1 l=24
 
 * precharge at enable
 * pulls GP to the stack's first diode, the quiescent gate level of MPO

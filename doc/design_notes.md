@@ -233,3 +233,23 @@ The Middlebrook probe of the stability bench needs two AC analyses, each with an
 ## Product sequence lands one code higher than the trim bench
 
 With the product sequence in `make`, the SAR found code 17 at tt, with 305.1 uA after the trim, where the trim bench finds code 16 and 300.5 uA. The product bench holds VIN at the sine's offset of 0.825 V during the search and the trim bench at 0.9 V, so the two searches see MPO at different drain voltages. Both land within the 10 % of row 4. These figures are from the product and trim benches of the sign-off run at revision 0444b3d, both with the extracted core and the RTL, and `signoff sim signoff/zander.toml product --corner tt` gave the same.
+
+## Slew boost, nulling resistors and the idle rows
+
+The idle stability bench (`benches/stb_idle.sp`) reuses the Middlebrook probe of `benches/loop_gain.inc`, which now takes an optional list of figure names and of CAL states beside its levels. ngspice indexes a list variable only through a vector, as in `$figure_names[$&position]`, and a vector made with `let` is lost once an analysis opens a new plot, so the index is kept as a variable and copied into a vector where it is used. The idle DC error bench (`benches/dcerr_idle.sp`) reuses `benches/dc_error.inc` with a figure prefix.
+
+Row stb cannot run with `--schematic`. Its tail-share replicas read `xdut.xcore.xinput_tp` and `xinput_sd`, the flat names of the extracted core, and on the schematic these become new floating nodes, so every operating point fails on a singular matrix. The loaded margins below came from a copy of the deck with the hierarchical names.
+
+A falling output was limited to the 30 uA of the summing stage's top source on the GP side, because below the handover XMD2 cuts off once the pmos pair steers more than the bottom mirror sinks. The excess current then lifts BR towards TP. XMSE1 senses that rise, and its current mirrored by XMSE2 and XMSE3 pulls GP up while the error lasts. At rest it carries about 15 nA at ff_hot and the idle DC error did not move. A 1:4 mirror reached 48 V/us at ss_cold but slowed the last band into 0.35 V at ff_hot to 3.8 V/us, so the mirror is 1:2. The rising edge has no boost yet.
+
+With the PA idle the least margin is at 1.3 V. A nulling resistor in series with each Miller capacitor raised it, and the GN side gave more margin for its resistance than the GP side. A larger CCN raised it further without moving the crossover, but slowed the rising edge (ss_cold from 7.4 to 6.2 V/us at 1.6 pF, 4.9 V/us at 2.7 pF). XRZN deepens the dip at enable with the PA idle: at ff_cold on the schematic the lowest VOUT went from -20.9 mV to -36.3 mV, and it stayed near -31 mV at 2.1 kOhm and with the resistor moved to the GN side of the capacitor. Without XRZN and with the larger CCN the dip is -15.0 mV, but the idle margin at 1.3 V at ff_hot falls to 42.9 degrees. This conflict is open.
+
+| figure (schematic, code 16) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pm_idle_035, 090, 130 (deg) | 75.6, 66.9, 54.0 | 76.1, 67.4, 57.9 | 75.1, 67.0, 51.8 |
+| pm_idle_cal_090 (deg) | 66.5 | 67.3 | 66.3 |
+| pm_035, 090, 130 with the PA load (deg) | 93.9, 84.3, 85.9 | 97.3, 88.2, 93.8 | 91.0, 80.2, 78.4 |
+| sustained slew, fall and rise (V/us) | 6.8, 9.9 | 14.2, 6.2 | 7.1, 14.2 |
+| idle DC error, 10 samples (mV) | -6.4 to 6.0 | -7.4 to 5.6 | -1.2 to 10.6 |
+
+The sustained slew is the least average rate over ten 95 mV bands of VOUT between 0.35 and 1.3 V, for steps of VIN from 1.40 to 0.25 V and back through the source, with the PA load. The fall at tt and ff_hot is limited by its last band into 0.35 V, where GP nears the summing stage's ceiling and the boost has turned off. The idle DC error at ff_hot is still about +6 mV at 1.3 V before mismatch, as before these changes, and one sample of ten exceeds 9 mV.
