@@ -3,8 +3,9 @@
 * output devices
 * A2 of 3.3 at 6.5 mA with 0.31 V across at ss_cold; L 1 leaks 4.1 nA/um at fs_hot, 6.4 uA in all
 XMPO VOUT GP VDDO VDDO sky130_fd_pr__pfet_01v8_lvt w=1560 l=1 nf=52 ad=452 as=452 pd=3150 ps=3150
-* 20 stack units, 300 uA at gm/ID 14, tables
-XMNO VOUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=20.9 as=20.9 pd=149 ps=149
+* 300 uA at 1.4 uA/um, gm/ID 18.7, tables. Three times the first width, because with the PA idle
+* the output pole rests on the output stage's own gm over 20 pF.
+XMNO VOUT GN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.6 as=62.6 pd=446.5 ps=446.5
 
 * floating class-AB pair
 * The nmos side carries nine tenths of the floating current at Iq. Iq then follows the nmos
@@ -19,24 +20,25 @@ XMBN GP IABP GN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=18.6 as=18.6 pd
 XMSP1 P1 P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=16.2 as=16.2 pd=114 ps=114
 * 0.14 uA/um at L 1 keeps VSG near that of L 0.5 at 0.56 uA/um, tables; bulk on VDD like XMBP
 XMSP2 IABN IABN P1 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=4 ad=20.9 as=20.9 pd=146 ps=146
-* I_AB = 10 uA at 2.9 uA/um, gm/ID 15, tables; MNO is 20 of these
-XMSN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.6 ps=7.6
+* I_AB = 10 uA at 1.0 uA/um, gm/ID 20, tables; width set for Iq = 300 uA at code 16 with the wider MNO
+XMSN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.9 l=0.5 ad=2.87 as=2.87 pd=20.4 ps=20.4
 * 0.54 uA/um at L 1, gm/ID 20, tables; its low VGS leaves the DAC's source on IABP 0.4 V at 1.62 V
 XMSN2 IABP IABP N1 VSS sky130_fd_pr__nfet_01v8_lvt w=18.4 l=1 nf=4 ad=5.34 as=5.34 pd=39.1 ps=39.1
 
 * miller capacitors, top plate on the gate nodes
 * 1.2 pF, most of Cc sits on the side that sources the PA load; MPO and MPR add 5.4 pF at Iq
-XCCP GP CZP sky130_fd_pr__cap_mim_m3_1 w=24 l=25
-* 1.6 pF; with the PA idle a larger CCN holds the margin at 1.3 V, but it slows the rising edge
-XCCN GN CZN sky130_fd_pr__cap_mim_m3_1 w=24 l=34
+XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=25
+* 0.96 pF; a larger CCN added idle margin but slowed the rising edge and the tracking
+XCCN GN CZN sky130_fd_pr__cap_mim_m3_1 w=24 l=20
 
-* nulling resistors
-* With the PA idle the output pole falls to the output stage's own gm over 20 pF. The zero of
-* these resistors sits near that pole and keeps 50 degrees at 1.3 V, where the margin is least.
-* 4.2 kOhm
-XRZP CZP VOUT VSS sky130_fd_pr__res_high_po w=1 l=12
-* 8.4 kOhm, the GN side gains more margin for its resistance
+* nulling resistor on the GN side
+* 8.4 kOhm. Its zero holds the phase margin at 1.3 V with the PA idle. A larger value, or a
+* second resistor on CCP, raised the idle margin further but cost OFDM tracking with the PA load.
 XRZN CZN VOUT VSS sky130_fd_pr__res_high_po w=1 l=24
+* Shorts XRZN while GN is high, in power-down and as GN falls at enable, so CCN's charge
+* reaches VOUT while MNO still holds it. Without it VOUT dipped to -18.6 mV at ff_cold with the
+* PA idle, against -5.0 mV with it. In operation GN sits below VOUT plus its threshold and it is off.
+XMZN VOUT GN CZN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * precharge at enable
 * pulls GP to the stack's first diode, the quiescent gate level of MPO

@@ -76,9 +76,9 @@ XMB2 BR LB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=13.9 as=13.9 pd=101 
 * BR rises towards TP only when the pmos pair steers more than the bottom mirror sinks, which
 * happens while the input is well below VFB. XMSE1 then turns on and its current, mirrored
 * 1:2, pulls GP up past the summing stage. At rest BR sits 0.2 to 0.32 V above VSS and the
-* boost carries about 15 nA at ff_hot.
+* boost carries about 20 nA at ff_hot.
 XMSE1 SX BR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* regular vt, so the mirror leaks nothing into GP at rest
+* regular vt keeps the rest leakage into GP to tens of nA
 XMSE2 SX SX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * twice XMSE2; at 1:4 the fall into 0.35 V recovered more slowly at ff_hot
 XMSE3 GP SX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -234,22 +234,50 @@ The Middlebrook probe of the stability bench needs two AC analyses, each with an
 
 With the product sequence in `make`, the SAR found code 17 at tt, with 305.1 uA after the trim, where the trim bench finds code 16 and 300.5 uA. The product bench holds VIN at the sine's offset of 0.825 V during the search and the trim bench at 0.9 V, so the two searches see MPO at different drain voltages. Both land within the 10 % of row 4. These figures are from the product and trim benches of the sign-off run at revision 0444b3d, both with the extracted core and the RTL, and `signoff sim signoff/zander.toml product --corner tt` gave the same.
 
-## Slew boost, nulling resistors and the idle rows
+## Slew boost, idle stability and idle DC error
 
 The idle stability bench (`benches/stb_idle.sp`) reuses the Middlebrook probe of `benches/loop_gain.inc`, which now takes an optional list of figure names and of CAL states beside its levels. ngspice indexes a list variable only through a vector, as in `$figure_names[$&position]`, and a vector made with `let` is lost once an analysis opens a new plot, so the index is kept as a variable and copied into a vector where it is used. The idle DC error bench (`benches/dcerr_idle.sp`) reuses `benches/dc_error.inc` with a figure prefix.
 
-Row stb cannot run with `--schematic`. Its tail-share replicas read `xdut.xcore.xinput_tp` and `xinput_sd`, the flat names of the extracted core, and on the schematic these become new floating nodes, so every operating point fails on a singular matrix. The loaded margins below came from a copy of the deck with the hierarchical names.
+Row stb cannot run with `--schematic`. Its tail-share replicas read `xdut.xcore.xinput_tp` and `xinput_sd`, the flat names of the extracted core. On the schematic these become new floating nodes and every operating point fails on a singular matrix. The loaded margins below came from a copy of the deck with the hierarchical names.
 
-A falling output was limited to the 30 uA of the summing stage's top source on the GP side, because below the handover XMD2 cuts off once the pmos pair steers more than the bottom mirror sinks. The excess current then lifts BR towards TP. XMSE1 senses that rise, and its current mirrored by XMSE2 and XMSE3 pulls GP up while the error lasts. At rest it carries about 15 nA at ff_hot and the idle DC error did not move. A 1:4 mirror reached 48 V/us at ss_cold but slowed the last band into 0.35 V at ff_hot to 3.8 V/us, so the mirror is 1:2. The rising edge has no boost yet.
+### Falling edge
 
-With the PA idle the least margin is at 1.3 V. A nulling resistor in series with each Miller capacitor raised it, and the GN side gave more margin for its resistance than the GP side. A larger CCN raised it further without moving the crossover, but slowed the rising edge (ss_cold from 7.4 to 6.2 V/us at 1.6 pF, 4.9 V/us at 2.7 pF). XRZN deepens the dip at enable with the PA idle: at ff_cold on the schematic the lowest VOUT went from -20.9 mV to -36.3 mV, and it stayed near -31 mV at 2.1 kOhm and with the resistor moved to the GN side of the capacitor. Without XRZN and with the larger CCN the dip is -15.0 mV, but the idle margin at 1.3 V at ff_hot falls to 42.9 degrees. This conflict is open.
+Below the handover a falling output had only the 30 uA of XMS2 to lift GP, because XMD2 cuts off once the pmos pair steers more than the bottom mirror sinks. The excess current then lifts BR towards TP. XMSE1 senses that rise, and its current, mirrored 1:2 by XMSE2 and XMSE3, pulls GP up while the error lasts. At rest it carries about 20 nA at ff_hot and the DC error did not move. A 1:4 mirror gave no better tracking and slowed the last band into 0.35 V at ff_hot, and 1:1 left 9.2 V/us at ss_cold.
 
-| figure (schematic, code 16) | tt | ss_cold | ff_hot |
+The rising edge has no boost. A sense device sharing the pmos tail, with a sink between its resting and its steered share, was tried. Its drain rose only to about 0.46 V at ss_cold, because the drain-induced barrier lowering of the short device ate most of the 1.8 to 1 difference between the two shares, and the output device never turned on. At a length of 1 um the sense device carried 0.1 to 0.4 uA instead of about 10 uA.
+
+### Margin with the PA idle
+
+With the PA idle the second pole rests on the output stage's own gm over 20 pF, and the margin is least at 1.3 V, where the nmos pair drives GP directly. A nulling resistor in series with CCN (XRZN) gave the most margin for its size. Every step that raised the idle margin also worsened OFDM tracking with the PA load, because the loop zero adds an error that a delay does not remove and the loaded margin rose to 80 to 90 degrees. The candidates on the schematic at ff_hot (margin at 1.3 V idle) and their tracking at tt and ss_cold were:
+
+| compensation | pm_idle_130 at ff_hot (deg) | tracking tt, ss_cold (dB) |
+|---|---|---|
+| first cut, no resistor | 39.7 | -35.7, -30.8 |
+| 4.2 kOhm on CCP, 8.4 kOhm on CCN, CCN 1.6 pF | 51.8 | -30.2, -25.6 |
+| 8.4 kOhm on CCN | 46.7 | -33.8, -29.5 |
+| 8.4 kOhm on CCN, MNO three times as wide | 52.5 | -33.5, -29.4 |
+| as above with CCN 0.96 pF (chosen) | 51.0 | -34.4, -30.4 |
+
+MNO was widened to 216 um to raise the output stage's gm at Iq from gm/ID 14 to 18.7. XMSN1 was widened with it to 9.9 um, which sets Iq back to 299.6 uA at code 16 at tt (278 uA at 7 um, 310 uA at 6.3 um).
+
+XRZN deepened the dip at enable with the PA idle. GN falls from VDD before PRE clamps VOUT, and through the resistor CCN's charge reached VOUT after MNO had turned off (-36 mV at ff_cold with the first cut's CCN). XMZN, gated by GN, shorts the resistor while GN is high. With it the lowest VOUT is -4.6 mV at ff_cold and -11.9 mV at sf_cold (`signoff sim signoff/zander_crossed.toml wake --schematic`), and -18.6 mV at ff_cold without it.
+
+### Idle DC error
+
+With the PA idle at ff_hot, GP sits at 1.636 V at 1.3 V out, 0.344 V under VDD, because MPO's LVT devices reach 300 uA at a small VSG when hot. XMK2 is then in triode with 38 mV across it, FR rises 96 mV above FL, and XMS2 and XMC2 deliver 1.6 and 1.7 uA less than their left twins. The pair absorbs the difference and the output errs by +5.8 mV. Doubling the length of XMC1, XMC2 and XMCD gave +5.3 mV against +6.0 mV. Doubling that of XMS1 and XMS2 as well gave +4.2 mV but moved Iq at tt to 320 uA, because PB's reference is 1 um long and the floating pair's current changed. The fix belongs to the cascode gate PC, which would have to sit about 0.15 V closer to VDD at ff_hot only.
+
+### Figures
+
+All figures are from the schematic at code 16 with `signoff sim ... --schematic`, unless a code is named. Slew and OFDM come from scratch decks run the same way.
+
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pm_idle_035, 090, 130 (deg) | 75.6, 66.9, 54.0 | 76.1, 67.4, 57.9 | 75.1, 67.0, 51.8 |
-| pm_idle_cal_090 (deg) | 66.5 | 67.3 | 66.3 |
-| pm_035, 090, 130 with the PA load (deg) | 93.9, 84.3, 85.9 | 97.3, 88.2, 93.8 | 91.0, 80.2, 78.4 |
-| sustained slew, fall and rise (V/us) | 6.8, 9.9 | 14.2, 6.2 | 7.1, 14.2 |
-| idle DC error, 10 samples (mV) | -6.4 to 6.0 | -7.4 to 5.6 | -1.2 to 10.6 |
+| pm_idle_035, 090, 130 (deg) | 73.9, 66.8, 53.3 | 75.3, 68.7, 57.8 | 73.1, 66.0, 51.0 |
+| pm_idle_cal_090 (deg) | 66.5 | 68.5 | 65.6 |
+| pm_035, 090, 130 with the PA load (deg) | 84.5, 75.0, 75.6 | 83.7, 77.3, 82.9 | 85.2, 73.2, 70.5 |
+| sustained slew, fall and rise (V/us) | 18.8, 11.6 | 17.6, 7.6 | 13.5, 16.0 |
+| OFDM tracking, 7.7 us after a 2 us lead-in (dB) | -34.4 | -30.4 | -36.5 |
+| idle DC error at 0.35, 0.9, 1.3 V (mV) | | | +2.4, +3.2, +5.8 |
+| idle DC error at 1.3 V, 10 samples (mV) | -6.4 to 6.0 | -7.4 to 5.6 | -1.5 to 10.4 |
 
-The sustained slew is the least average rate over ten 95 mV bands of VOUT between 0.35 and 1.3 V, for steps of VIN from 1.40 to 0.25 V and back through the source, with the PA load. The fall at tt and ff_hot is limited by its last band into 0.35 V, where GP nears the summing stage's ceiling and the boost has turned off. The idle DC error at ff_hot is still about +6 mV at 1.3 V before mismatch, as before these changes, and one sample of ten exceeds 9 mV.
+The sustained slew is the least average rate over ten 95 mV bands of VOUT between 0.35 and 1.3 V, for steps of VIN from 1.40 to 0.25 V and back through the source, with the PA load. The OFDM stretch is taken from the model's record (seed 1) around its steepest fall (8.9 V/us) and ends where the envelope returns to its starting level and slope, so that the periodic delay of the model's tracking measure sees no jump. Without that, the wrap from the stretch's end to its start dominated the error (-27.2 dB against -30.3 dB with an interpolated delay on the same run).
