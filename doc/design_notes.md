@@ -264,7 +264,7 @@ XRZN deepened the dip at enable with the PA idle. GN falls from VDD before PRE c
 
 ### Idle DC error
 
-With the PA idle at ff_hot, GP sits at 1.636 V at 1.3 V out, 0.344 V under VDD, because MPO's LVT devices reach 300 uA at a small VSG when hot. XMK2 is then in triode with 38 mV across it, FR rises 96 mV above FL, and XMS2 and XMC2 deliver 1.6 and 1.7 uA less than their left twins. The pair absorbs the difference and the output errs by +5.8 mV. Doubling the length of XMC1, XMC2 and XMCD gave +5.3 mV against +6.0 mV. Doubling that of XMS1 and XMS2 as well gave +4.2 mV but moved Iq at tt to 320 uA, because PB's reference is 1 um long and the floating pair's current changed. The fix belongs to the cascode gate PC, which would have to sit about 0.15 V closer to VDD at ff_hot only.
+With the PA idle at ff_hot, GP sits at 1.636 V at 1.3 V out, 0.344 V under VDD, because MPO's LVT devices reach 300 uA at a small VSG when hot. XMK2 is then in triode with 38 mV across it, FR rises 96 mV above FL, and XMS2 and XMC2 deliver 1.6 and 1.7 uA less than their left twins. The pair absorbs the difference and the output errs by +5.8 mV. Doubling the length of XMC1, XMC2 and XMCD gave +5.3 mV against +6.0 mV. Doubling that of XMS1 and XMS2 as well gave +4.2 mV but moved Iq at tt to 320 uA, because PB's reference is 1 um long and the floating pair's current changed. XMK1 and XMK2 at 36, 72, 288 and 432 um all gave more error than at 144 um. With the ten fixed-seed samples at ff_hot the error at 1.3 V spans -1.5 to 10.4 mV and two samples exceed 9 mV, so row dcerr_idle_130 is missed there. The fix belongs to the cascode gate PC, which would have to sit about 0.15 V closer to VDD at ff_hot only.
 
 ### Figures
 
