@@ -32,7 +32,7 @@ XCCP GP VOUT sky130_fd_pr__cap_mim_m3_1 w=24 l=25
 XCCN GN CZN sky130_fd_pr__cap_mim_m3_1 w=24 l=20
 
 * nulling resistor on the GN side
-* 8.4 kOhm. Its zero holds the phase margin at 1.3 V with the PA idle. A larger value, or a
+* 8.2 kOhm at tt. Its zero holds the phase margin at 1.3 V with the PA idle. A larger value, or a
 * second resistor on CCP, raised the idle margin further but cost OFDM tracking with the PA load.
 XRZN CZN VOUT VSS sky130_fd_pr__res_high_po w=1 l=24
 * Shorts XRZN while GN is high, in power-down and as GN falls at enable, so CCN's charge

@@ -253,9 +253,9 @@ With the PA idle the second pole rests on the output stage's own gm over 20 pF, 
 | compensation | pm_idle_130 at ff_hot (deg) | tracking tt, ss_cold (dB) |
 |---|---|---|
 | first cut, no resistor | 39.7 | -35.7, -30.8 |
-| 4.2 kOhm on CCP, 8.4 kOhm on CCN, CCN 1.6 pF | 51.8 | -30.2, -25.6 |
-| 8.4 kOhm on CCN | 46.7 | -33.8, -29.5 |
-| 8.4 kOhm on CCN, MNO three times as wide | 52.5 | -33.5, -29.4 |
+| 4.3 kOhm on CCP, 8.2 kOhm on CCN, CCN 1.6 pF | 51.8 | -30.2, -25.6 |
+| 8.2 kOhm on CCN | 46.7 | -33.8, -29.5 |
+| 8.2 kOhm on CCN, MNO three times as wide | 52.5 | -33.5, -29.4 |
 | as above with CCN 0.96 pF (chosen) | 51.0 | -34.4, -30.4 |
 
 MNO was widened to 216 um to raise the output stage's gm at Iq from gm/ID 14 to 18.7. XMSN1 was widened with it to 9.9 um, which sets Iq back to 299.6 uA at code 16 at tt (278 uA at 7 um, 310 uA at 6.3 um).
