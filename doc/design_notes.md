@@ -337,3 +337,51 @@ The first pulse schedule ramped the injected error over the whole 60 ns recovery
 ### Front-end pulses too costly
 
 At steps of 0.25 ns the pulses at six levels took about 17700 time points, and the bench 2 min 53 s of CPU at ss_cold. Steps of 1 ns at five levels brought it to 1 min 48 s, with the same figures within 0.01 dB.
+
+## Slew boost, idle stability and idle DC error
+
+The idle stability bench (`benches/stb_idle.sp`) reuses the Middlebrook probe of `benches/loop_gain.inc`, which now takes an optional list of figure names and of CAL states beside its levels. ngspice indexes a list variable only through a vector, as in `$figure_names[$&position]`, and a vector made with `let` is lost once an analysis opens a new plot, so the index is kept as a variable and copied into a vector where it is used. The idle DC error bench (`benches/dcerr_idle.sp`) reuses `benches/dc_error.inc` with a figure prefix.
+
+Row stb cannot run with `--schematic`. Its tail-share replicas read `xdut.xcore.xinput_tp` and `xinput_sd`, the flat names of the extracted core. On the schematic these become new floating nodes and every operating point fails on a singular matrix. The loaded margins below came from a copy of the deck with the hierarchical names.
+
+### Falling edge
+
+Below the handover a falling output had only the 30 uA of XMS2 to lift GP, because XMD2 cuts off once the pmos pair steers more than the bottom mirror sinks. The excess current then lifts BR towards TP. XMSE1 senses that rise, and its current, mirrored 1:2 by XMSE2 and XMSE3, pulls GP up while the error lasts. At rest it carries about 20 nA at ff_hot and the DC error did not move. A 1:4 mirror gave no better tracking and slowed the last band into 0.35 V at ff_hot, and 1:1 left 9.2 V/us at ss_cold.
+
+The rising edge has no boost. A sense device sharing the pmos tail, with a sink between its resting and its steered share, was tried. Its drain rose only to about 0.46 V at ss_cold, because the drain-induced barrier lowering of the short device ate most of the 1.8 to 1 difference between the two shares, and the output device never turned on. At a length of 1 um the sense device carried 0.1 to 0.4 uA instead of about 10 uA.
+
+### Margin with the PA idle
+
+With the PA idle the second pole rests on the output stage's own gm over 20 pF, and the margin is least at 1.3 V, where the nmos pair drives GP directly. A nulling resistor in series with CCN (XRZN) gave the most margin for its size. Every step that raised the idle margin also worsened OFDM tracking with the PA load, because the loop zero adds an error that a delay does not remove and the loaded margin rose to 80 to 90 degrees. The candidates on the schematic at ff_hot (margin at 1.3 V idle) and their tracking at tt and ss_cold were:
+
+| compensation | pm_idle_130 at ff_hot (deg) | tracking tt, ss_cold (dB) |
+|---|---|---|
+| first cut, no resistor | 39.7 | -35.7, -30.8 |
+| 4.3 kOhm on CCP, 8.2 kOhm on CCN, CCN 1.6 pF | 51.8 | -30.2, -25.6 |
+| 8.2 kOhm on CCN | 46.7 | -33.8, -29.5 |
+| 8.2 kOhm on CCN, MNO three times as wide | 52.5 | -33.5, -29.4 |
+| as above with CCN 0.96 pF (chosen) | 51.0 | -34.4, -30.4 |
+
+MNO was widened to 216 um to raise the output stage's gm at Iq from gm/ID 14 to 18.7. XMSN1 was widened with it to 9.9 um, which sets Iq back to 299.6 uA at code 16 at tt (278 uA at 7 um, 310 uA at 6.3 um).
+
+XRZN deepened the dip at enable with the PA idle. GN falls from VDD before PRE clamps VOUT, and through the resistor CCN's charge reached VOUT after MNO had turned off (-36 mV at ff_cold with the first cut's CCN). XMZN, gated by GN, shorts the resistor while GN is high. With it the lowest VOUT is -4.6 mV at ff_cold and -11.9 mV at sf_cold (`signoff sim signoff/zander_crossed.toml wake --schematic`), and -18.6 mV at ff_cold without it.
+
+### Idle DC error
+
+With the PA idle at ff_hot, GP sits at 1.636 V at 1.3 V out, 0.344 V under VDD, because MPO's LVT devices reach 300 uA at a small VSG when hot. XMK2 is then in triode with 38 mV across it, FR rises 96 mV above FL, and XMS2 and XMC2 deliver 1.6 and 1.7 uA less than their left twins. The pair absorbs the difference and the output errs by +5.8 mV. Doubling the length of XMC1, XMC2 and XMCD gave +5.3 mV against +6.0 mV. Doubling that of XMS1 and XMS2 as well gave +4.2 mV but moved Iq at tt to 320 uA, because PB's reference is 1 um long and the floating pair's current changed. XMK1 and XMK2 at 36, 72, 288 and 432 um all gave more error than at 144 um. With the ten fixed-seed samples at ff_hot the error at 1.3 V spans -1.5 to 10.4 mV and two samples exceed 9 mV, so row dcerr_idle_130 is missed there. The fix belongs to the cascode gate PC, which would have to sit about 0.15 V closer to VDD at ff_hot only.
+
+### Figures
+
+All figures are from the schematic at code 16 with `signoff sim ... --schematic`, unless a code is named. Slew and OFDM come from scratch decks run the same way.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pm_idle_035, 090, 130 (deg) | 73.9, 66.8, 53.3 | 75.3, 68.7, 57.8 | 73.1, 66.0, 51.0 |
+| pm_idle_cal_090 (deg) | 66.5 | 68.5 | 65.6 |
+| pm_035, 090, 130 with the PA load (deg) | 84.5, 75.0, 75.6 | 83.7, 77.3, 82.9 | 85.2, 73.2, 70.5 |
+| sustained slew, fall and rise (V/us) | 18.8, 11.6 | 17.6, 7.6 | 13.5, 16.0 |
+| OFDM tracking, 7.7 us after a 2 us lead-in (dB) | -34.4 | -30.4 | -36.5 |
+| idle DC error at 0.35, 0.9, 1.3 V (mV) | | | +2.4, +3.2, +5.8 |
+| idle DC error at 1.3 V, 10 samples (mV) | -6.4 to 6.0 | -7.4 to 5.6 | -1.5 to 10.4 |
+
+The sustained slew is the least average rate over ten 95 mV bands of VOUT between 0.35 and 1.3 V, for steps of VIN from 1.40 to 0.25 V and back through the source, with the PA load. The OFDM stretch is taken from the model's record (seed 1) around its steepest fall (8.9 V/us) and ends where the envelope returns to its starting level and slope, so that the periodic delay of the model's tracking measure sees no jump. Without that, the wrap from the stretch's end to its start dominated the error (-27.2 dB against -30.3 dB with an interpolated delay on the same run).
