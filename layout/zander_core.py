@@ -993,6 +993,7 @@ def floorplan(cells):
             cells.single("XMXN"),
             cells.single("XMXO"),
             cells.single("XMIN"),
+            cells.single("XMZN"),
         ]),
     ]
     input_pairs = [
@@ -1003,12 +1004,15 @@ def floorplan(cells):
             cells.single("XMCD"),
             cells.matched("XMC1", "XMC2", "source"),
             cells.matched("XMS1", "XMS2", "source"),
+            cells.single("XMSE2"),
+            cells.single("XMSE3"),
         ]),
         ("p", "VSS", [
             cells.single("XMSD"),
             cells.single("XMTN"),
             cells.single("XMCN"),
             cells.matched("XMN1", "XMN2", "source"),
+            cells.single("XMSE1"),
         ]),
     ]
     summing = [
@@ -1022,7 +1026,7 @@ def floorplan(cells):
             cells.single("XMRE"),
         ]),
         (None, None, [
-            cells.resistors([["XRR1", "XRR2"], ["XRFL"]]),
+            cells.resistors([["XRR1", "XRR2"], ["XRFL"], ["XRZN"]]),
         ]),
     ]
     replica = [
