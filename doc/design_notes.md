@@ -385,3 +385,38 @@ All figures are from the schematic at code 16 with `signoff sim ... --schematic`
 | idle DC error at 1.3 V, 10 samples (mV) | -6.4 to 6.0 | -7.4 to 5.6 | -1.5 to 10.4 |
 
 The sustained slew is the least average rate over ten 95 mV bands of VOUT between 0.35 and 1.3 V, for steps of VIN from 1.40 to 0.25 V and back through the source, with the PA load. The OFDM stretch is taken from the model's record (seed 1) around its steepest fall (8.9 V/us) and ends where the envelope returns to its starting level and slope, so that the periodic delay of the model's tracking measure sees no jump. Without that, the wrap from the stretch's end to its start dominated the error (-27.2 dB against -30.3 dB with an interpolated delay on the same run).
+
+## Cascode bias and the idle DC error at ff_hot
+
+With the PA idle at ff_hot, GP rests 0.34 V under VDD at 1.3 V out, and that span must hold both XMS2 (VDSAT 0.237 V) and XMK2 (VDSAT about 0.10 V once saturated). No setting of PC fits both. Today XMK2 takes 37 mV and sits in triode, so FR rests 98 mV above FL and the follower errs by +6.10 mV. Moving PC towards VDD saturates XMK2 only by pushing XMS1, XMS2, XMC1 and XMC2 towards their own VDSAT, where the same difference between FL and FR costs more current. The error therefore reaches a floor of about 5.6 mV, and every lift of PC also lowers the idle phase margin at 1.3 V, because XMK2 leaving triode raises the summing stage's output resistance and the loop gain near crossover. The bias was left unchanged. A fix needs more headroom under GP at ff_hot (a lower VDSAT for XMS1 and XMS2, or more VSG on MPO at Iq), or less drain sensitivity in XMS and XMC, and the idle compensation has to be checked again once XMK2 stays saturated.
+
+The lift was tried as an LVT pmos (XMpc_lift, L 1 um) across XRpc with its gate on NB. PB minus NB is 0.67 V at ff_hot, 0.36 V at tt and 0.04 V at ss_cold, so the device conducts only at ff_hot and PC did not move by as much as 1 mV at tt or ss_cold. The idle errors and margins below are from the nominal operating point at ff_hot, and the phase margin from `signoff sim signoff/zander.toml stb_idle --corner ff_hot --schematic`, all at revision 5fec530.
+
+| XMpc_lift width (um) | PC at ff_hot (V) | idle error at 0.35, 0.9, 1.3 V (mV) | pm_idle_130 at ff_hot (deg) |
+|---|---|---|---|
+| none | 1.263 | 2.54, 3.36, 6.10 | 50.19 |
+| 2 | 1.290 | 2.44, 3.16, 5.80 | 50.04 |
+| 4 | 1.308 | 2.39, 3.06, 5.67 | 49.90 |
+| 8 | 1.333 | 2.37, 2.97, 5.59 | 49.66 |
+| 16 | 1.363 | 2.40, 2.96, 5.74 | 49.31 |
+| 64 | 1.405 | 2.60, 3.18, 6.51 | 48.91 |
+| 400 | 1.423 | 2.72, 3.35, 7.07 | |
+
+With the ten fixed-seed samples at ff_hot, row dcerr_idle_130 spans -1.19 to 10.64 mV without the lift, 0.21 to 11.06 mV at 4 um and 0.13 to 10.84 mV at 8 um, two samples over 9 mV each time. Note that a device added to the bias moves every sample of the core, because the mismatch draws follow the order of the devices in the netlist. Samples 4 and 7 read 7.40 and 10.64 mV without the lift and 10.84 and 3.53 mV with it, so single samples can't be compared across such a change. At 8 um the rows dcerr, wake, wake_mismatch, startup, bw and idd were still met, and the loaded margins were 84.2, 74.9 and 75.5 degrees at tt, 84.2, 77.7 and 83.0 degrees at ss_cold and 82.9, 70.9 and 69.4 degrees at ff_hot (0.35, 0.9 and 1.3 V).
+
+### Summing-stage margins with the PA load
+
+VDS and the amount beyond VDSAT, from the device probes of a scratch deck with the PA load (`--schematic`, code 16). The bias as committed gives:
+
+| corner | device | 0.35 V (mV) | 0.9 V (mV) | 1.3 V (mV) |
+|---|---|---|---|---|
+| ff_hot | XMK1 | 469, 367 | 480, 378 | 526, 426 |
+| ff_hot | XMK2 | 131, 13 | 260, 151 | 331, 225 |
+| ff_hot | XMS1 | 395, 158 | 394, 157 | 399, 161 |
+| ff_hot | XMS2 | 370, 133 | 383, 146 | 389, 152 |
+| ss_cold | XMK1 | 350, 293 | 379, 323 | 422, 368 |
+| ss_cold | XMK2 | 542, 488 | 648, 595 | 711, 660 |
+| ss_cold | XMS1 | 260, 127 | 264, 130 | 270, 136 |
+| ss_cold | XMS2 | 269, 136 | 276, 142 | 282, 149 |
+
+XMK2 keeps only 13 mV beyond VDSAT at 0.35 V at ff_hot, where GP rests 0.50 V under VDD. XMS2 and XMK2 need 0.355 V of that span to saturate, so 100 mV beyond VDSAT for both would need 0.555 V and can't be reached with these devices. With XMpc_lift at 8 um the margins at 0.35 V at ff_hot were 69 mV for XMK2 and 72 mV for XMS2, the most even split, and ss_cold did not move. That lift is not kept because of the idle phase margin above.
