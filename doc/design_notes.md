@@ -388,7 +388,7 @@ The sustained slew is the least average rate over ten 95 mV bands of VOUT betwee
 
 ## Cascode bias and the idle DC error at ff_hot
 
-With the PA idle at ff_hot, GP rests 0.34 V under VDD at 1.3 V out, and that span must hold both XMS2 (VDSAT 0.237 V) and XMK2 (VDSAT about 0.10 V once saturated). No setting of PC fits both. Today XMK2 takes 37 mV and sits in triode, so FR rests 98 mV above FL and the follower errs by +6.10 mV. Moving PC towards VDD saturates XMK2 only by pushing XMS1, XMS2, XMC1 and XMC2 towards their own VDSAT, where the same difference between FL and FR costs more current. The error therefore reaches a floor of about 5.6 mV, and every lift of PC also lowers the idle phase margin at 1.3 V, because XMK2 leaving triode raises the summing stage's output resistance and the loop gain near crossover. The bias was left unchanged. A fix needs more headroom under GP at ff_hot (a lower VDSAT for XMS1 and XMS2, or more VSG on MPO at Iq), or less drain sensitivity in XMS and XMC, and the idle compensation has to be checked again once XMK2 stays saturated.
+With the PA idle at ff_hot, GP rests 0.34 V under VDD at 1.3 V out, and that span must hold both XMS2 (VDSAT 0.237 V) and XMK2 (VDSAT about 0.10 V once saturated). No setting of PC fits both. Today XMK2 takes 37 mV and sits in triode, so FR rests 98 mV above FL and the follower errs by +6.10 mV. Moving PC towards VDD saturates XMK2 only by pushing XMS1, XMS2, XMC1 and XMC2 towards their own VDSAT, where the same difference between FL and FR costs more current. The error therefore reaches a floor of about 5.6 mV, and every lift of PC also lowers the idle phase margin at 1.3 V, because XMK2 leaving triode raises the summing stage's output resistance and the loop gain near crossover (the idle crossover at 1.3 V rose from 23.06 to 23.30 MHz with the 8 um lift below). The bias was left unchanged. A fix needs more headroom under GP at ff_hot (a lower VDSAT for XMS1 and XMS2, or more VSG on MPO at Iq), or less drain sensitivity in XMS and XMC, and the idle compensation has to be checked again once XMK2 stays saturated.
 
 The lift was tried as an LVT pmos (XMpc_lift, L 1 um) across XRpc with its gate on NB. PB minus NB is 0.67 V at ff_hot, 0.36 V at tt and 0.04 V at ss_cold, so the device conducts only at ff_hot and PC did not move by as much as 1 mV at tt or ss_cold. The idle errors and margins below are from the nominal operating point at ff_hot, and the phase margin from `signoff sim signoff/zander.toml stb_idle --corner ff_hot --schematic`, all at revision 5fec530.
 
