@@ -83,4 +83,30 @@ XMSE2 SX SX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 * twice XMSE2; at 1:4 the fall into 0.35 V recovered more slowly at ff_hot
 XMSE3 GP SX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* slew boost on a rising output
+* XMSR1 and XMSR2 copy the pair devices that cut off while the input is well above VFB, one in
+* each tail, so their summed current holds at rest on either side of the handover and vanishes
+* only on a rising error. Once the sum falls under about a fifth of its rest value XMSR6 lets FIRE
+* rise and XMSR8 pulls GP down past the summing stage. FIRE rests within 25 mV of VSS.
+* 2/15 of XMP1; it draws its share of the tail from both pair devices, so the pair stays balanced
+XMSR1 SUM INP TP VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=8.7 as=8.7 pd=62 ps=62
+* 1/8 of XMN2
+XMSR2 FOLD INN TN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folds XMSR2 into SUM
+XMSR3 FOLD FOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMSR4 SUM FOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* short and narrow to keep SUM small; a 1 um mirror held the boost off for the first 20 ns of a step
+XMSR5 SUM SUM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 8:1 against 1.4 uA from XMSR7; at 1:1 the boost fired on the OFDM envelope and cost tracking
+XMSR6 FIRE SUM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* A fraction of a uA pulls SUM down once the copies turn off. Without it SUM decays through its own
+* diode, which in weak inversion takes tens of ns.
+XMSR10 SUM NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1.4 uA, a PB unit scaled
+XMSR7 FIRE PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* peaks at 106 uA at ss_cold and 156 uA at ff_hot
+XMSR8 GP FIRE BOOST VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* FIRE floats in power-down while GP sits at VDDO, so the boost is cut by EN
+XMSR9 BOOST EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends zander_input

@@ -385,3 +385,33 @@ All figures are from the schematic at code 16 with `signoff sim ... --schematic`
 | idle DC error at 1.3 V, 10 samples (mV) | -6.4 to 6.0 | -7.4 to 5.6 | -1.5 to 10.4 |
 
 The sustained slew is the least average rate over ten 95 mV bands of VOUT between 0.35 and 1.3 V, for steps of VIN from 1.40 to 0.25 V and back through the source, with the PA load. The OFDM stretch is taken from the model's record (seed 1) around its steepest fall (8.9 V/us) and ends where the envelope returns to its starting level and slope, so that the periodic delay of the model's tracking measure sees no jump. Without that, the wrap from the stretch's end to its start dominated the error (-27.2 dB against -30.3 dB with an interpolated delay on the same run).
+
+## Rising slew boost
+
+During a rising step at ss_cold the front end is saturated and GP is pulled down by the tail current alone: XMD2 sinks about 70 uA below the handover and 42 uA above it against the 24 uA of XMK2, and GN stays within 40 mV of its resting level. GP has to move 0.2 V over the band from 0.35 to 1.3 V while MPO's gate and the Miller capacitors load it, so the sustained rise rate sat at 7.6 V/us. No node of the summing stage cuts off on a rising error below the handover (XMP1 turns off but BR is held by XMD2), and above it FR drops only 0.2 V before XMK2 cuts off.
+
+The boost at the end of the input cell (XMSR1 to XMSR10) therefore copies the two pair devices that turn off on a rising error: XMSR1 shares the pmos tail with the gate on INP, and XMSR2 shares the nmos tail with the gate on INN. Their currents are summed in SUM, which together hold at rest at every level, and fall to zero only while the input is well above VFB. Because each copy draws its share from the tail before the split, the main pair stays balanced and the DC error does not move (dcerr at tt: -0.09, -0.09 and -0.13 mV). XMSR6 compares the sum, scaled by eight, with a PB-derived 1.4 uA, and when the sum is lost FIRE rises and XMSR8 pulls GP down directly. XMSR9 opens the boost in power-down, where FIRE has no defined level.
+
+### Attempts
+
+| variant | rise tt, ss_cold, ff_hot (V/us) | fall ff_hot (V/us) | tracking ss_cold (dB) |
+|---|---|---|---|
+| no boost | 11.6, 7.56, 15.98 | 13.52 | -29.93 |
+| mirror 1:1, threshold near 30 mV of error | | | -27.13 |
+| mirror 8:1, 1 um devices on SUM, no bleed | | | first band 9.4 at ss_cold |
+| copies twice as wide, mirror 8:1, bleed | | 11.56 | -29.48 (rise 18.98) |
+| chosen: copies 30 um and 2 um, mirror 8:1, bleed | 21.34, 16.07, 24.54 | 12.36 | -29.90 |
+
+With a 1:1 mirror the boost fired whenever the error passed about 30 mV, which happens on every steep rise of the OFDM envelope. It then shortened the delay of rising edges only, and the tracking error grew because the delay removal cannot undo an asymmetric delay. The 8:1 mirror keeps it off on the envelope (FIRE above 0.4 V for 0.2 % of the segment at ss_cold). With long devices on SUM the node discharged only through its own diode once the copies turned off, which left the boost off for the first 20 ns of a step. Short mirror devices and a bleed of a fraction of a uA (XMSR10) fixed that.
+
+### Open points
+
+The figures below come from `signoff sim signoff/zander.toml model --corner C --schematic` and from `stb_idle` and `dcerr` with `--schematic`. The rising slew now meets 14 V/us at all three corners. Two figures got worse. The fall at ff_hot dropped from 13.52 to 12.36 V/us, because XMSR1 conducts hardest on a falling error and takes its share of the tail from XMP1, which weakens the falling boost. The margin at 1.3 V with the PA idle at ff_hot dropped from 51.0 to 48.4 degrees, below the 50 degree limit, and its cause has not been traced yet. Tracking at ss_cold is unchanged at -29.9 dB, so the boost does not by itself reach -32 dB there.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slew_rise (V/us) | 21.33 | 16.07 | 24.54 |
+| slew_fall (V/us) | 16.89 | 17.15 | 12.36 |
+| ofdm_transistor (dB) | -34.63 | -29.90 | -36.52 |
+| ofdm_agreement (dB) | 2.39 | 1.69 | 1.54 |
+| pm_idle_035, 090, 130 (deg) | | | 72.4, 65.5, 48.4 |
