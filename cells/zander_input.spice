@@ -95,9 +95,9 @@ XMSR2 FOLD INN TN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4
 * folds XMSR2 into SUM
 XMSR3 FOLD FOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 XMSR4 SUM FOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-* short and narrow to keep SUM small; a 1 um mirror held the boost off for the first 20 ns of a step
+* short and narrow to keep the capacitance on SUM small
 XMSR5 SUM SUM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 8:1 against 1.4 uA from XMSR7; at 1:1 the boost fired on the OFDM envelope and cost tracking
+* 8:1 against 1.4 uA from XMSR7, so the boost stays off on the errors of the OFDM envelope
 XMSR6 FIRE SUM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 * A fraction of a uA pulls SUM down once the copies turn off. Without it SUM decays through its own
 * diode, which in weak inversion takes tens of ns.

@@ -396,13 +396,12 @@ The boost at the end of the input cell (XMSR1 to XMSR10) therefore copies the tw
 
 | variant | rise tt, ss_cold, ff_hot (V/us) | fall ff_hot (V/us) | tracking ss_cold (dB) |
 |---|---|---|---|
-| no boost | 11.6, 7.56, 15.98 | 13.52 | -29.93 |
-| mirror 1:1, threshold near 30 mV of error | | | -27.13 |
-| mirror 8:1, 1 um devices on SUM, no bleed | | | first band 9.4 at ss_cold |
-| copies twice as wide, mirror 8:1, bleed | | 11.56 | -29.48 (rise 18.98) |
+| no boost | , 7.56, 15.98 | 13.52 | -29.93 |
+| mirror 8:1, short devices on SUM, no bleed | first band at ss_cold 9.42 | | |
+| copies twice as wide, mirror 8:1, bleed | , 18.98, 27.40 | 11.56 | -29.48 |
 | chosen: copies 30 um and 2 um, mirror 8:1, bleed | 21.34, 16.07, 24.54 | 12.36 | -29.90 |
 
-With a 1:1 mirror the boost fired whenever the error passed about 30 mV, which happens on every steep rise of the OFDM envelope. It then shortened the delay of rising edges only, and the tracking error grew because the delay removal cannot undo an asymmetric delay. The 8:1 mirror keeps it off on the envelope (FIRE above 0.4 V for 0.2 % of the segment at ss_cold). With long devices on SUM the node discharged only through its own diode once the copies turned off, which left the boost off for the first 20 ns of a step. Short mirror devices and a bleed of a fraction of a uA (XMSR10) fixed that.
+The first runs with a 1:1 mirror and with 1 um devices on SUM are left out of the table, because their boost devices shared an instance name with the reference diode XMRD and the netlist was not the one intended. They suggested that a threshold near 30 mV of error fires the boost on every steep rise of the OFDM envelope, which the 8:1 mirror avoids (FIRE above 0.4 V for 0.35 % of the segment at ss_cold with the chosen sizes). Without the bleed, SUM discharged only through its own diode once the copies turned off, and in weak inversion that left the boost off for the first 20 ns of a step. XMSR10 pulls a fraction of a uA from SUM to avoid this.
 
 ### Open points
 
