@@ -51,10 +51,12 @@ XMC2 FR CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=10.4 as=10.4 pd=
 XMS1 FL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
 * matched to XMS1
 XMS2 FR PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=4 ad=10.4 as=10.4 pd=74.3 ps=74.3
-* cascode at half the density of the PC reference, so the sources above keep their margin
-XMK1 LT PC FL VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=12 ad=41.8 as=41.8 pd=295 ps=295
+* Cascode at half the density of the PC reference, so the sources above keep their margin. At
+* twice this width the pole on FR and FL, where the nmos pair feeds the summing stage, cost 4 to 5
+* degrees of margin at 1.3 V with the PA idle.
+XMK1 LT PC FL VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=6 ad=20.9 as=20.9 pd=147.5 ps=147.5
 * matched to XMK1
-XMK2 GP PC FR VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=12 ad=41.8 as=41.8 pd=295 ps=295
+XMK2 GP PC FR VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=6 ad=20.9 as=20.9 pd=147.5 ps=147.5
 
 * level shift of the left branch
 * Holds LT about 0.3 V above LB at every corner. A copy of the class-AB pair put LT one pmos
@@ -82,31 +84,5 @@ XMSE1 SX BR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XMSE2 SX SX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * twice XMSE2; at 1:4 the fall into 0.35 V recovered more slowly at ff_hot
 XMSE3 GP SX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* slew boost on a rising output
-* XMSR1 and XMSR2 copy the pair devices that cut off while the input is well above VFB, one in
-* each tail, so their summed current holds at rest on either side of the handover and vanishes
-* only on a rising error. Once the sum falls under about a fifth of its rest value XMSR6 lets FIRE
-* rise and XMSR8 pulls GP down past the summing stage. FIRE rests within 25 mV of VSS.
-* 2/15 of XMP1; it draws its share of the tail from both pair devices, so the pair stays balanced
-XMSR1 SUM INP TP VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=2 ad=8.7 as=8.7 pd=62 ps=62
-* 1/8 of XMN2
-XMSR2 FOLD INN TN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* folds XMSR2 into SUM
-XMSR3 FOLD FOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMSR4 SUM FOLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-* short and narrow to keep the capacitance on SUM small
-XMSR5 SUM SUM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 8:1 against 1.4 uA from XMSR7, so the boost stays off on the errors of the OFDM envelope
-XMSR6 FIRE SUM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-* A fraction of a uA pulls SUM down once the copies turn off. Without it SUM decays through its own
-* diode, which in weak inversion takes tens of ns.
-XMSR10 SUM NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1.4 uA, a PB unit scaled
-XMSR7 FIRE PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-* peaks at 106 uA at ss_cold and 156 uA at ff_hot
-XMSR8 GP FIRE BOOST VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* FIRE floats in power-down while GP sits at VDDO, so the boost is cut by EN
-XMSR9 BOOST EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends zander_input

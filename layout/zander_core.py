@@ -1006,10 +1006,6 @@ def floorplan(cells):
             cells.matched("XMS1", "XMS2", "source"),
             cells.single("XMSE2"),
             cells.single("XMSE3"),
-            cells.single("XMSR1"),
-            cells.single("XMSR3"),
-            cells.single("XMSR4"),
-            cells.single("XMSR7"),
         ]),
         ("p", "VSS", [
             cells.single("XMSD"),
@@ -1017,12 +1013,6 @@ def floorplan(cells):
             cells.single("XMCN"),
             cells.matched("XMN1", "XMN2", "source"),
             cells.single("XMSE1"),
-            cells.single("XMSR2"),
-            cells.single("XMSR5"),
-            cells.single("XMSR6"),
-            cells.single("XMSR8"),
-            cells.single("XMSR9"),
-            cells.single("XMSR10"),
         ]),
     ]
     summing = [
