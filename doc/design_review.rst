@@ -3,11 +3,12 @@ Design review
 
 The plan of ZANDER was reviewed before design work by readers who had only the specification and
 the plan (R1 to R8). A second reading of the plan added S1 and S2, and a review of the first
-transistor-level cut, shown by simulation, added R9 to R16. Each finding below names its failing
-case, its severity, the fix as built, and the test or run that covers it.
+transistor-level cut, shown by simulation, added R9 to R16, and a review of the drawn core, the
+model and the trim logic added R17 to R22. Each finding below names its failing case, its
+severity, the fix as built, and the test or run that covers it.
 
 Figures are from the sign-off runs named in the README (``signoff run`` of each configuration),
-where zander_core is the extracted layout (capacitance only, with the drawn VDDO and VOUT metal in
+where zander_core is the extracted layout (capacitance only, with the drawn VDDO, VOUT and VSS metal in
 series) and the other blocks are schematics, unless a figure says schematic. Sweeps come from
 ``make sweeps`` on the schematic and are recorded in ``doc/sweeps/``.
 
@@ -162,3 +163,62 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - XMXO holds VOUT at ground while PRE is high, and CCN is 1.15 pF. The lowest VOUT after
        EN with the PA idle is -19.7 mV at ff, 1.62 V, -20 C, the worst crossing.
      - wake prints the lowest VOUT; enable_dip row of the crossed corners
+   * - R17
+     - On the extracted core at ss_cold the follower tracks the OFDM envelope at -26.6 dB where
+       the model gives -40.0 dB. The falling output sustains only 4.4 to 5.1 V/us, and the
+       model's slew limit, the steepest 2 ns secant of a step, never acts.
+     - blocker
+     - A falling slew boost (XMSE1 to XMSE3) pulls GP up while the pmos pair steers more than
+       the bottom mirror sinks, and carries tens of nA at rest. The fall now sustains 12.5 V/us
+       or more at every corner. The rise sustains 11.3, 6.9 and 15.2 V/us at tt, ss_cold and
+       ff_hot, and the transistors track the segment at -33.7, -28.3 and -36.1 dB. Three
+       rising boosts were tried (design notes) and none held on the extracted core, so
+       slew_rise and ofdm_transistor stay open. The model takes its slew as the least rate in
+       bands of VOUT and saturates its front end on the measured large-signal transfer of the
+       input stage, and agrees with the transistors on the segment within 1.8 and 2.3 dB at
+       ss_cold and ff_hot and 3.5 dB at tt, which stays open.
+     - rows slew_rise, slew_fall, ofdm_transistor and ofdm_agreement of the model bench at every
+       corner; stretch row ofdm on the model
+   * - R18
+     - With the PA idle the loop has 35.5 to 40.2 degrees at 1.3 V and 47.1 degrees at 0.9 V
+       with CAL high.
+     - major
+     - MNO is three times wider (216/0.5), so the output stage keeps more gm at Iq, CCN reaches
+       VOUT through a nulling branch (XRZN, with XMZN shorting it while GN is high), and the
+       summing-stage cascodes XMK1 and XMK2 are halved, which lifts the pole on FR and FL. The
+       least idle margin is 50.9 degrees (1.3 V at ff_hot), and 61.8 degrees at 0.9 V with CAL
+       high. Margins with the PA load stay at 67 degrees or more.
+     - rows pm_idle_035, pm_idle_090, pm_idle_130 and pm_idle_cal_090 (bench stb_idle) at every
+       corner
+   * - R19
+     - The code found at 27 C and 1.8 V and held at fs, 85 C, 1.98 V gives 329.5 uA, and three of
+       ten mismatch samples pass 330 uA.
+     - major
+     - About a tenth of the DAC reference's sink moves from the rising to the falling share
+       (XMdac 0.78/1, XRct 90 kOhm). The supply and temperature shares of Iq still exceed their
+       3 % budget lines, which stay open with their figures.
+     - rows iq_hold_crossed and iq_hold_crossed_mismatch (10 samples) at fs and sf, at 85 C and
+       1.98 V and at -20 C and 1.62 V, in the crossed configuration
+   * - R20
+     - With the PA idle at ff_hot the DC error is +6.0 mV at 1.3 V.
+     - minor
+     - Met at tt and ss_cold and at 0.35 and 0.9 V. At 1.3 V at ff_hot GP rests 0.34 V under VDD,
+       too little for XMS2 and XMK2 together, so XMK2 is in triode. Wider and longer summing
+       devices and a lift of PC at ff_hot (design notes) moved the error by 0.5 mV at most, and
+       the row stays open.
+     - rows dcerr_idle_035, dcerr_idle_090 and dcerr_idle_130 (10 samples) at every corner
+   * - R21
+     - Odd-finger pairs placed ABBAAB, MPR's centroid 1.3 um from MPO's, and MNO 240 um from MPO
+       with about 13 Ohm of unextracted metal in its VOUT and VSS routes.
+     - minor
+     - The core is five rows, 172.6 x 166.6 um. XMC and XMS have four fingers each, placed
+       ABBAABBA, MPR's centroid lies on MPO's, and MNO sits beside MPO. The script prints every
+       route of the load current (VDDO 0.071, VOUT 0.181 and MNO's VSS return 0.105 Ohm), and
+       the fixture keeps each in series.
+     - LVS and core_bw in the drawn core's configuration; every row on the extracted core
+   * - R22
+     - The flow counts routing and antenna violations only, while its timing script also prints
+       slew, capacitance and fanout violators.
+     - minor
+     - The timing script prints each count at both corners, and the flow's figure adds them.
+     - row flow_violations

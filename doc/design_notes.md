@@ -449,3 +449,11 @@ The figures below come from `signoff sim signoff/zander.toml model --corner C --
 | ofdm_transistor (dB) | -34.63 | -29.90 | -36.52 |
 | ofdm_agreement (dB) | 2.39 | 1.69 | 1.54 |
 | pm_idle_035, 090, 130 (deg) | | | 72.4, 65.5, 48.4 |
+
+## Rising boost withdrawn on the extracted core
+
+On the extracted core the rising boost gave little of what it gave on the schematic. At ss_cold the least rising band went from 6.9 to 8.7 V/us (16.1 on the schematic), tt stayed at 11.4 V/us, and tracking at ss_cold stayed at -28.3 dB. The band rates show the boost firing late: at ss_cold the bands from 0.35 to 0.65 V rose at 8.7 to 9.8 V/us and the bands above 0.75 V at 17 to 26 V/us, so the first 0.3 V of a rise passes before FIRE reaches the threshold of XMSR8 through the capacitance of its wiring. A pull-up on FIRE four times stronger (XMSR7 4.8/1) lifted the least band only to 9.1 V/us, and tracking at ss_cold fell to -26.4 dB, because the boost then fired on the envelope's own steps. The boost also took 1.1 degrees of the idle margin at 1.3 V at ff_hot. Its ten devices were removed. These are the second and third recorded attempts at the rising slew, after the sense device on the pmos tail of the first, and row slew_rise stays open at tt and ss_cold.
+
+## Idle margin at 1.3 V and the summing-stage cascodes
+
+With the falling boost, the nulling branch and the wider MNO, the extracted core held 47.9, 53.3 and 45.2 degrees at 1.3 V with the PA idle at tt, ss_cold and ff_hot (48.7, 53.5 and 46.3 degrees without the rising boost). Three changes were simulated on the extracted core at tt and ff_hot. XRZN at 13.7 kOhm (l 40) lowered the margin to 46.6 and 45.2 degrees, because the crossover rose with it (22.5 against 21.0 MHz at tt). CCP at 1.54 pF (l 32) raised it to 52.5 and 49.3 degrees, but tracking at ss_cold fell from -28.6 to -25.9 dB, since the rising slew is set by the current that pulls GP down against CCP. Halving XMK1 and XMK2 to 72/0.5 raised it to 53.7, 58.7 and 50.9 degrees at tt, ss_cold and ff_hot. At 1.3 V the nmos pair feeds the summing stage through FR and FL, the sources of these cascodes, and in weak inversion their gm does not fall with their width while the capacitance on FR and FL does, so that pole moved up. Margins with the PA load stay at 67.0 degrees or more, and tracking is unchanged (-28.3 dB at ss_cold). These figures come from `signoff sim signoff/zander.toml` runs of stb_idle, stb and model on the extracted core at revision f9f7ceb and its trials.
