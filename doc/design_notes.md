@@ -457,3 +457,11 @@ On the extracted core the rising boost gave little of what it gave on the schema
 ## Idle margin at 1.3 V and the summing-stage cascodes
 
 With the falling boost, the nulling branch and the wider MNO, the extracted core held 47.9, 53.3 and 45.2 degrees at 1.3 V with the PA idle at tt, ss_cold and ff_hot (48.7, 53.5 and 46.3 degrees without the rising boost). Three changes were simulated on the extracted core at tt and ff_hot. XRZN at 13.7 kOhm (l 40) lowered the margin to 46.6 and 45.2 degrees, because the crossover rose with it (22.5 against 21.0 MHz at tt). CCP at 1.54 pF (l 32) raised it to 52.5 and 49.3 degrees, but tracking at ss_cold fell from -28.6 to -25.9 dB, since the rising slew is set by the current that pulls GP down against CCP. Halving XMK1 and XMK2 to 72/0.5 raised it to 53.7, 58.7 and 50.9 degrees at tt, ss_cold and ff_hot. At 1.3 V the nmos pair feeds the summing stage through FR and FL, the sources of these cascodes, and in weak inversion their gm does not fall with their width while the capacitance on FR and FL does, so that pole moved up. Margins with the PA load stay at 67.0 degrees or more, and tracking is unchanged (-28.3 dB at ss_cold). These figures come from `signoff sim signoff/zander.toml` runs of stb_idle, stb and model on the extracted core at revision f9f7ceb and its trials.
+
+## Model reads the tracking 3.5 dB better than the transistors at tt
+
+On the circuit as built the model gives -37.2 dB on the OFDM segment at tt where the transistors give -33.7 dB, while it agrees within 1.8 and 2.3 dB at ss_cold and ff_hot. The difference between the two outputs follows the envelope's slope. Over the samples where the envelope rises at 3 to 6 V/us the transistors sit 2.7 mV lower than the model on average, and 7.4 mV lower above 6 V/us, while on falls of the same rates they sit 1.3 and 2.1 mV higher. The part that is proportional to the slope is a delay and is removed, so what remains is the rising edge's extra lag. The transistors' rise during the envelope is therefore limited well below the sustained 11.3 V/us of a full step, and the model's front end gives the rising edge more current at moderate errors than the transistors do. Row ofdm_agreement stays open at tt after the three fronts the model has had (a hard clip at Itail/gm1, a tanh, and the measured transfer). These figures come from the model bench's run folder at tt (revision f9f7ceb, extracted core), with the model run again on its parameters and compared sample by sample.
+
+## Held code outside the window at cold and high supply
+
+The wider MNO and its stack diode XMSN1 made Iq fall faster with temperature at a fixed I_AB, so with the DAC reference's setting 5 the held Iq at -20 and 85 C over 27 C at 1.8 V became 1.067 and 0.939 at tt, 1.071 and 0.926 at ss and 1.058 and 0.982 at ff (1.046 and 0.959, 1.053 and 0.946, 1.034 and 0.998 before). The supply share is -3.9 to +4.0 % from 1.62 to 1.98 V. The rows hold the die only where temperature and supply pull the same way as the locked corners and crossings pair them (-20 C with 1.62 V, 85 C with 1.98 V), and there it stays within 289.7 to 318.1 uA. Where they pull together the held code leaves the window: 335.4, 332.3 and 336.4 uA at -20 C and 1.98 V at tt, ss and ff, and 266.6 uA at ss, 85 C and 1.62 V. Less of the falling share would bring the cold and high-supply die back, but it raises fs at 85 C and 1.98 V (318.1 uA) by about as much, and fs and ss already differ by about 8 % in their rise from 27 to 85 C. The remedy is a smaller supply share, which comes from MPO's drain voltage and the DAC's uncascoded outputs, and stays open with the two budget lines. These figures come from `signoff sim signoff/zander.toml hold` with `--at temp=... --at vdd=...` at revision f9f7ceb, drawn core extracted.
