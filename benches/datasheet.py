@@ -23,6 +23,8 @@ OUT = os.path.join("doc", "datasheet.md")
 BEGIN = "<!-- electrical characteristics: written by make datasheet -->"
 END = "<!-- end of the electrical characteristics -->"
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed SAR"}
+# figures that the model bench takes from its own transistor runs rather than from the model
+TRANSISTOR_FIGURES = {"model.slew_rise_v_us", "model.slew_fall_v_us", "model.ofdm_transistor_db"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -208,6 +210,37 @@ def run_source(folder, cells):
     return ", ".join(parts)
 
 
+def netlist_source(run, cells):
+    """What a command bench's run simulated, from the cells that signoff gave it."""
+    cells_path = os.path.join(run, "cells.spice")
+    if not os.path.isfile(cells_path):
+        raise DatasheetError(f"{cells_path} is missing")
+    with open(cells_path) as handle:
+        given = handle.read()
+    extracted = []
+    for cell, settings in cells.items():
+        marked = re.search(rf"(?m)^\* {re.escape(cell)}, extracted", given) is not None
+        if marked != bool(settings.get("layout")):
+            raise DatasheetError(f"{cells_path}: {cell} is {'' if marked else 'not '}extracted, "
+                                 "against the configuration")
+        if marked:
+            extracted.append(cell)
+    return ", ".join(["extracted core" if cell == "zander_core" else f"extracted {cell}"
+                      for cell in sorted(extracted)] or ["schematic"])
+
+
+def transistor_source(folder, config, bench_name):
+    runs = os.path.join(folder, "spec", bench_name)
+    found = sorted(os.path.join(runs, name) for name in os.listdir(runs)) if os.path.isdir(runs) else []
+    found = [run for run in found if os.path.isdir(run)]
+    if not found:
+        raise DatasheetError(f"{runs} holds no run")
+    sources = {netlist_source(run, config["cells"]) for run in found}
+    if len(sources) != 1:
+        raise DatasheetError(f"runs of {bench_name} simulated different netlists: {sorted(sources)}")
+    return sources.pop()
+
+
 def bench_source(folder, config, bench_name):
     bench = config["benches"].get(bench_name)
     if bench is None or "command" in bench:
@@ -299,7 +332,10 @@ def build_rows(name, folder, config, report, values):
         entries = values.get(row["name"], [])
         if entries:
             least, typical, greatest, places = spread(entries)
-            source = bench_source(folder, config, bench_name)
+            if row["figure"] in TRANSISTOR_FIGURES:
+                source = transistor_source(folder, config, bench_name)
+            else:
+                source = bench_source(folder, config, bench_name)
         else:
             if not status.startswith("not measured"):
                 raise DatasheetError(f"{name}: row {row['name']} is {status} but has no value")

@@ -25,26 +25,26 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - GP cannot fall below about 0.40 V, so an MPO sized for a 0.15 V gate clips the 1.3 V
        rows at ss_cold; a short LVT MPO leaks about 27 uA at ff_hot.
      - blocker
-     - MPO is pfet_01v8_lvt, W 1560 um, L 1 um (R11, R15). The drawn VDDO and VOUT metal is
-       0.072 and 0.118 Ohm, kept in series in every bench. Power-down current is 2.1 uA at
+     - MPO is pfet_01v8_lvt, W 1560 um, L 1 um (R11, R15). The drawn VDDO, VOUT and VSS metal
+       is 0.071, 0.181 and 0.105 Ohm, kept in series in every bench. Power-down current is 2.1 uA at
        ff_hot and 7.3 uA at fs, 85 C, 1.98 V.
      - stb (pm_130) and track at every corner; pd at ff_hot and fs_hot; crest_gain row; DC
        transfer at ss_cold (make sweeps)
    * - R2
      - The crossover left out A2/(1 + A2), so the bandwidth at ss_cold fell below 8 MHz.
      - blocker
-     - Crossover is budgeted after the A2 factor. Closed-loop bandwidth is 25.8 MHz at ss_cold
-       and 33.3 MHz at tt, and stb prints the crossover at each level.
+     - Crossover is budgeted after the A2 factor. Closed-loop bandwidth is 25.2 MHz at ss_cold
+       and 31.6 MHz at tt, and stb prints the crossover at each level.
      - ac at every corner; stb prints fu at each level
    * - R3
      - Harmonics were reduced by the loop gain at 1 MHz instead of at 2 and 3 MHz, and a
        weak-inversion pair's linear range is too small for the error voltage.
      - blocker
      - Both pairs run at gm/ID of about 16 to 18 at full tail, and A2 at the crest is 3.8 at
-       ss_cold (R11). Track THD is -47.3, -46.3 and -45.9 dBc at tt, ss_cold and ff_hot. The
+       ss_cold (R11). Track THD is -47.4, -46.4 and -46.0 dBc at tt, ss_cold and ff_hot. The
        model takes the loop gain, its poles and A2 at 11 levels of VOUT, and GP against VOUT
-       into the PA load, from the extracted core at each corner. Its THD is -47.4, -47.1 and
-       -47.1 dBc, within 0.04 dB of the transistors at tt.
+       into the PA load, from the extracted core at each corner. Its THD is -48.3, -47.6 and
+       -47.2 dBc, within 0.87 dB of the transistors at tt.
      - track at every corner, product at tt; thd_model at every corner and model_agreement at
        tt; THD against amplitude and frequency (make model-records)
    * - R4
@@ -54,7 +54,7 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - I_AB is 10 uA a stack at code 16. The DAC has four segments selected by the two high bits
        through the size of its reference, with three linear bits on a fixed group of 44 units, so
        a step is 1.9 to 2.2 % of I_AB and 2.7 to 3.6 % of Iq (R12). A half-step cell is removed
-       while CAL is high, so the SAR rounds. Trimmed Iq spans 287.6 to 305.2 uA over the corners
+       while CAL is high, so the SAR rounds. Trimmed Iq spans 290.7 to 308.5 uA over the corners
        and 30 mismatch samples.
      - trim and iq_trim_mismatch at every corner; rows iq_step and iq_monotonic; Iq against
        code (make sweeps); rounding at every code boundary in row logic_bench
@@ -71,21 +71,22 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - PRE starts when the start-up releases and lasts 0.42 us at ff_hot and 0.66 us at ss_cold
        (res_high_po and MIM). It pulls GP to the first diode of the PMOS stack and GN to a
        follower on IABP (R14).
-     - wake at every corner (0.50 to 0.84 us)
+     - wake at every corner (0.50 to 0.83 us)
    * - R7
      - The 9 mV wake window equalled the 3-sigma offset, so such a part never settles into it.
      - major
-     - Offset is reported from 20 samples: -5.4 to 6.0 mV at 3 sigma at tt, against the 4.5 mV
-       budget. Systematic error into the PA load is 0.7 mV or less (R9), and every mismatch sample
-       wakes within 0.91 us.
+     - Offset is reported from 20 samples: -7.1 to 7.5 mV at 3 sigma at tt, against the 4.5 mV
+       budget. Systematic error into the PA load is 0.8 mV or less (R9), and every mismatch sample
+       wakes within 0.89 us.
      - offset; wake_mismatch, 10 samples at every corner; dcerr rows
    * - R8
      - At ss_cold the handover sat at 0.7 to 0.8 V, so pm_090 measured one pair only.
      - major
      - The tail switch is twice the pair device. Its gate sits on a diode voltage plus a tenth of
        the remaining supply, which stays near 0.9 V. The least phase margin over 0.6 to 1.0 V is
-       63.6 degrees (ff_hot, schematic). gm1 moves 15.2 to 19.8 % over 0.35 to 1.3 V against the
-       15 % of the fix, which stays open in the pending list.
+       63.6 degrees (ff_hot, schematic). gm1 moves 16.5 to 20.8 % over 0.35 to 1.3 V against the
+       15 % of the fix (schematic, with the cascodes halved for R18), which stays open in the
+       pending list.
      - stb prints each tail's share at 0.9 V; phase margin and gm1 sweeps (make sweeps)
    * - S1
      - Row 4 retrims at each corner, but a part trimmed once at 27 C holds its code over
@@ -94,16 +95,19 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - Fixed. The DAC's reference sums a copy of the beta multiplier's current, which rises with
        temperature, and a VGS over res_high_po, which falls. The floating pair's NMOS side carries
        nine tenths of its current, so Iq follows the NMOS loop and moves less with MPO's drain
-       voltage. A die trimmed at 27 C and 1.8 V holds 300.5, 290.0 and 316.3 uA at tt, ss_cold
-       and ff_hot (284 to 325 uA with mismatch). The temperature share is 3.4 % at ff and the
-       supply share -4.2 to +3.6 % on the schematic, against 3 % each, listed as pending.
-     - iq_hold and iq_hold_mismatch at every corner
+       voltage. A die trimmed at 27 C and 1.8 V holds 301.0, 304.4 and 309.0 uA at tt, ss_cold
+       and ff_hot (292.7 to 316.0 uA with mismatch), and 276.0 to 322.5 uA at fs and sf hot
+       and cold with mismatch (R19). The temperature share reaches 7.4 % at ss and the supply
+       share 4.0 % at ff, against 3 % each, so the held code leaves the window at -20 C with
+       1.98 V and at 85 C with 1.62 V, where no row holds it. Both lines are pending.
+     - iq_hold and iq_hold_mismatch at every corner; iq_hold_crossed and
+       iq_hold_crossed_mismatch at the crossings
    * - S2
      - Corner rows run at code 16, but slow and fast parts ship near codes 29 and 2.
      - major
-     - Held for the plan. The trim bench lands on code 20 at ss_cold and 9 at ff_hot, and rows
-       bw, pm_035, pm_130, pm_090, wake and function run again at those codes, with 59.7 degrees
-       or more and 25.6 MHz or more.
+     - Held for the plan. The trim bench lands on code 19 at ss_cold and 11 at ff_hot, and rows
+       bw, pm_035, pm_130, pm_090, wake and function run again at those codes, with 68.1 degrees
+       or more and 24.4 MHz or more.
      - rows named \*_trimmed_ss_cold and \*_trimmed_ff_hot
    * - R9
      - The summing stage's left top is in triode at ff_hot because LT sits one stack VSG under
@@ -111,9 +115,9 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
        never wakes.
      - blocker
      - The class-AB copy of the left branch is replaced by a 12 kOhm res_high_po from LT to LB,
-       and the cascodes are 144/0.5. DC error is 0.7 mV or less at every corner and level. The
-       right cascode XMK2 keeps only 18 mV beyond VDSAT at 0.35 V at ff_hot (schematic), which
-       stays pending.
+       and the cascodes are 72/0.5 (R18). DC error is 0.8 mV or less at every corner and level.
+       The right cascode XMK2 keeps only 23 mV beyond VDSAT at 0.35 V at ff_hot, and XMS1 97 mV
+       at ss_cold (schematic), which stays pending.
      - rows dcerr_035, dcerr_090, dcerr_130; wake_mismatch at every corner
    * - R10
      - With CAL low the replica switch's LVT PMOS passes 15.7 uA from MPR at ff_hot, which the
@@ -128,8 +132,8 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
        capacitance-only extraction drops the wire resistance.
      - major
      - MPO is 1560/1 in 52 fingers of 30 um, so it stays saturated at 6.5 mA with GP at 0.63 V.
-       A2 at the crest is 3.8 at ss_cold. The layout script computes the drawn VDDO and VOUT
-       metal (0.072 and 0.118 Ohm) and every bench keeps it in series.
+       A2 at the crest is 3.7 at ss_cold. The layout script computes the drawn VDDO, VOUT and
+       VSS metal (0.071, 0.181 and 0.105 Ohm) and every bench keeps it in series.
      - crest_gain row at ss_cold; track at every corner; DC transfer at ss_cold (make sweeps)
    * - R12
      - Iq steps 5.2 to 6.9 % a code, and at ss_cold the DAC goes backwards from code 23 to 24.
@@ -141,15 +145,17 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - At ss_cold the DAC outputs leave compliance at the codes that ss_cold trims to.
      - minor
      - The outputs lost their cascodes, and each unit is a composite with a wide upper device.
-       The PMOS outputs keep 0.14 V or more beyond VDSAT. IABN keeps only 33 mV at code 20 at
-       ss_cold (schematic), because the PMOS stack sets its level, which stays pending.
+       The PMOS outputs keep 0.14 V or more beyond VDSAT. The NMOS output keeps only 34 mV at
+       code 19, where ss_cold now trims, and 4 mV at code 31 (schematic), because the PMOS stack
+       sets the level of IABN, which stays pending.
      - iqcode prints the lowest IABN and the headroom of IABP
    * - R14
      - PRE holds GN at 0.08 to 0.17 V against a quiescent 0.6 V.
      - minor
      - GN is precharged from a follower on IABP. At the end of PRE GN is within 0.04 V of its
        level at the three corners. At the crossing sf, 1.62 V, -20 C PRE still ends with GP at
-       VDD and GN at 0 V, which stays pending; wake is 0.72 us there.
+       VDD and GN at 0 V, because IDAC needs the whole pulse to fall to the DAC reference's VSG
+       and the DAC's outputs stay off until then. This stays pending; wake is 0.72 us there.
      - wake prints GP and GN at the end of PRE; wake_crossed row
    * - R15
      - Power-down current at fs, 85 C, 1.98 V is 19.3 uA, mostly MPO's leakage.

@@ -73,6 +73,23 @@ def test_source_follows_what_the_run_simulated():
     assert datasheet.run_source(runs / "unmarked", schematic) == "schematic"
 
 
+def test_command_bench_source_follows_its_cells():
+    runs = CASES / "runs"
+    assert datasheet.netlist_source(runs / "extracted", CELLS) == "extracted core"
+    schematic = dict(CELLS, zander_core={"layout": None})
+    assert datasheet.netlist_source(runs / "unmarked", schematic) == "schematic"
+    with pytest.raises(datasheet.DatasheetError, match="not extracted"):
+        datasheet.netlist_source(runs / "unmarked", CELLS)
+    with pytest.raises(datasheet.DatasheetError, match="is extracted"):
+        datasheet.netlist_source(runs / "extracted", schematic)
+
+
+def test_command_bench_source_without_cells_fails(tmp_path):
+    (tmp_path / "spec" / "model" / "tt").mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.transistor_source(tmp_path, {"cells": CELLS}, "model")
+
+
 def test_source_against_the_configuration_fails():
     with pytest.raises(datasheet.DatasheetError, match="not extracted"):
         datasheet.run_source(CASES / "runs" / "unmarked", CELLS)

@@ -2,11 +2,11 @@
 
 ZANDER is a SKY130 hard macro that supplies the 2.4 GHz WLAN power amplifier of a wearable chip. It is a rail-to-rail class-AB amplifier used as a unity-gain follower, so the PA supply follows the envelope that a DAC writes to its input. It drives 200 Ohm in parallel with 20 pF from 1.62 to 1.98 V and -20 to 85 C, wakes within 2 us of enable, and its quiescent current is trimmed in production by a SAR controller over a 5-bit current DAC.
 
-The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO (1560/1 um) and MNO. A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN. The DAC's reference adds a current that falls with temperature to the beta multiplier's, which rises, so that a code found at 27 C holds Iq over temperature. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
+The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO (1560/1 um) and MNO (216/0.5 um). A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. The Miller capacitor on GP goes straight to VOUT, and the one on GN through a nulling resistor, which holds the loop's margin with the PA idle. A slew boost pulls GP up while the input is well below VFB, so the falling output is not held to the summing stage's current, and it carries tens of nA at rest. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN. The DAC's reference adds a current that falls with temperature to the beta multiplier's, which rises, so that a code found at 27 C holds Iq over temperature. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
 
-`zander_core` (the input stage and the class-AB output stage) is drawn by one gdstk script and checked by DRC, LVS and a capacitance-only extraction. Rows 1, 2, 3, 6, 7 and the function rows run on its extracted netlist, with the drawn VDDO and VOUT metal in series. The bias, the DAC and the comparator are schematics with estimated wire loads between the blocks.
+`zander_core` (the input stage and the class-AB output stage) is drawn by one gdstk script and checked by DRC, LVS and a capacitance-only extraction. Every row of `signoff/zander.toml` runs on its extracted netlist, with the drawn VDDO, VOUT and VSS metal of the load current in series. The bias, the DAC and the comparator are schematics with estimated wire loads between the blocks.
 
-A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve and slew limits from simulations of the extracted core at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
+A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve, the input stage's large-signal transfer and the output's sustained slew rates in bands of VOUT from simulations of the extracted core at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The model bench also runs a fixed 8 us segment of that envelope on the transistors and scores both with the same error. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -49,35 +49,42 @@ A behavioural model of the follower (`model/zander_model.py`) takes its loop gai
 
 ![zander_core](doc/zander_core_layout.png)
 
-`make layout` runs `layout/zander_core.py`, which draws zander_core into `build/layout/zander_core.gds` (never committed) and writes `benches/core_metal.inc` with the resistance of the drawn VDDO and VOUT metal (0.072 and 0.118 Ohm). The core is 520 x 45 um. It is one row of finger arrays: NMOS on VSS taps, PMOS in a VDD well, and MPO with MPR in a VDDO well, with the Miller and reference capacitors on MIM above the output stage. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends. MPR's finger pairs are spread evenly among MPO's own, and MPO is cut into four segments with tap columns between them for latch-up. Each pin rises on metal3 to one metal4 track per net, and VDDO and VOUT run on straps of metal2 to metal5 over MPO. VSS is the only net that taps the substrate. The picture is made by `layout/zander_core_png.py`.
+`make layout` runs `layout/zander_core.py`, which draws zander_core into `build/layout/zander_core.gds` (never committed) and writes `benches/core_metal.inc` with the resistance of every route of the load current, which `benches/fixture.inc` keeps in series. The core is 172.6 x 166.6 um (1.04 to 1) in five rows stacked over one another. The output row is at the bottom: MPO with MPR's finger pairs among its own in a VDDO well, MNO beside it on its own VSS taps, and the Miller and reference capacitors on MIM over MPO. The class-AB pair with the stacks and the precharge switches, the input pairs, the summing-stage cascodes, mirrors and resistors, and the replica switches follow upwards. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends (XMC and XMS have four fingers each, placed ABBAABBA), and MPR's centroid lies on MPO's. Each row has a band of metal4 tracks, and nets that leave a row rise to metal3 spines at the left edge, where the ports are labelled. VDDO enters on a metal5 plate at the lower edge, and VOUT and VSS leave at the right edge. VSS is the only net that taps the substrate. The picture is made by `layout/zander_core_png.py`.
+
+| route of the load current | resistance (Ohm) |
+|---|---|
+| VDDO, pin to MPO's sources | 0.071 |
+| VOUT, MPO's drains to the pin (the longer of the two, kept in the benches) | 0.181 |
+| VOUT, MNO's drains to the pin | 0.133 |
+| VSS, MNO's sources to the pin | 0.105 |
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 41eea1e (29.4 minutes on 8 cores, with an empty HOME). The run at 0444b3d before it gave every figure the same. In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO and VOUT metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted core at the same corner, logic_bench and logic_reset from the RTL in Icarus, and the flow rows from the routed SAR. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision fccc825, with `../shared` beside the clone and an empty HOME. It took 14.5 minutes on 8 cores and 95.6 minutes of CPU time (user 5636 s, sys 99 s). In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO, VOUT and VSS metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted core at the same corner, and the same bench measures the slew and OFDM rows on the extracted core's transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 33.3 | 25.8 | 40.2 | extracted core | met |
-| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 33.3 | 25.8 | 40.2 | extracted core | met |
-| pm_035, phase margin at 0.35 V (deg) | at least 50 | 74.8 | 73.8 | 76.1 | extracted core | met |
-| pm_130, phase margin at 1.3 V (deg) | at least 50 | 66.5 | 74.9 | 62.0 | extracted core | met |
-| pm_090, phase margin at 0.9 V (deg) | at least 50 | 63.4 | 66.5 | 61.4 | extracted core | met |
-| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.64 | 0.84 | 0.50 | extracted core | met |
-| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 300.5 | 298.9 | 296.8 | extracted core, RTL | met |
-| iq_trim_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 293.3 to 304.3 | 287.6 to 305.2 | extracted core | met |
-| thd_model, THD on the model (dBc) | at most -40 | -47.4 | -47.1 | -47.1 | model (extracted core) | met |
-| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.538 | | | extracted core | met |
+| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 31.6 | 25.2 | 37.6 | extracted core | met |
+| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 31.6 | 25.2 | 37.6 | extracted core | met |
+| pm_035, phase margin at 0.35 V (deg) | at least 50 | 83.9 | 83.6 | 83.8 | extracted core | met |
+| pm_130, phase margin at 1.3 V (deg) | at least 50 | 75.1 | 82.5 | 69.9 | extracted core | met |
+| pm_090, phase margin at 0.9 V (deg) | at least 50 | 73.6 | 76.5 | 70.8 | extracted core | met |
+| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.64 | 0.83 | 0.50 | extracted core | met |
+| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 301.0 | 304.4 | 298.6 | extracted core, RTL | met |
+| iq_trim_mismatch (uA) | 270 to 330 | 294.4 to 306.1 | 290.7 to 308.5 | 292.7 to 304.3 | extracted core, RTL | met |
+| thd_model, THD on the model (dBc) | at most -40 | -48.3 | -47.6 | -47.2 | model (extracted core) | met |
+| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.536 | | | extracted core | met |
 | ipd, power-down current (uA) | at most 10 | | | 2.14 | extracted core | met |
-| function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.3 | -46.3 | -45.9 | extracted core | met |
-| function_tt, product sequence THD (dBc) | at most -40 | -47.3 | | | extracted core, RTL | met |
+| function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.4 | -46.4 | -46.0 | extracted core | met |
+| function_tt, product sequence THD (dBc) | at most -40 | -47.4 | | | extracted core, RTL | met |
 | startup, bias after a slow ramp over normal enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias) | met |
-| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -5.4 to 6.0 | | | extracted core | met (stretch) |
-| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.9 | 19.0 | 19.3 | extracted core | met (stretch) |
-| model_agreement, model against transistor THD (dB) | at most 3 | 0.04 | | | model (extracted core) | met |
-| ofdm, tracking error on the model (dB), stretch | at most -30 | -39.0 | -40.0 | -39.3 | model (extracted core) | met (stretch) |
+| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -7.1 to 7.5 | | | extracted core | met (stretch) |
+| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.8 | 18.8 | 19.3 | extracted core | met (stretch) |
+| model_agreement, model against transistor THD (dB) | at most 3 | 0.87 | | | model (extracted core) | met |
+| ofdm, tracking error on the model (dB), stretch | at most -30 | -37.5 | -31.6 | -38.7 | model (extracted core) | met (stretch) |
 | logic_bench, failed checks of the SAR testbench | 0 | 0 | | | RTL | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
-| flow_violations, routing and antenna | 0 | 0 | | | routed SAR | met |
+| flow_violations, routing, antenna, slew, capacitance and fanout | 0 | 0 | | | routed SAR | met |
 | flow_setup, worst setup slack over ss and ff (ns) | at least 0 | 17.22 | | | routed SAR | met |
 | flow_hold, worst hold slack over ss and ff (ns) | at least 0 | 0.101 | | | routed SAR | met |
 
@@ -85,25 +92,33 @@ The project adds rows of its own in the same run.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 300.5 | 290.0 | 316.3 | extracted core | met |
-| iq_hold_mismatch (uA) | 270 to 330 | 294.6 to 304.8 | 284.4 to 300.1 | 309.0 to 324.6 | extracted core | met |
-| iq_step, larger Iq step beside the landing code (%) | at most 4 | 3.34 | 3.06 | 3.37 | extracted core | met |
-| iq_monotonic, backward Iq steps over 32 codes, 5 samples | 0 | | 0 | extracted core | | met |
-| crest_gain, dVOUT/dGP at the 1.3 V crest | at least 3 | | 3.77 | extracted core | | met |
-| wake_mismatch (us) | at most 2 | 0.62 to 0.67 | 0.79 to 0.91 | 0.49 to 0.52 | extracted core | met |
-| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.11 to -0.01 | -0.67 to -0.26 | 0.15 to 0.34 | extracted core | met |
+| slew_rise, least rising rate over ten bands of VOUT (V/us) | at least 12 | 11.3 | 6.9 | 15.2 | extracted core | missed, pending |
+| slew_fall, least falling rate over ten bands of VOUT (V/us) | at least 12 | 17.8 | 16.5 | 12.5 | extracted core | met |
+| ofdm_transistor, transistors on the 8 us OFDM segment (dB) | at most -30 | -33.7 | -28.3 | -36.1 | extracted core | missed, pending |
+| ofdm_agreement, model against transistors on that segment (dB) | at most 3 | 3.52 | 1.77 | 2.34 | model (extracted core) | missed, pending |
+| pm_idle_035, pm_idle_090, pm_idle_130, phase margin with the PA idle (deg) | at least 50 | 71.3, 63.5, 53.7 | 73.1, 66.0, 58.7 | 70.1, 62.1, 50.9 | extracted core | met |
+| pm_idle_cal_090, the same at 0.9 V with CAL high (deg) | at least 50 | 63.3 | 66.0 | 61.8 | extracted core | met |
+| dcerr_idle_035, dcerr_idle_090, with the PA idle, 10 samples (mV) | -9 to 9 | -4.8 to 5.0 | -5.0 to 4.9 | -2.6 to 8.0 | extracted core | met |
+| dcerr_idle_130, with the PA idle, 10 samples (mV) | -9 to 9 | -3.4 to 7.5 | -4.7 to 6.9 | 2.0 to 13.3 | extracted core | missed, pending |
+| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 301.0 | 304.4 | 309.0 | extracted core | met |
+| iq_hold_mismatch (uA) | 270 to 330 | 294.4 to 306.1 | 298.2 to 316.0 | 292.7 to 313.9 | extracted core | met |
+| iq_step, larger Iq step beside the landing code (%) | at most 4 | 3.81 | 3.58 | 3.58 | extracted core | met |
+| iq_monotonic, backward Iq steps over 32 codes, 5 samples | 0 | | 0 | | extracted core | met |
+| crest_gain, dVOUT/dGP at the 1.3 V crest | at least 3 | | 3.70 | | extracted core | met |
+| wake_mismatch (us) | at most 2 | 0.62 to 0.66 | 0.78 to 0.88 | 0.49 to 0.51 | extracted core | met |
+| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.10 to -0.08 | -0.72 to -0.33 | -0.36 to 0.37 | extracted core | met |
 
-Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (20 at ss_cold, 9 at ff_hot) and are met there: 25.6 and 40.7 MHz, at least 59.7 degrees, 0.84 and 0.50 us, -46.3 and -45.8 dBc.
+Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (19 at ss_cold, 11 at ff_hot) and are met there: 24.4 and 39.4 MHz, at least 68.1 degrees, 0.83 and 0.50 us, -46.4 and -45.9 dBc.
 
-`signoff/zander_core.toml` ends SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched (netgen: circuits match uniquely), core_bw met, and the planted layout fault caught by LVS. `signoff/zander_crossed.toml` ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.26 uA (at most 10), phase margin at 0.9 V at ss with low resistors 60.1 degrees, wake 0.65, 0.72 and 0.84 us at ff cold, sf cold and ff with high resistors, and the lowest VOUT after enable with the PA idle -19.7 and -16.6 mV at ff cold and sf cold (the design review's bound is -20 mV). `signoff/zander.toml` ends SIGNOFF PASS with its three planted faults caught: the start-up kick left out (row wake), the NMOS pair's tail mirror given the size of the tail compensation mirror below it (row thd_model, -23.6 dBc at ss_cold on the model), and the SAR's settle counter reloaded one short (row logic_bench, 17,849 failed checks).
+`signoff/zander_core.toml` ends SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched, core_bw met, and the planted layout fault caught by LVS. `signoff/zander_crossed.toml` ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.26 uA (at most 10), phase margin at 0.9 V at ss with low resistors 70.6 degrees, wake 0.64, 0.72 and 0.84 us at ff cold, sf cold and ff with high resistors, the lowest VOUT after enable with the PA idle -3.6 and -12.9 mV at ff cold and sf cold (the design review's bound is -20 mV), and the held code at fs and sf, at 85 C and 1.98 V and at -20 C and 1.62 V, 289.7 to 318.1 uA (276.0 to 322.5 uA over ten mismatch samples at each). `signoff/zander.toml` ends SIGNOFF OPEN: its three planted faults are caught (the start-up kick left out, by row wake; the NMOS pair's tail mirror given the size of the tail compensation mirror below it, by row thd_model; the SAR's settle counter reloaded one short, by row logic_bench), and the four rows of the project's own that it misses (slew_rise, ofdm_transistor, ofdm_agreement and dcerr_idle_130) stand in `signoff/pending`.
 
-Every part of the specification is built. The review's budget lines that are still missed are listed in `signoff/pending`, which CI prints, each with its figure. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
+The bias, the DAC, the comparator and the whole macro are not drawn yet. They stand in `signoff/pending` with those four rows and the review's budget lines that are still missed, each with its figure, and CI prints the list. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
 
 ## Building and testing
 
 The project needs these tools on the machine:
 
-- `signoff`, the sign-off command of this workplace. It is the project's sign-off: it runs every bench at every corner, checks DRC and LVS of the drawn core and extracts it, and judges each figure against the locked limits in `signoff/zander.limits.toml` and `signoff/zander_core.limits.toml`. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+- `signoff`, the sign-off command of this workplace. It is the project's sign-off: it runs every bench at every corner, checks DRC and LVS of the drawn core and extracts it, and judges each figure against the locked limits in `signoff/zander.limits.toml` and `signoff/zander_core.limits.toml`. The locked files of the bias, the DAC, the comparator and the macro are held unchanged beside them for the blocks still to be drawn, and no configuration includes them yet. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, and the SKY130 kit under `$PDK_ROOT`.
 - Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction.
 - Icarus Verilog (`iverilog`, with the `ivlng` co-simulation library of ngspice).
@@ -133,7 +148,7 @@ make datasheet  # the electrical characteristics of doc/datasheet.md, from the s
 |---|---|---|
 | `signoff/zander.toml` | models | every row of the specification and the project's own rows, with zander_core extracted, the model, logic and flow benches, and the planted faults in circuits and logic |
 | `signoff/zander_core.toml` | analog | DRC, LVS and extraction of zander_core, row core_bw, and the planted layout fault |
-| `signoff/zander_crossed.toml` | models | the crossings of process, supply, temperature and passives that keep a thin margin |
+| `signoff/zander_crossed.toml` | models | the crossings of process, supply, temperature and passives that keep a thin margin, and the held trim code at fs and sf, hot and high supply and cold and low supply, with mismatch |
 
 `make sweeps` reads `benches/sweeps.toml`, which runs the schematic at the locked corners: phase margin over 0.6 to 1.0 V, gm1 over 0.35 to 1.3 V, Iq against code with 5 mismatch samples at ss_cold, the output stage's DC transfer at ss_cold, and the replica's leakage with CAL low at ff_hot. Each CSV in `doc/sweeps/` names the revision that made it and summarises each run in its comment lines, misses too.
 
