@@ -181,21 +181,18 @@ def reaches(calls, target):
     return False
 
 
-def run_source(folder, cells):
-    """What one run simulated, from its deck and the cells that signoff gave it."""
-    deck_path = os.path.join(folder, "run.sp")
-    cells_path = os.path.join(folder, "cells.spice")
-    for path in (deck_path, cells_path):
-        if not os.path.isfile(path):
-            raise DatasheetError(f"{path} is missing")
-    with open(deck_path) as handle:
-        deck = handle.read()
-    with open(cells_path) as handle:
-        given = handle.read()
-    calls = subcircuit_calls(given + "\n" + deck)
+def read_text(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path} is missing")
+    with open(path) as handle:
+        return handle.read()
+
+
+def extracted_parts(cells_path, given, cells, simulated):
+    """The cells given as extracted, each checked against the configuration."""
     extracted = []
     for cell, settings in cells.items():
-        if not reaches(calls, cell.lower()):
+        if not simulated(cell):
             continue
         marked = re.search(rf"(?m)^\* {re.escape(cell)}, extracted", given) is not None
         if marked != bool(settings.get("layout")):
@@ -203,30 +200,27 @@ def run_source(folder, cells):
                                  "against the configuration")
         if marked:
             extracted.append(cell)
-    parts = ["extracted core" if cell == "zander_core" else f"extracted {cell}"
-             for cell in sorted(extracted)] or ["schematic"]
+    return ["extracted core" if cell == "zander_core" else f"extracted {cell}"
+            for cell in sorted(extracted)] or ["schematic"]
+
+
+def run_source(folder, cells):
+    """What one run simulated, from its deck and the cells that signoff gave it."""
+    deck_path = os.path.join(folder, "run.sp")
+    cells_path = os.path.join(folder, "cells.spice")
+    deck, given = read_text(deck_path), read_text(cells_path)
+    calls = subcircuit_calls(given + "\n" + deck)
+    parts = extracted_parts(cells_path, given, cells, lambda cell: reaches(calls, cell.lower()))
     if re.search(r"(?im)^\.model\s+\S+\s+d_cosim", deck):
         parts.append("RTL")
     return ", ".join(parts)
 
 
 def netlist_source(run, cells):
-    """What a command bench's run simulated, from the cells that signoff gave it."""
+    """What a command bench's run simulated, from the cells that signoff gave it. Its decks
+    instantiate the whole macro, so every cell given counts."""
     cells_path = os.path.join(run, "cells.spice")
-    if not os.path.isfile(cells_path):
-        raise DatasheetError(f"{cells_path} is missing")
-    with open(cells_path) as handle:
-        given = handle.read()
-    extracted = []
-    for cell, settings in cells.items():
-        marked = re.search(rf"(?m)^\* {re.escape(cell)}, extracted", given) is not None
-        if marked != bool(settings.get("layout")):
-            raise DatasheetError(f"{cells_path}: {cell} is {'' if marked else 'not '}extracted, "
-                                 "against the configuration")
-        if marked:
-            extracted.append(cell)
-    return ", ".join(["extracted core" if cell == "zander_core" else f"extracted {cell}"
-                      for cell in sorted(extracted)] or ["schematic"])
+    return ", ".join(extracted_parts(cells_path, read_text(cells_path), cells, lambda cell: True))
 
 
 def transistor_source(folder, config, bench_name):
