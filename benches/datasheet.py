@@ -223,16 +223,21 @@ def netlist_source(run, cells):
     return ", ".join(extracted_parts(cells_path, read_text(cells_path), cells, lambda cell: True))
 
 
-def transistor_source(folder, config, bench_name):
+def one_source(folder, config, bench_name, reader):
+    """The netlist that every run of a bench simulated, which must be the same for all."""
     runs = os.path.join(folder, "spec", bench_name)
     found = sorted(os.path.join(runs, name) for name in os.listdir(runs)) if os.path.isdir(runs) else []
     found = [run for run in found if os.path.isdir(run)]
     if not found:
         raise DatasheetError(f"{runs} holds no run")
-    sources = {netlist_source(run, config["cells"]) for run in found}
+    sources = {reader(run, config["cells"]) for run in found}
     if len(sources) != 1:
         raise DatasheetError(f"runs of {bench_name} simulated different netlists: {sorted(sources)}")
     return sources.pop()
+
+
+def transistor_source(folder, config, bench_name):
+    return one_source(folder, config, bench_name, netlist_source)
 
 
 def bench_source(folder, config, bench_name):
@@ -241,14 +246,7 @@ def bench_source(folder, config, bench_name):
         if bench_name in COMMAND_SOURCES:
             return COMMAND_SOURCES[bench_name]
         raise DatasheetError(f"no source is known for bench {bench_name}")
-    runs = os.path.join(folder, "spec", bench_name)
-    found = sorted(os.path.join(runs, name) for name in os.listdir(runs)) if os.path.isdir(runs) else []
-    if not found:
-        raise DatasheetError(f"{runs} holds no run")
-    sources = {run_source(run, config["cells"]) for run in found}
-    if len(sources) != 1:
-        raise DatasheetError(f"runs of {bench_name} simulated different netlists: {sorted(sources)}")
-    return sources.pop()
+    return one_source(folder, config, bench_name, run_source)
 
 
 # table
