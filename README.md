@@ -60,7 +60,7 @@ A behavioural model of the follower (`model/zander_model.py`) takes its loop gai
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision fccc825, with `../shared` beside the clone and an empty HOME. It took 14.5 minutes on 8 cores and 95.6 minutes of CPU time (user 5636 s, sys 99 s). A second clean-clone run at revision 7680898, after the datasheet generator's source column was corrected, gave every figure the same in 15.6 minutes. In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO, VOUT and VSS metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted core at the same corner, and the same bench measures the slew and OFDM rows on the extracted core's transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision fccc825, with `../shared` beside the clone and an empty HOME. It took 14.5 minutes on 8 cores and 95.6 minutes of CPU time (user 5636 s, sys 99 s). Two later clean-clone runs, at 7680898 and at de87b30 after changes to the datasheet generator alone, gave every figure the same; the run at de87b30 took 13.2 minutes and 87.1 minutes of CPU time (user 5131 s, sys 98 s), so a 2-core machine needs about 45 minutes for the simulations. In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO, VOUT and VSS metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted core at the same corner, and the same bench measures the slew and OFDM rows on the extracted core's transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
