@@ -47,8 +47,11 @@ model-records: python
 python:
 	@$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest numpy gdstk
 
+# every block's script, then the macro's assembly once it exists
+BLOCK_LAYOUTS := $(filter-out %_png.py,$(wildcard layout/zander_*.py))
+
 layout: python
-	$(PYTHON) layout/zander_core.py
+	@for script in $(BLOCK_LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,12 +1,16 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import draw as layout  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("zander_core_layout", ROOT / "layout" / "zander_core.py")
-layout = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(layout)
+core = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(core)
 
 M1_PER_UM = 0.125 / 0.26
 
@@ -52,14 +56,14 @@ def test_shared_column_carries_two_fingers():
 
 def test_vout_takes_the_longer_route_in_either_order():
     routes = {"vddo": 0.07, "vss_mno": 0.2, "vout_mpo": 0.3, "vout_mno": 0.1}
-    assert "r_vout_metal=0.3000" in layout.metal_params(routes)
+    assert "r_vout_metal=0.3000" in core.metal_params(routes)
     routes.update(vout_mpo=0.1, vout_mno=0.3)
-    assert "r_vout_metal=0.3000" in layout.metal_params(routes)
+    assert "r_vout_metal=0.3000" in core.metal_params(routes)
 
 
 def test_missing_route_fails():
     with pytest.raises(KeyError):
-        layout.metal_params({"vddo": 0.07, "vout_mpo": 0.3, "vout_mno": 0.1})
+        core.metal_params({"vddo": 0.07, "vout_mpo": 0.3, "vout_mno": 0.1})
 
 
 def test_net_without_strap_fails():
