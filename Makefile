@@ -1,7 +1,7 @@
 CONFIG := signoff/zander.toml
 PYTHON ?= python3
 
-.PHONY: all rtl product gmid sweeps model-params model-records python layout logic flow test clean plots datasheet
+.PHONY: all rtl product gmid sweeps model-params model-records python layout layout-png logic flow test clean plots datasheet
 
 all: product
 
@@ -52,6 +52,15 @@ BLOCK_LAYOUTS := $(filter-out %_png.py,$(wildcard layout/zander_*.py))
 
 layout: python
 	@for script in $(BLOCK_LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
+	$(PYTHON) layout/zander.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/zander_lef.tcl \
+	  > build/layout/zander_lef.log 2>&1
+	@grep -q "^MACRO zander$$" build/layout/zander.lef || { cat build/layout/zander_lef.log; exit 1; }
+
+# pictures of the drawn layout for the README, with the Python that has KLayout's module
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py zander_core doc/zander_core_layout.png
+	$(PYTHON_EXE) layout/render.py zander doc/zander_layout.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

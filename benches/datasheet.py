@@ -12,10 +12,14 @@ import subprocess
 import sys
 import tomllib
 
-CONFIGS = ["zander", "zander_core", "zander_crossed"]
+CONFIGS = ["zander", "zander_core", "zander_bias", "zander_idac", "zander_comp", "zander_macro", "zander_crossed"]
 TITLES = {
     "zander": "Specification rows",
     "zander_core": "Drawn core",
+    "zander_bias": "Drawn bias",
+    "zander_idac": "Drawn DAC",
+    "zander_comp": "Drawn comparator",
+    "zander_macro": "Drawn macro",
     "zander_crossed": "Crossings of process, supply and temperature",
 }
 OWN_TITLE = "Rows of the project"
@@ -26,6 +30,10 @@ COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed SAR"}
 # figures that the model bench takes from its own transistor runs rather than from the model
 TRANSISTOR_FIGURES = {"model.slew_rise_v_us", "model.slew_fall_v_us", "model.ofdm_transistor_db"}
 HEADER = ["row", "where", "value", "unit", "netlist"]
+PARTS = {"zander": "macro", "zander_core": "core", "zander_bias": "bias", "zander_idac": "DAC",
+         "zander_comp": "comparator"}
+# the drawn leaves, all four extracted in the main configuration
+BLOCKS = ["zander_core", "zander_bias", "zander_idac", "zander_comp"]
 
 
 class DatasheetError(Exception):
@@ -59,7 +67,7 @@ def load_config(path):
     for cell in library.get("cells", []):
         cells[cell] = {"layout": library.get("layout")}
     for cell in config.get("cell", []):
-        cells[cell["name"]] = cell
+        cells[cell["name"]] = dict(cells.get(cell["name"], {}), **cell)
     names = [row["name"] for row in rows]
     if len(set(names)) != len(names):
         raise DatasheetError(f"{path} holds a row twice")
@@ -200,8 +208,9 @@ def extracted_parts(cells_path, given, cells, simulated):
                                  "against the configuration")
         if marked:
             extracted.append(cell)
-    return ["extracted core" if cell == "zander_core" else f"extracted {cell}"
-            for cell in sorted(extracted)] or ["schematic"]
+    if set(BLOCKS) <= set(extracted):
+        return ["extracted blocks"]
+    return [f"extracted {PARTS.get(cell, cell)}" for cell in sorted(extracted)] or ["schematic"]
 
 
 def run_source(folder, cells):

@@ -1,10 +1,11 @@
-* supplies, enable and the envelope DAC around the macro, with the drawn core's VDDO, VOUT and
-* VSS metal as series resistors (the extraction holds capacitance only)
+* supplies, enable and the envelope DAC around the macro, with the drawn VDDO, VOUT and VSS metal
+* of the core and of the macro's top level as series resistors (the extraction holds capacitance only)
 .include core_metal.inc
+.include macro_metal.inc
 
 VDD VDD 0 {vdd}
 VDDO VDDOS 0 {vdd}
-RMDDO VDDOS VDDO {r_vddo_metal}
+RMDDO VDDOS VDDO {r_vddo_metal+r_vddo_macro}
 VENS ENS 0 PWL(0 {en0} {t_en} {en0} {t_en+1n} {vdd})
 REN ENS EN 100
 
@@ -13,6 +14,6 @@ RSRC VINS VIN 1k
 CSRC VIN 0 0.5p
 
 XDUT VDD VDDO VSSM EN VIN VFB VOUTM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL IREF CMP zander
-RMOUT VOUTM VOUT {r_vout_metal}
-RMSS VSSM 0 {r_vss_metal}
+RMOUT VOUTM VOUT {r_vout_metal+r_vout_macro}
+RMSS VSSM 0 {r_vss_metal+r_vss_macro}
 CCMP CMP 0 50f

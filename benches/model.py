@@ -271,7 +271,7 @@ def extract(folder, corner):
 
     return {
         "generated_by": "benches/model.py, the model bench of signoff/zander.toml",
-        "netlist": "zander_core extracted from the drawn layout (capacitance only), other blocks schematic",
+        "netlist": "every block extracted from its drawn layout (capacitance only), top-level wiring schematic",
         "corner": corner,
         "source": {"resistance_ohm": 1000.0, "capacitance_f": 0.5e-12},
         "load": {"resistance_ohm": 200.0, "capacitance_f": 20e-12},

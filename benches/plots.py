@@ -155,12 +155,15 @@ class Run:
         """What the run simulated, from the cells that signoff gave it."""
         with open(self.path("cells.spice")) as handle:
             text = handle.read()
-        if re.search(r"(?m)^\* zander_core, extracted", text):
-            return "zander_core extracted (C only), other blocks schematic"
-        if re.search(r"(?m)^\.subckt zander_core ", text):
-            return "schematic"
+        extracted = sorted(re.findall(r"(?m)^\* (zander\w*), extracted", text))
+        if extracted == ["zander"]:
+            return "zander extracted (C only)"
+        if extracted == ["zander_bias", "zander_comp", "zander_core", "zander_idac"]:
+            return "every block extracted (C only), top-level wiring schematic"
+        if extracted:
+            return f"{', '.join(extracted)} extracted (C only), the rest schematic"
         if re.search(r"(?m)^\.subckt zander_", text):
-            return "schematic (zander_core not in the bench)"
+            return "schematic"
         raise PlotError(f"{self.path('cells.spice')} holds no zander cell")
 
 

@@ -3,15 +3,4 @@ XBIAS VDD VSS EN NB PB NC PC IDAC PRE zander_bias
 XCORE VDD VDDO VSS EN PRE VIN VFB NB PB NC PC VOUT IABP IABN CAL IREP zander_core
 XIDAC VDD VSS EN CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IDAC IABP IABN zander_idac
 XCOMP VDD VSS CAL IREP IREF CMP zander_comp
-
-* wire estimates between blocks
-CWNB NB VSS 30f
-CWPB PB VSS 30f
-CWNC NC VSS 30f
-CWPC PC VSS 30f
-CWPRE PRE VSS 20f
-CWIDAC IDAC VSS 20f
-CWIABP IABP VSS 20f
-CWIABN IABN VSS 20f
-CWIREP IREP VSS 30f
 .ends zander

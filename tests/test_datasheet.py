@@ -73,6 +73,26 @@ def test_source_follows_what_the_run_simulated():
     assert datasheet.run_source(runs / "unmarked", schematic) == "schematic"
 
 
+def test_four_extracted_blocks_and_the_macro():
+    drawn = {"layout": "build/layout/{cell}.gds"}
+    blocks = {cell: drawn for cell in ("zander_core", "zander_bias", "zander_idac", "zander_comp")}
+    assert datasheet.run_source(CASES / "runs" / "blocks", blocks) == "extracted blocks"
+    one_left = dict(blocks, zander_comp={"layout": None})
+    with pytest.raises(datasheet.DatasheetError, match="zander_comp is extracted"):
+        datasheet.run_source(CASES / "runs" / "blocks", one_left)
+    assert datasheet.run_source(CASES / "runs" / "macro", {"zander": drawn}) == "extracted macro"
+
+
+def test_cell_entry_keeps_the_library_layout(tmp_path):
+    config = tmp_path / "drawn.toml"
+    config.write_text('[library]\ncells = ["zander_bias", "zander_core"]\nlayout = "build/{cell}.gds"\n'
+                      '[[cell]]\nname = "zander_core"\nschematic = ["a.spice", "b.spice"]\n')
+    cells = datasheet.load_config(str(config))["cells"]
+    assert cells["zander_core"]["layout"] == "build/{cell}.gds"
+    assert cells["zander_core"]["schematic"] == ["a.spice", "b.spice"]
+    assert cells["zander_bias"] == {"layout": "build/{cell}.gds"}
+
+
 def test_command_bench_source_follows_its_cells():
     runs = CASES / "runs"
     assert datasheet.netlist_source(runs / "extracted", CELLS) == "extracted core"
