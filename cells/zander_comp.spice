@@ -15,8 +15,9 @@ XMS top cal_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 XR1 top reference VSS sky130_fd_pr__res_high_po w=0.35 l=45
 * 6 kOhm, ratio to R1 set for the least reference spread over the corners
 XR2 reference bias VSS sky130_fd_pr__res_high_po w=0.35 l=5
-* 18 uA at gm/ID 9.5, tables, its Vgs spread offsets the supply's
-XMD bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* 18 uA at gm/ID 9.5, tables, its Vgs spread offsets the supply's, two fingers to share a
+* common centre with MT and M7
+XMD bias bias VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=2 ad=1.015 as=1.015 pd=8.16 ps=8.16
 * minimum width, L 0.5 for leakage
 XMDOFF bias cal_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -29,24 +30,24 @@ XMSW IREP CAL IREF VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=
 XRS IREP reference VSS sky130_fd_pr__res_high_po w=0.35 l=21
 
 * first stage
-* copy of MD, 16 uA
-XMT tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 8 uA at gm/ID 14, tables, 4 um2 for 2.7 mV sigma
-XM1 left IREP tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 uA at gm/ID 14, tables, 4 um2 for 2.7 mV sigma
-XM2 out reference tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 8 uA at gm/ID 9.5, tables
-XM3 left left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 8 uA at gm/ID 9.5, tables
-XM4 out left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* copy of MD, 16 uA, two fingers to share a common centre with MD and M7
+XMT tail bias VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=2 ad=1.015 as=1.015 pd=8.16 ps=8.16
+* 8 uA at gm/ID 14, tables, 4 um2 for 2.7 mV sigma, two fingers for the ABBA pair
+XM1 left IREP tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 8 uA at gm/ID 14, tables, 4 um2 for 2.7 mV sigma, two fingers for the ABBA pair
+XM2 out reference tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* 8 uA at gm/ID 9.5, tables, two fingers for the ABBA mirror
+XM3 left left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+* 8 uA at gm/ID 9.5, tables, two fingers for the ABBA mirror
+XM4 out left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 * L 1 for leakage
 XMOUTOFF out CAL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage
 * twice M3 against a copy of MD, so the stage trips where the pair balances
 XM6 stage out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* copy of MD, 18 uA
-XM7 stage bias VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* copy of MD, 18 uA, two fingers to share a common centre with MD and MT
+XM7 stage bias VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=2 ad=1.015 as=1.015 pd=8.16 ps=8.16
 * L 1 for leakage
 XMSTAGEOFF stage CAL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
