@@ -24,9 +24,9 @@ XRdegeneration degeneration VSS VSS sky130_fd_pr__res_high_po w=0.69 l=18.7
 
 * nb branch
 * PB copy, I_U, gm/ID 10, tables
-XMpmirror mirror_drain PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMpmirror mirror_drain PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * PC copy, the consumer cascode, gm/ID 12, tables
-XMpmirror_cas NC PC mirror_drain VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMpmirror_cas NC PC mirror_drain VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * 24 kOhm, lifts NC so that the NB device keeps 0.22 V at tt
 XRnc NC NB VSS sky130_fd_pr__res_high_po w=0.69 l=50
 * NC reference, the consumer cascode, gm/ID 13, tables
