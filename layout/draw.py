@@ -527,10 +527,12 @@ class Resistors:
         pins = []
         x = x0 + 1.0
         for parts in self.chains:
-            ends = []
+            ends, joints = [], set()
             index = 0
             for name, first, second, length, count, width in parts:
-                nets = [first] + [f"{name}_{i}" for i in range(1, count)] + [second]
+                inner = [f"{name}_{i}" for i in range(1, count)]
+                joints.update(inner)
+                nets = [first] + inner + [second]
                 for i in range(count):
                     low, high = self.bottom, self.bottom + length
                     d.rect("poly", x, low - self.HEAD, x + width, high + self.HEAD)
@@ -562,7 +564,7 @@ class Resistors:
             terminals = {}
             for xe, we, bottom_net, top_net, high in ends:
                 for net, y in ((bottom_net, self.bottom - 1.0), (top_net, high + 1.0)):
-                    if "_" not in net and net not in terminals:
+                    if net not in joints and net not in terminals:
                         terminals[net] = (xe + we / 2, y)
             for net, (xt, yt) in terminals.items():
                 d.via1(xt, yt)

@@ -15,8 +15,10 @@ METAL_INC = ROOT / "benches/macro_metal.inc"
 AREA_CAP = {"m3": 12.37, "m4": 8.42}
 FRINGE_CAP = {"m3": 40.99, "m4": 36.68}
 
-# upper row, left to right, turned over so that their ports face the channel
-UPPER = ["zander_comp", "zander_bias", "zander_idac"]
+# lower row left to right, the core last so that VOUT and VSS leave at the right edge; the upper
+# row turned over above the channel so that its ports face the lower row's
+LOWER = ["zander_idac", "zander_core"]
+UPPER = ["zander_comp", "zander_bias"]
 BLOCK_GAP = 6.0
 EDGE_GAP = 1.0
 SUPPLY_WIDTH = 2.0
@@ -94,7 +96,7 @@ class Block:
 
 # channel
 
-def channel_tracks(blocks, ports, pins):
+def channel_tracks(ports):
     """One metal4 track a net in the channel; supplies are wider and lie at its edges."""
     nets = {}
     for net, x, y in ports:
@@ -161,37 +163,44 @@ def route_figures(route):
 # floorplan
 
 def build():
-    ports_of_macro, nets_of = instances()
+    _, nets_of = instances()
     blocks = {name: Block(name, nets_of[name]) for name in nets_of}
-    core = blocks["zander_core"]
-    core.place(PIN_DEPTH, 0.0)
+    assert sorted(blocks) == sorted(LOWER + UPPER), sorted(blocks)
 
-    # channel edge of the core, then the upper row turned over above the channel
-    d = Drawing()
-    lower_ports = core.ports()
-    order, nets = channel_tracks(blocks, lower_ports + [p for name in UPPER for p in
-                                                      Block(name, nets_of[name]).ports()], LEFT_PINS)
+    # lower row, ports up
+    x = PIN_DEPTH
+    for name in LOWER:
+        blocks[name].place(x, 0.0)
+        x += blocks[name].width + BLOCK_GAP
+    lower_right = x - BLOCK_GAP
+    lower_ports = [port for name in LOWER for port in blocks[name].ports()]
+    channel_bottom = max(blocks[name].top() for name in LOWER)
+
+    # the upper row starts right of the first block's ports, so that no two stubs share a column
+    first = [px for net, px, _ in lower_ports if px < blocks[LOWER[0]].origin[0] + blocks[LOWER[0]].width]
+    upper_ports = [port for name in UPPER for port in blocks[name].ports()]
+    order, nets = channel_tracks(lower_ports + upper_ports)
     widths = track_widths(order)
-    channel = (2 * EDGE_GAP + 1.0 + sum(widths.values()) + (TRACK_PITCH - TRACK_WIDTH) * (len(order) - 1))
-    upper_y = core.top() + channel
-    # the upper row starts right of the core's ports, so that no two stubs share a column
-    x = max(px for _, px, _ in lower_ports) + STUB_WIDTH + 1.0
+    channel = 2 * EDGE_GAP + 1.0 + sum(widths.values()) + (TRACK_PITCH - TRACK_WIDTH) * (len(order) - 1)
+    upper_y = channel_bottom + channel
+    x = max(first) + STUB_WIDTH + 1.0
     for name in UPPER:
         blocks[name].place(x, upper_y, flipped=True)
         x += blocks[name].width + BLOCK_GAP
-    ports = lower_ports + [port for name in UPPER for port in blocks[name].ports()]
-    order, nets = channel_tracks(blocks, ports, LEFT_PINS)
+    upper_right = x - BLOCK_GAP
 
-    width = max(PIN_DEPTH + core.width, x - BLOCK_GAP)
-    left, right = 0.0, width + SIDE_STRAP + PIN_DEPTH
-    track_y, channel_top, routes = draw_channel(d, order, nets, core.top(), left, right)
+    ports = lower_ports + [port for name in UPPER for port in blocks[name].ports()]
+    order, nets = channel_tracks(ports)
+    d = Drawing()
+    left, right = 0.0, max(lower_right, upper_right) + SIDE_STRAP + PIN_DEPTH
+    track_y, channel_top, routes = draw_channel(d, order, nets, channel_bottom, left, right)
     assert channel_top <= upper_y + 1e-6, (channel_top, upper_y)
-    height = max(blocks[name].top() for name in UPPER)
-    return d, blocks, order, track_y, routes, (left, right, height), ports_of_macro
+    height = max(block.top() for block in blocks.values())
+    return d, blocks, order, track_y, routes, (left, right, height)
 
 
 def main():
-    d, blocks, order, track_y, routes, (left, right, height), ports_of_macro = build()
+    d, blocks, order, track_y, routes, (left, right, height) = build()
     core = blocks["zander_core"]
     labels = []
 
