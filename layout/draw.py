@@ -114,6 +114,15 @@ class Drawing:
         return (min(s[1] for s in self.shapes), min(s[2] for s in self.shapes),
                 max(s[3] for s in self.shapes), max(s[4] for s in self.shapes))
 
+    def save(self, path, name):
+        """Writes the cell and prints its extent."""
+        self.write(path, name)
+        x0, y0, x1, y1 = self.extent()
+        width, height = x1 - x0, y1 - y0
+        print(f"extent {width:.2f} x {height:.2f} um, {width * height:.0f} um2, "
+              f"aspect {max(width, height) / min(width, height):.2f} to 1")
+        print("wrote", path)
+
     def write(self, path, name):
         """Writes the cell with its lower left corner at the origin."""
         dx, dy = -self.extent()[0], -self.extent()[1]
@@ -500,6 +509,22 @@ class Cells:
 
 # resistor string
 
+def resistor_segment(d, x, width, low, high, head):
+    """One res_high_po segment from x, its body from low to high, with a contacted head of
+    the given length at each end on local interconnect and metal1."""
+    d.rect("poly", x, low - head, x + width, high + head)
+    d.rect("polyres", x, low, x + width, high)
+    xc = x + width / 2
+    for y0, y1 in ((low - head, low), (high, high + head)):
+        slot = (y1 - 2.08, y1 - 0.08) if y1 == low else (y0 + 0.08, y0 + 2.08)
+        d.rect("licon", xc - 0.095, slot[0], xc + 0.095, slot[1])
+        d.rect("li", x, y0, x + width, y1)
+        for j in range(5):
+            ym = y0 + 0.15 + j * 0.38
+            d.rect("mcon", xc - 0.085, ym, xc + 0.085, ym + 0.17)
+        d.rect("m1", x - 0.03, y0 + 0.09, x + width + 0.03, y1 - 0.09)
+
+
 class Resistors:
     """res_high_po chains, each a row of equal segments side by side, joined head to head
     on metal1. Resistors in one chain follow each other in series."""
@@ -535,17 +560,7 @@ class Resistors:
                 nets = [first] + inner + [second]
                 for i in range(count):
                     low, high = self.bottom, self.bottom + length
-                    d.rect("poly", x, low - self.HEAD, x + width, high + self.HEAD)
-                    d.rect("polyres", x, low, x + width, high)
-                    xc = x + width / 2
-                    for y0, y1 in ((low - self.HEAD, low), (high, high + self.HEAD)):
-                        slot = (y1 - 2.08, y1 - 0.08) if y1 == low else (y0 + 0.08, y0 + 2.08)
-                        d.rect("licon", xc - 0.095, slot[0], xc + 0.095, slot[1])
-                        d.rect("li", x, y0, x + width, y1)
-                        for j in range(5):
-                            ym = y0 + 0.15 + j * 0.38
-                            d.rect("mcon", xc - 0.085, ym, xc + 0.085, ym + 0.17)
-                        d.rect("m1", x - 0.03, y0 + 0.09, x + width + 0.03, y1 - 0.09)
+                    resistor_segment(d, x, width, low, high, self.HEAD)
                     # the segment's first end is at the bottom on even segments of the chain
                     bottom_net, top_net = (nets[i], nets[i + 1]) if index % 2 == 0 else (nets[i + 1], nets[i])
                     ends.append((x, width, bottom_net, top_net, high))

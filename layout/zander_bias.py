@@ -3,7 +3,7 @@ import pathlib
 
 from draw import (
     ROW_GAP, TRACK_PITCH, TRACK_WIDTH, Array, Cells, Drawing, Finger, Tracks, centroids, draw_mim, draw_row,
-    islands_of, membership, report_matching, snap, spines_for, with_dummies)
+    islands_of, membership, report_matching, resistor_segment, snap, spines_for, with_dummies)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/zander_bias.gds"
@@ -83,17 +83,7 @@ class ResistorArray:
 
     def segment(self, d, x, width, length):
         low, high = self.bottom, self.bottom + length
-        d.rect("poly", x, low - self.HEAD, x + width, high + self.HEAD)
-        d.rect("polyres", x, low, x + width, high)
-        xc = x + width / 2
-        for y0, y1 in ((low - self.HEAD, low), (high, high + self.HEAD)):
-            slot = (y1 - 2.08, y1 - 0.08) if y1 == low else (y0 + 0.08, y0 + 2.08)
-            d.rect("licon", xc - 0.095, slot[0], xc + 0.095, slot[1])
-            d.rect("li", x, y0, x + width, y1)
-            for j in range(5):
-                ym = y0 + 0.15 + j * 0.38
-                d.rect("mcon", xc - 0.085, ym, xc + 0.085, ym + 0.17)
-            d.rect("m1", x - 0.03, y0 + 0.09, x + width + 0.03, y1 - 0.09)
+        resistor_segment(d, x, width, low, high, self.HEAD)
         return high
 
     def draw(self, d, x0):
@@ -318,12 +308,7 @@ def main():
                                  if name != "dummy")
             print(f"{item.name}: {segments}")
 
-    d.write(GDS, "zander_bias")
-    x0, y0, x1, y1 = d.extent()
-    width, height = x1 - x0, y1 - y0
-    print(f"extent {width:.2f} x {height:.2f} um, {width * height:.0f} um2, "
-          f"aspect {max(width, height) / min(width, height):.2f} to 1")
-    print("wrote", GDS)
+    d.save(GDS, "zander_bias")
 
 
 if __name__ == "__main__":

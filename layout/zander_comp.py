@@ -3,7 +3,7 @@ import pathlib
 
 from draw import (
     ROW_GAP, Array, Cells, Drawing, Finger, Resistors, Tracks, centroids, draw_row, membership,
-    report_matching, spines_for, with_dummies)
+    report_matching, resistor_segment, spines_for, with_dummies)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/layout/zander_comp.gds"
@@ -47,17 +47,8 @@ class EndDummies:
     def segment(self, d, x, length, width, side):
         low, high = self.inner.bottom, self.inner.bottom + length
         head = Resistors.HEAD
-        d.rect("poly", x, low - head, x + width, high + head)
-        d.rect("polyres", x, low, x + width, high)
+        resistor_segment(d, x, width, low, high, head)
         xc = x + width / 2
-        for y0, y1 in ((low - head, low), (high, high + head)):
-            slot = (y1 - 2.08, y1 - 0.08) if y1 == low else (y0 + 0.08, y0 + 2.08)
-            d.rect("licon", xc - 0.095, slot[0], xc + 0.095, slot[1])
-            d.rect("li", x, y0, x + width, y1)
-            for j in range(5):
-                ym = y0 + 0.15 + j * 0.38
-                d.rect("mcon", xc - 0.085, ym, xc + 0.085, ym + 0.17)
-            d.rect("m1", x - 0.03, y0 + 0.09, x + width + 0.03, y1 - 0.09)
 
         # heads joined on a metal1 bar outside the array
         bar = x - 0.46 if side < 0 else x + width + 0.46
@@ -150,12 +141,7 @@ def main():
     offsets = ", ".join(f"{name} {round(centres[name] - centres['XMD'], 3) + 0.0:+.3f} um" for name in ("XMT", "XM7"))
     print(f"XMT_XMD_XM7: {order}; centroid offset from XMD: {offsets}")
 
-    d.write(GDS, "zander_comp")
-    x0, y0, x1, y1 = d.extent()
-    width, height = x1 - x0, y1 - y0
-    print(f"extent {width:.2f} x {height:.2f} um, {width * height:.0f} um2, "
-          f"aspect {max(width, height) / min(width, height):.2f} to 1")
-    print("wrote", GDS)
+    d.save(GDS, "zander_comp")
 
 
 if __name__ == "__main__":

@@ -346,12 +346,7 @@ def main():
     print(f"r_gp_far_ohm = {gate_route(stage, info['gate_pin'], placed[stage.name][1]):.1f}")
     METAL_INC.write_text(metal_params(routes))
 
-    d.write(GDS, "zander_core")
-    x0, y0, x1, y1 = d.extent()
-    width, height = x1 - x0, y1 - y0
-    print(f"extent {width:.2f} x {height:.2f} um, {width * height:.0f} um2, "
-          f"aspect {max(width, height) / min(width, height):.2f} to 1")
-    print("wrote", GDS)
+    d.save(GDS, "zander_core")
 
 
 if __name__ == "__main__":

@@ -325,12 +325,7 @@ def main():
     centroid_report("pmos cascodes (1/2) on gate_rb and gate_rd, one row", placed, plans["cascode_b"],
                     "cascode_b", bases["logic"][1:])
 
-    d.write(GDS, "zander_idac")
-    x0, y0, x1, y1 = d.extent()
-    width, height = x1 - x0, y1 - y0
-    print(f"extent {width:.2f} x {height:.2f} um, {width * height:.0f} um2, "
-          f"aspect {max(width, height) / min(width, height):.2f} to 1")
-    print("wrote", GDS)
+    d.save(GDS, "zander_idac")
 
 
 if __name__ == "__main__":
