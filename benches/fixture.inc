@@ -1,9 +1,15 @@
-* supplies, enable and the envelope DAC around the macro, with the drawn VDDO, VOUT and VSS metal
-* of the core and of the macro's top level as series resistors (the extraction holds capacitance only)
+* supplies, enable and the envelope DAC around the macro, with the drawn VDD, VDDO, VOUT and VSS
+* metal of the core and of the macro's top level as series resistors (the extraction holds
+* capacitance only)
 .include core_metal.inc
 .include macro_metal.inc
 
-VDD VDD 0 {vdd}
+* KLU solves the extracted blocks about twice as fast as the default solver; the noise bench
+* switches back, because KLU breaks .noise
+.option klu
+
+VDD VDDS 0 {vdd}
+RMDD VDDS VDD {r_vdd_macro}
 VDDO VDDOS 0 {vdd}
 RMDDO VDDOS VDDO {r_vddo_metal+r_vddo_macro}
 VENS ENS 0 PWL(0 {en0} {t_en} {en0} {t_en+1n} {vdd})

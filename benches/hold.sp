@@ -6,8 +6,6 @@ zander hold: trim at 27 C and 1.8 V, then Iq with that code held at the corner's
 VIN VINS 0 0.9
 VKELVIN VFB VOUT 0
 CL VOUT 0 20p
-BCORNER CORNER_TEMP 0 V = temper
-BSUPPLY CORNER_VDD 0 V = vdd
 
 * trim inputs set by the search below, through 100 Ohm
 VTRIM4 TS4 0 0
@@ -26,13 +24,11 @@ RCAL CALS CAL 100
 * The search repeats the SAR's steps with operating points, because the co-simulated RTL
 * serves one analysis only. The comparator is continuous-time, so its output is valid at DC.
 .control
-save i(vddo) v(cmp) v(corner_temp) v(corner_vdd)
+save i(vddo) v(cmp)
 
 * corner conditions, read before they are changed
-op
-let temp_read = v(corner_temp)
-let vdd_read = v(corner_vdd)
-set temp_corner = $&temp_read
+set temp_corner = $temp
+let vdd_read = @vdd[dc]
 set vdd_corner = $&vdd_read
 
 * production trim at 27 C and 1.8 V, msb first; the last pass, with weight 0, drives the found

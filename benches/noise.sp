@@ -3,6 +3,8 @@ zander noise: output noise of the follower at 0.9 V, PA active load
 .include zander_cells.inc
 .include fixture.inc
 .include trim_code.inc
+* the default solver, because KLU breaks .noise
+.option sparse
 VIN VINS 0 DC 0.9 AC 1
 VKELVIN VFB VOUT 0
 RL VOUT 0 200

@@ -27,6 +27,13 @@ def test_track_resistance_and_capacitance():
     assert capacitance == pytest.approx((area + fringe) * 1e-3)
 
 
+def test_supply_strap_in_parallel_with_its_track():
+    # 2 um of metal4 beside 6 um of metal5 over 100 um
+    strap = dict(route(100.0, 2.0), strap=6.0)
+    assert macro.track_resistance(strap, 100.0) == pytest.approx(100.0 / (2.0 / 0.047 + 6.0 / 0.029))
+    assert macro.track_resistance(strap, 100.0) < macro.track_resistance(route(100.0, 2.0), 100.0) / 5
+
+
 def test_wider_track_has_less_resistance_and_more_capacitance():
     narrow, wide = macro.route_figures(route(100.0, 0.4)), macro.route_figures(route(100.0, 2.0))
     assert wide[0] < narrow[0] and wide[1] > narrow[1]

@@ -465,3 +465,39 @@ On the circuit as built the model gives -37.2 dB on the OFDM segment at tt where
 ## Held code outside the window at cold and high supply
 
 The wider MNO and its stack diode XMSN1 made Iq fall faster with temperature at a fixed I_AB, so with the DAC reference's setting 5 the held Iq at -20 and 85 C over 27 C at 1.8 V became 1.067 and 0.939 at tt, 1.071 and 0.926 at ss and 1.058 and 0.982 at ff (1.046 and 0.959, 1.053 and 0.946, 1.034 and 0.998 before). The supply share is -3.9 to +4.0 % from 1.62 to 1.98 V. The rows hold the die only where temperature and supply pull the same way as the locked corners and crossings pair them (-20 C with 1.62 V, 85 C with 1.98 V), and there it stays within 289.7 to 318.1 uA. Where they pull together the held code leaves the window: 335.4, 332.3 and 336.4 uA at -20 C and 1.98 V at tt, ss and ff, and 266.6 uA at ss, 85 C and 1.62 V. Less of the falling share would bring the cold and high-supply die back, but it raises fs at 85 C and 1.98 V (318.1 uA) by about as much, and fs and ss already differ by about 8 % in their rise from 27 to 85 C. The remedy is a smaller supply share, which comes from MPO's drain voltage and the DAC's uncascoded outputs, and stays open with the two budget lines. These figures come from `signoff sim signoff/zander.toml hold` with `--at temp=... --at vdd=...` at revision f9f7ceb, drawn core extracted.
+
+## Drawn bias, DAC, comparator and macro
+
+Each leaf is drawn by its own script on the drawing functions of `layout/draw.py`, which the core's script used to hold. Every port rises on a metal3 spine to the leaf's upper edge and is labelled there, so that `layout/zander.py` reaches it from a channel of metal4 tracks. The failures met while drawing are below, with their fixes.
+
+### Comparator floorplan too long
+
+The first two-row floorplan of the comparator was 83 x 37 um (2.25 to 1), because the track bands and the resistor string sat beside the devices. Three rows bring it to 58.3 x 53.5 um (1.09 to 1). The pair, the mirror and the bias copies XMT, XMD and XM7 are now two fingers each (ABBA, and TD 77 DT for the copies), with the same total width, so the cell gained nf=2 on those seven devices. The schematic trim at tt is 300.5 uA at code 16 before and after.
+
+### Resistor lengths and heads in the bias
+
+The loop resistors were first cut into equal segments, each shortened by the contact resistance that its extra head adds. LVS compares the drawn length and refused the shorter totals. Equal segments at the drawn length do not work either, since only a 6 : 7 : 16 split of XRdegeneration, XRpc and XRnc keeps every length within 1 %, and each head adds about 390 Ohm at w = 0.69 um, which would put XRdegeneration 31 % high. Every resistor is drawn at its schematic length in one or two segments, and the three sit in one row with a dummy at each end. With this the extracted bias current is within 1.6 % of the schematic at every corner (10.51, 8.11 and 13.98 uA at tt, ss_cold and ff_hot against 10.56, 8.24 and 13.96 uA).
+
+### Resistor pins and MIM tabs in the bias
+
+A resistor of one segment has both pins at one x, and their metal3 risers met. Its upper pin now takes a metal2 jog to the gap beside the segment. A via3 1.6 um from a MIM broke capm.2b_a in KLayout and capm.11 in Magic next to the bias's capacitors, and it now sits 1.9 um away. The shared resistor drawing skipped every terminal whose net name held an underscore (such as ct_gate), because it took those for the joints between its own segments, and it now keeps a set of its joints instead.
+
+### DAC lattice
+
+The DAC's 138 PMOS unit sources (3/3) of every group, reference and outputs alike, form one 5 x 29 lattice with dummies, and its NMOS units (1/2) one 3 x 21 lattice. Even groups sit in pairs placed point-symmetrically about the centre, odd groups of three or more (37, 9 and 7 units) take a triangle of slots whose centroid is the centre, and MP1 and MN1 take the centre slot, so every group's centroid offset is zero in x and y. The 16/1 and 8/1 tops sit in their units' slots. A 3 x 7 lattice could not hold the cascodes of the three groups on gate_ra, gate_rb and gate_rd with their singles, so the cascodes on gate_rb and gate_rd form one row of 23, where the two singles sit 2.98 um either side of the centre.
+
+### DAC checks and area
+
+Where a track fell level with its pin, the riser was the via's 0.4 x 0.4 um pad alone, under metal3's least area (m3.6 in KLayout, met3.6 in Magic), and such risers now get a 0.4 x 0.7 um patch. The tops' 16 um fingers reached more than 15 um from the tap rail (LU.3 in Magic), so those arrays take a tap row above their fingers. The first cut was 264.8 x 282.9 um. Grouping the logic by function cut the spines at the left edge from 54 to 45, and the block is now 234.1 x 257.8 um, 2.1 times the core's area, because every row carries one metal4 track for each of its nets.
+
+### Macro channel
+
+The first assembly placed the comparator's ports in the same columns as the core's, and the channel's stubs of different nets overlapped. The upper row now starts to the right of the first lower block's ports, and the script stops on any two stubs of different nets closer than 0.7 um. The stubs to the 2 um supply tracks were first drawn only to the track's centre, which left the outer via3 pads alone on metal3 under the least area, and they now span the track.
+
+### Extracted resistors against the schematic
+
+Magic extracts res_high_po of 0.69 and 0.35 um width as the kit's fixed-width devices (res_high_po_0p69 and res_high_po_0p35), while the cells use the generic res_high_po. In ngspice at 27 C the fixed-width models give about 5 % more at 0.69 um and 14 % more at 0.35 um for the same length, and each extra segment adds a head of 390 or 690 Ohm. Every row runs on the extracted netlists, so the figures carry this. In the comparator the string's XR1 is nine segments, which lowers XR2's share from 0.116 to 0.100, and its reference on the extracted block is 0.869, 0.863 and 0.877 V at tt, ss_cold and ff_hot against 0.892, 0.880 and 0.906 V on the schematic. At tt the code-16 decision lies within about 3 mV of the trip, so the extracted comparator lands one code lower (294.2 uA at code 15, against 300.5 uA at code 16). The same holds for the core's level-shift resistor XRR1, drawn in 12 segments against one in its cell. The remedy is a cell whose resistors are written as the drawn segments, which has not been done.
+
+### Trim runs slowed by the extracted DAC
+
+With every block extracted the DAC holds 605 devices and 1556 capacitors against 110 instances in its cell, and one trim run at tt took 214 s of CPU. Most of that went to the clock. The SAR's 40 MHz clock came from an analog pulse source through a bridge, whose four corners a period were breakpoints of the analog solver, although the clock reaches the logic alone. A digital oscillator (d_osc) now clocks the SAR in `benches/sar.inc`, and the same run takes 59 s, with Iq within 0.001 uA and the same code (295.897 uA at code 16). With the clock stopped the run took 54 s. The KLU solver saved a fifth of the run with the pulse source and nothing with the oscillator, so it is not used.
