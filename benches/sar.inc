@@ -1,16 +1,10 @@
 * trim controller RTL through d_cosim: 40 MHz clock, reset, start at t_start_trim
+VCLK CLKA 0 PULSE(0 {vdd} 0 1n 1n 11.5n 25n)
 VRST RSTA 0 PWL(0 0 60n 0 61n {vdd})
 VSTART STARTA 0 PWL(0 0 {t_start_trim} 0 {t_start_trim+1n} {vdd})
 
-* The clock reaches the logic alone, so it is a digital oscillator. An analog pulse source put
-* four breakpoints a period on the analog solver and made the run three times as long.
-VCLK CLKC 0 1
-ACLK CLKC d_clk clock
-.model clock d_osc(cntl_array=[0 2] freq_array=[40e6 40e6] duty_cycle=0.5 init_phase=180
-+ rise_delay=100p fall_delay=100p)
-
 * in_low equals in_high, so no unknown level reaches the logic
-AIN [RSTA STARTA CMP] [d_rst_n d_start d_cmp] to_digital
+AIN [CLKA RSTA STARTA CMP] [d_clk d_rst_n d_start d_cmp] to_digital
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 ASAR [d_clk d_rst_n d_start d_cmp] [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_cal d_done] sar
 .model sar d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/zander_sar.vvp"] delay=100p)

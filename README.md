@@ -4,7 +4,7 @@ ZANDER is a SKY130 hard macro that supplies the 2.4 GHz WLAN power amplifier of 
 
 The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO (1560/1 um) and MNO (216/0.5 um). A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. The Miller capacitor on GP goes straight to VOUT, and the one on GN through a nulling resistor, which holds the loop's margin with the PA idle. A slew boost pulls GP up while the input is well below VFB, so the falling output is not held to the summing stage's current, and it carries tens of nA at rest. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN. The DAC's reference adds a current that falls with temperature to the beta multiplier's, which rises, so that a code found at 27 C holds Iq over temperature. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
 
-`zander_core` (the input stage and the class-AB output stage) is drawn by one gdstk script and checked by DRC, LVS and a capacitance-only extraction. Every row of `signoff/zander.toml` runs on its extracted netlist, with the drawn VDDO, VOUT and VSS metal of the load current in series. The bias, the DAC and the comparator are schematics with estimated wire loads between the blocks.
+Every block is drawn by a short gdstk script on one shared module of drawing functions, and `layout/zander.py` places the four drawn blocks and wires them into the macro, 417.7 x 381.7 um, with a LEF abstract written by Magic. Each block and the assembled macro pass DRC in KLayout and Magic and LVS in netgen, and are extracted with their capacitance. Every row of `signoff/zander.toml` runs with the core, the bias, the DAC and the comparator extracted and the macro's top-level wiring as its schematic, with the drawn VDD, VDDO, VOUT and VSS metal of the supply and load currents in series, and row macro_function runs on the whole extracted macro.
 
 A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve, the input stage's large-signal transfer and the output's sustained slew rates in bands of VOUT from simulations of the extracted core at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The model bench also runs a fixed 8 us segment of that envelope on the transistors and scores both with the same error. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
 
@@ -27,7 +27,7 @@ A behavioural model of the follower (`model/zander_model.py`) takes its loop gai
              +---------------------- zander_sar (RTL, 40 MHz, off the macro) <--- CMP, start
 ```
 
-`zander_core` holds `zander_input` and `zander_classab` and is the level that will be drawn. `zander` wires the core to the bias, the DAC and the comparator.
+`zander_core` holds `zander_input` and `zander_classab` and is drawn as one cell. `zander` wires the core to the bias, the DAC and the comparator.
 
 ## Ports of zander
 
@@ -45,18 +45,55 @@ A behavioural model of the follower (`model/zander_model.py`) takes its loop gai
 | IREF | input | reference current of 300 uA / 4 sunk by the tester |
 | CMP | output | high when the replica carries more than IREF; low while CAL is low |
 
-## Layout of the core
+## Layout
+
+![zander](doc/zander_layout.png)
+
+`make layout` runs the script of each block (`layout/zander_core.py`, `zander_bias.py`, `zander_idac.py`, `zander_comp.py`), then `layout/zander.py`, which assembles the macro into `build/layout/zander.gds`, and Magic, which writes its LEF abstract `build/layout/zander.lef` (none of them is committed). The scripts share `layout/draw.py`, which holds the drawing of finger arrays with their taps, contacts and vias, the common-centroid orders, res_high_po segments, MIM capacitors, rows of device groups and the metal4 tracks over each row. Every block brings each port up on a metal3 spine to its upper edge and labels it there. VSS is the only net that taps the substrate. The pictures are made by `make layout-png` (`layout/render.py`, with the Python that has KLayout's module).
+
+The macro is 417.7 x 381.7 um (1.09 to 1). The DAC and the core form the lower row, the core at the right, so that VDDO enters at the lower edge and VOUT and VSS leave at the right edge. The comparator and the bias are turned over above a channel that holds one metal4 track for each net between blocks or to a pin, into which every block's ports drop on metal3 stubs. VDD and VSS run at the channel's edges, 2 um of metal4 under 6 um of metal5. A metal3 strap at the right edge takes VSS down from the channel to the core's VSS exit, and the signal pins and VDD leave the channel at the left edge.
+
+| block | lower left corner (um) | size (um) | placement |
+|---|---|---|---|
+| zander_idac | 1.0, 0.0 | 234.1 x 257.8 | lower row |
+| zander_core | 241.1, 0.0 | 172.6 x 166.6 | lower row |
+| zander_comp | 37.8, 281.2 | 58.3 x 53.5 | upper row, turned over |
+| zander_bias | 102.1, 281.2 | 135.5 x 100.5 | upper row, turned over |
+
+| pin | edge | layer | position (um) |
+|---|---|---|---|
+| VDD | left | metal4 | y 278.70 |
+| EN | left | metal4 | y 261.90 |
+| CAL | left | metal4 | y 262.70 |
+| TRIM4 to TRIM0 | left | metal4 | y 263.50 to 266.70, 0.8 um apart |
+| IREF | left | metal4 | y 267.50 |
+| CMP | left | metal4 | y 268.30 |
+| VIN | left | metal4 | y 269.10 |
+| VFB | left | metal4 | y 269.90 |
+| VDDO | lower | metal5 | x 325.63 (the core's plate, 115.9 um wide) |
+| VOUT | right | metal5 | y 12.54 |
+| VSS | right | metal3 | y 5.13 |
+
+Each script computes the resistance of the metal that carries the supply and load currents, and `benches/fixture.inc` keeps it in series with the macro's pins (`benches/core_metal.inc` and `benches/macro_metal.inc`, both written by the scripts), because the extraction holds capacitance only.
+
+| route | resistance (Ohm) |
+|---|---|
+| VDD, pin to the core's port along the channel | 2.121 |
+| VDDO, pin to MPO's sources | 0.071 |
+| VOUT, MPO's drains to the core's edge (the longer of its two routes) | 0.181 |
+| VOUT, the core's edge to the pin | 0.007 |
+| VSS, MNO's sources to the core's edge | 0.105 |
+| VSS, the core's edge to the pin | 0.045 |
+
+The other routes of the channel carry tens of uA at most. `layout/zander.py` prints each one's resistance and its capacitance to the substrate: 25 to 31 Ohm and 26 to 30 fF for the longest (EN, CAL, VIN, VFB, IABP, IABN and IREP, 204 to 258 um), and 16 to 17 Ohm and 20 fF for the bias lines NB, NC, PB, PC and PRE. Their capacitance is in the extraction of the whole macro, which row macro_function simulates, but not in `signoff/zander.toml`, where the leaves are extracted and the top level is the schematic.
+
+### Blocks
+
+The core is 172.6 x 166.6 um (1.04 to 1) in five rows stacked over one another. The output row is at the bottom: MPO with MPR's finger pairs among its own in a VDDO well, MNO beside it on its own VSS taps, and the Miller and reference capacitors on MIM over MPO. The class-AB pair with the stacks and the precharge switches, the input pairs, the summing-stage cascodes, mirrors and resistors, and the replica switches follow upwards. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends (XMC and XMS have four fingers each, placed ABBAABBA), and MPR's centroid lies on MPO's.
+
+The DAC's 138 PMOS unit sources of every group, reference and outputs alike, form one 5 x 29 lattice with dummies, and its NMOS units one 3 x 21 lattice, with every group's centroid on the lattice's centre. The bias draws XMwide's 16 units with XMnref and XMsense as one NMOS array (d WWWW SS WWWW SS N SS WWWW SS WWWW d), the PB mirror's 6/1 units (XMpref, XMpmirror, XMct_feed) and their cascodes as matched PMOS arrays, and the loop resistors in one row with a dummy at each end. The comparator's pair and mirror are ABBA with dummies, its bias copies TD 77 DT, and its resistor string equal segments with end dummies.
 
 ![zander_core](doc/zander_core_layout.png)
-
-`make layout` runs `layout/zander_core.py`, which draws zander_core into `build/layout/zander_core.gds` (never committed) and writes `benches/core_metal.inc` with the resistance of every route of the load current, which `benches/fixture.inc` keeps in series. The core is 172.6 x 166.6 um (1.04 to 1) in five rows stacked over one another. The output row is at the bottom: MPO with MPR's finger pairs among its own in a VDDO well, MNO beside it on its own VSS taps, and the Miller and reference capacitors on MIM over MPO. The class-AB pair with the stacks and the precharge switches, the input pairs, the summing-stage cascodes, mirrors and resistors, and the replica switches follow upwards. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends (XMC and XMS have four fingers each, placed ABBAABBA), and MPR's centroid lies on MPO's. Each row has a band of metal4 tracks, and nets that leave a row rise to metal3 spines at the left edge, where the ports are labelled. VDDO enters on a metal5 plate at the lower edge, and VOUT and VSS leave at the right edge. VSS is the only net that taps the substrate. The picture is made by `layout/zander_core_png.py`.
-
-| route of the load current | resistance (Ohm) |
-|---|---|
-| VDDO, pin to MPO's sources | 0.071 |
-| VOUT, MPO's drains to the pin (the longer of the two, kept in the benches) | 0.181 |
-| VOUT, MNO's drains to the pin | 0.133 |
-| VSS, MNO's sources to the pin | 0.105 |
 
 ## Results
 
@@ -118,9 +155,9 @@ The bias, the DAC, the comparator and the whole macro are not drawn yet. They st
 
 The project needs these tools on the machine:
 
-- `signoff`, the sign-off command of this workplace. It is the project's sign-off: it runs every bench at every corner, checks DRC and LVS of the drawn core and extracts it, and judges each figure against the locked limits in `signoff/zander.limits.toml` and `signoff/zander_core.limits.toml`. The locked files of the bias, the DAC, the comparator and the macro are held unchanged beside them for the blocks still to be drawn, and no configuration includes them yet. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+- `signoff`, the sign-off command of this workplace. It is the project's sign-off: it runs every bench at every corner, checks DRC and LVS of every drawn block and of the macro, extracts them, checks the macro's LEF, and judges each figure against the locked limits in `signoff/*.limits.toml`, unchanged copies that each configuration includes. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, and the SKY130 kit under `$PDK_ROOT`.
-- Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction.
+- Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction. `make layout` also runs Magic to write the macro's LEF.
 - Icarus Verilog (`iverilog`, with the `ivlng` co-simulation library of ngspice).
 - OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the SAR's flow.
 - Python 3 with numpy, pytest and gdstk, and matplotlib for `make plots`.
@@ -129,7 +166,8 @@ From a fresh clone:
 
 ```
 make          # runs the product sequence at tt and prints the wake time, the trim code, Iq after the trim and the THD
-make layout   # draws zander_core into build/layout/zander_core.gds
+make layout   # draws every block and the macro into build/layout/, with the macro's LEF
+make layout-png  # the layout pictures of the README, doc/zander_layout.png and doc/zander_core_layout.png
 make test     # runs the tests, then signoff run on every configuration in signoff/, and prints signoff/pending
 make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
 make logic    # the SAR testbench and reset test in Icarus
@@ -146,9 +184,13 @@ make datasheet  # the electrical characteristics of doc/datasheet.md, from the s
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/zander.toml` | models | every row of the specification and the project's own rows, with zander_core extracted, the model, logic and flow benches, and the planted faults in circuits and logic |
-| `signoff/zander_core.toml` | analog | DRC, LVS and extraction of zander_core, row core_bw, and the planted layout fault |
-| `signoff/zander_crossed.toml` | models | the crossings of process, supply, temperature and passives that keep a thin margin, and the held trim code at fs and sf, hot and high supply and cold and low supply, with mismatch |
+| `signoff/zander.toml` | models | every row of the specification and the project's own rows, with the four blocks extracted, the model, logic and flow benches, and the planted faults in circuits and logic |
+| `signoff/zander_core.toml` | analog | DRC, LVS and extraction of zander_core, row core_bw, and the planted layout fault of the output array |
+| `signoff/zander_bias.toml` | analog | DRC, LVS and extraction of zander_bias, row bias_startup |
+| `signoff/zander_idac.toml` | analog | DRC, LVS and extraction of zander_idac, row idac_iq_trim, and the planted layout fault of the DAC's series strings |
+| `signoff/zander_comp.toml` | analog | DRC, LVS and extraction of zander_comp, row comp_iq_trim |
+| `signoff/zander_macro.toml` | analog | DRC, LVS, extraction and LEF of the whole macro zander, row macro_function |
+| `signoff/zander_crossed.toml` | models | the crossings of process, supply, temperature and passives that keep a thin margin, and the held trim code at fs and sf, hot and high supply and cold and low supply, with mismatch; the core extracted, the bias, the DAC and the comparator as schematics |
 
 `make sweeps` reads `benches/sweeps.toml`, which runs the schematic at the locked corners: phase margin over 0.6 to 1.0 V, gm1 over 0.35 to 1.3 V, Iq against code with 5 mismatch samples at ss_cold, the output stage's DC transfer at ss_cold, and the replica's leakage with CAL low at ff_hot. Each CSV in `doc/sweeps/` names the revision that made it and summarises each run in its comment lines, misses too.
 
@@ -158,10 +200,10 @@ make datasheet  # the electrical characteristics of doc/datasheet.md, from the s
 |---|---|
 | `cells/` | one subcircuit a file: the five leaf blocks, `zander_core` and `zander` |
 | `benches/` | ngspice decks, one a bench, with their shared fixtures, the gm/ID sweep, the sweeps' runner and the generators of the curves and the datasheet table |
-| `layout/` | the gdstk script of zander_core and its picture's generator |
+| `layout/` | the shared drawing module, one gdstk script a block, the macro's assembly, its LEF script for Magic and the pictures' generator |
 | `rtl/` | `zander_sar.sv`, its d_cosim wrapper, its testbench and its reset test |
 | `flow/` | the OpenROAD flow configuration, constraints and timing script of the SAR, and the reader of its reports |
 | `model/` | the behavioural model of the follower and the generator of its long records |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the review table, the gm/ID tables, the sweeps, the layout picture, the curves (`plots/`) and the electrical characteristics |
-| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation, the flow's report reader, the spectrum of the curves and the datasheet table; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `doc/` | design notes, the review table, the gm/ID tables, the sweeps, the layout pictures, the curves (`plots/`) and the electrical characteristics |
+| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation, the flow's report reader, the spectrum of the curves, the datasheet table and the resistance and capacitance of the drawn metal; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |

@@ -23,7 +23,7 @@ The amplifier has two Miller-compensated stages. Complementary LVT input pairs w
              +---------------------- zander_sar (RTL, 40 MHz, off the macro) <--- CMP, start
 ```
 
-`zander_core` holds the input stage and the class-AB output stage and is the drawn part of the macro (172.6 x 166.6 um). The bias, the DAC and the comparator are schematics in this release. The SAR controller is synthesisable RTL (`rtl/zander_sar.sv`) that is placed outside the macro, in the chip's digital supply domain.
+The macro is drawn as four blocks, `zander_core` (the input stage and the class-AB output stage), `zander_bias`, `zander_idac` and `zander_comp`, placed and wired at the top level into 417.7 x 381.7 um. The SAR controller is synthesisable RTL (`rtl/zander_sar.sv`) that is placed outside the macro, in the chip's digital supply domain.
 
 ## Pins
 
@@ -220,9 +220,25 @@ Each curve names the command, the revision and the netlist of its own run under 
 
 ## Layout
 
-![Layout of zander_core](zander_core_layout.png)
+![Layout of zander](zander_layout.png)
 
-zander_core is 172.6 x 166.6 um, drawn as five rows of finger arrays with the output stage at the bottom. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends, MPR's centroid lies on MPO's, and MNO sits beside MPO. The Miller capacitors are MIM over MPO. VDDO enters on a metal5 plate at the lower edge and VOUT and VSS leave at the right edge, and the drawn resistance of each route of the load current (VDDO 0.071, VOUT 0.181 and VSS 0.105 Ohm) is kept in series in every bench, because the extraction holds capacitance only. Every pin is labelled on metal in the top cell.
+The macro is 417.7 x 381.7 um. The DAC (234.1 x 257.8 um) and the core (172.6 x 166.6 um) form the lower row, and the comparator (58.3 x 53.5 um) and the bias (135.5 x 100.5 um) are turned over above a channel of metal4 tracks that joins the blocks' ports. VDD and VSS run along the channel on metal4 under metal5. Every block is drawn with the matching it needs: the input pairs, the summing-stage mirrors and cascodes and the translinear stacks of the core as common-centroid arrays with dummies, MPR's fingers among MPO's with a common centroid, the DAC's unit sources as common-centroid lattices with dummies, the bias's mirrors and loop resistors as matched arrays, and the comparator's pair, mirror and bias copies as common-centroid arrays. VSS is the only net that taps the substrate. The abstract for placement is `build/layout/zander.lef`, written by Magic from the drawn GDS, with every pin below on its own metal and the rest of the cell an obstruction.
+
+| pin | edge | layer | position (um from the lower left corner) |
+|---|---|---|---|
+| VDD | left | metal4 | y 278.70 |
+| EN | left | metal4 | y 261.90 |
+| CAL | left | metal4 | y 262.70 |
+| TRIM4 to TRIM0 | left | metal4 | y 263.50 to 266.70, 0.8 um apart |
+| IREF | left | metal4 | y 267.50 |
+| CMP | left | metal4 | y 268.30 |
+| VIN | left | metal4 | y 269.10 |
+| VFB | left | metal4 | y 269.90 |
+| VDDO | lower | metal5 | x 266.69 to 382.59 |
+| VOUT | right | metal5 | y 12.54 |
+| VSS | right | metal3 | y 5.13 |
+
+The drawn resistance of the supply and load routes is kept in series in every bench, because the extraction holds capacitance only: VDD 2.12 Ohm from its pin to the core, VDDO 0.071 Ohm, VOUT 0.181 Ohm inside the core and 0.007 Ohm to the pin, and VSS 0.105 Ohm inside the core and 0.045 Ohm to the pin.
 
 ## Known limitations
 

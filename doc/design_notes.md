@@ -500,4 +500,10 @@ Magic extracts res_high_po of 0.69 and 0.35 um width as the kit's fixed-width de
 
 ### Trim runs slowed by the extracted DAC
 
-With every block extracted the DAC holds 605 devices and 1556 capacitors against 110 instances in its cell, and one trim run at tt took 214 s of CPU. Most of that went to the clock. The SAR's 40 MHz clock came from an analog pulse source through a bridge, whose four corners a period were breakpoints of the analog solver, although the clock reaches the logic alone. A digital oscillator (d_osc) now clocks the SAR in `benches/sar.inc`, and the same run takes 59 s, with Iq within 0.001 uA and the same code (295.897 uA at code 16). With the clock stopped the run took 54 s. The KLU solver saved a fifth of the run with the pulse source and nothing with the oscillator, so it is not used.
+With every block extracted the DAC holds 605 devices and 1556 capacitors against 110 instances in its cell, and one trim run at tt takes 214 s of CPU. Most of that goes to the clock: the SAR's 40 MHz clock comes from an analog pulse source through a bridge, and its four corners a period are breakpoints of the analog solver, although the clock reaches the logic alone. With the clock stopped the run took 54 s. A digital oscillator (d_osc) in its place gave the same Iq within 0.001 uA and the same code in 59 s, but in one of the 33 trim runs of a whole sign-off run (ss_cold, sample 8) the analog solver rejected a time step after the co-simulated RTL had been advanced to a clock edge at 4.475 us, and Icarus reported a time reversal, which voids the run. The same deck ran clean when it was repeated, so the fault depends on the order in which the solver and the co-simulation meet. A sine clock through the bridge (86 s) was not tried over a whole run. The pulse source stays, because it has run without a time reversal in every sign-off run so far, and the trim runs take about 100 CPU minutes of a whole run.
+
+### Operating points on the extracted blocks
+
+One operating point of the macro with every block extracted (1132 devices and 2447 capacitors) takes 1300 to 2200 Newton iterations and about 20 s of CPU, against about 5 s with the bias, the DAC and the comparator as schematics, and the benches that step through codes with operating points (hold, iqcode) took 5 to 16 minutes a run. The default solver spent most of its time on the larger matrix, and KLU, set for every bench in `benches/fixture.inc`, halves the operating point and the loop-gain runs with the same figures to five digits (phase margin 83.3528 and 83.3527 degrees at 0.35 V at tt). The noise bench keeps the default solver, because KLU breaks `.noise`. The hold bench read the corner's temperature and supply from an operating point of its own, and now reads them from the deck (`$temp` and the VDD source) before it sets 27 C and 1.8 V. A DC sweep over the codes, and a staircase of codes in one transient, were tried for the iqcode bench and rejected: a DC step from one code to the next took as long as a fresh operating point, and Iq had not settled within 200 ns a code (259.7 against 295.9 uA at code 16).
+
+`signoff/zander_crossed.toml` keeps the bias, the DAC and the comparator as schematics with the core extracted, as before they were drawn, because its 44 runs of the hold bench with every block extracted would take more CPU time than the whole of CI is given. Every row of `signoff/zander.toml` runs with all four blocks extracted.
