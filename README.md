@@ -6,7 +6,7 @@ The amplifier has two stages. A complementary LVT input pair with a tail switch 
 
 Every block is drawn by a short gdstk script on one shared module of drawing functions, and `layout/zander.py` places the four drawn blocks and wires them into the macro, 417.7 x 381.7 um, with a LEF abstract written by Magic. Each block and the assembled macro pass DRC in KLayout and Magic and LVS in netgen, and are extracted with their capacitance. Every row of `signoff/zander.toml` runs with the core, the bias, the DAC and the comparator extracted and the macro's top-level wiring as its schematic, with the drawn VDD, VDDO, VOUT and VSS metal of the supply and load currents in series, and row macro_function runs on the whole extracted macro.
 
-A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve, the input stage's large-signal transfer and the output's sustained slew rates in bands of VOUT from simulations of the extracted core at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The model bench also runs a fixed 8 us segment of that envelope on the transistors and scores both with the same error. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
+A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve, the input stage's large-signal transfer and the output's sustained slew rates in bands of VOUT from simulations of the extracted blocks at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The model bench also runs a fixed 8 us segment of that envelope on the transistors and scores both with the same error. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -97,28 +97,32 @@ The DAC's 138 PMOS unit sources of every group, reference and outputs alike, for
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision fccc825, with `../shared` beside the clone and an empty HOME. It took 14.5 minutes on 8 cores and 95.6 minutes of CPU time (user 5636 s, sys 99 s). Two later clean-clone runs, at 7680898 and at de87b30 after changes to the datasheet generator alone, gave every figure the same; the run at de87b30 took 13.2 minutes and 87.1 minutes of CPU time (user 5131 s, sys 98 s), so a 2-core machine needs about 45 minutes for the simulations. In that run zander_core is the extracted layout (capacitance only, with the drawn VDDO, VOUT and VSS metal as series resistors) and the bias, the DAC and the comparator are schematics, with the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran with the extracted core; startup runs the bias alone. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted core at the same corner, and the same bench measures the slew and OFDM rows on the extracted core's transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision c562e18, with `../shared` beside the clone and an empty HOME. It took 67.7 minutes on 8 cores and 445 minutes of CPU time (user 26479 s, sys 203 s), far above the 30 minutes and about 100 CPU-minutes that CI is planned for, so a 2-core machine would need about 225 minutes, past its 120; this stands in `signoff/pending` (ci_cpu_time). In `signoff/zander.toml` the core, the bias, the DAC and the comparator are their extracted layouts (capacitance only) and the macro's top level is its schematic, with the drawn VDD, VDDO, VOUT and VSS metal as series resistors and the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran on the extracted blocks. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted blocks at the same corner, and the same bench measures the slew and OFDM rows on the transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Rows of the drawn blocks' own configurations come from the block extracted with the rest as schematics, and macro_function from the whole macro extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 31.6 | 25.2 | 37.6 | extracted core | met |
-| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 31.6 | 25.2 | 37.6 | extracted core | met |
-| pm_035, phase margin at 0.35 V (deg) | at least 50 | 83.9 | 83.6 | 83.8 | extracted core | met |
-| pm_130, phase margin at 1.3 V (deg) | at least 50 | 75.1 | 82.5 | 69.9 | extracted core | met |
-| pm_090, phase margin at 0.9 V (deg) | at least 50 | 73.6 | 76.5 | 70.8 | extracted core | met |
-| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.64 | 0.83 | 0.50 | extracted core | met |
-| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 301.0 | 304.4 | 298.6 | extracted core, RTL | met |
-| iq_trim_mismatch (uA) | 270 to 330 | 294.4 to 306.1 | 290.7 to 308.5 | 292.7 to 304.3 | extracted core, RTL | met |
-| thd_model, THD on the model (dBc) | at most -40 | -48.3 | -47.6 | -47.2 | model (extracted core) | met |
-| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.536 | | | extracted core | met |
-| ipd, power-down current (uA) | at most 10 | | | 2.14 | extracted core | met |
-| function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.4 | -46.4 | -46.0 | extracted core | met |
-| function_tt, product sequence THD (dBc) | at most -40 | -47.4 | | | extracted core, RTL | met |
-| startup, bias after a slow ramp over normal enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | schematic (bias) | met |
-| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -7.1 to 7.5 | | | extracted core | met (stretch) |
-| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.8 | 18.8 | 19.3 | extracted core | met (stretch) |
-| model_agreement, model against transistor THD (dB) | at most 3 | 0.87 | | | model (extracted core) | met |
-| ofdm, tracking error on the model (dB), stretch | at most -30 | -37.5 | -31.6 | -38.7 | model (extracted core) | met (stretch) |
+| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 33.8 | 26.5 | 40.3 | extracted blocks | met |
+| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 32.2 | 25.8 | 38.1 | extracted core | met |
+| pm_035, phase margin at 0.35 V (deg) | at least 50 | 83.4 | 83.1 | 83.4 | extracted blocks | met |
+| pm_130, phase margin at 1.3 V (deg) | at least 50 | 74.7 | 82.3 | 69.4 | extracted blocks | met |
+| pm_090, phase margin at 0.9 V (deg) | at least 50 | 72.7 | 75.8 | 69.8 | extracted blocks | met |
+| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.74 | 0.98 | 0.58 | extracted blocks | met |
+| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 296.1 | 296.1 | 298.1 | extracted blocks, RTL | met |
+| iq_trim_mismatch (uA) | 270 to 330 | 293.8 to 307.5 | 294.0 to 307.7 | 292.7 to 306.2 | extracted blocks, RTL | met |
+| idac_iq_trim, iq_trim in signoff/zander_idac.toml (uA) | 270 to 330 | 305.3 | 296.4 | 304.2 | extracted DAC, RTL | met |
+| comp_iq_trim, iq_trim in signoff/zander_comp.toml (uA) | 270 to 330 | 294.2 | 296.3 | 303.9 | extracted comparator, RTL | met |
+| thd_model, THD on the model (dBc) | at most -40 | -48.1 | -48.0 | -47.2 | model (extracted blocks) | met |
+| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.536 | | | extracted blocks | met |
+| ipd, power-down current (uA) | at most 10 | | | 2.14 | extracted blocks | met |
+| function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.5 | -46.5 | -46.0 | extracted blocks | met |
+| macro_function, the same in signoff/zander_macro.toml (dBc) | at most -40 | -47.5 | -46.5 | -46.0 | extracted macro | met |
+| function_tt, product sequence THD (dBc) | at most -40 | -47.5 | | | extracted blocks, RTL | met |
+| startup, bias after a slow ramp over normal enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted bias | met |
+| bias_startup, the same in signoff/zander_bias.toml | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted bias | met |
+| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -6.0 to 7.2 | | | extracted blocks | met (stretch) |
+| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.8 | 18.8 | 19.2 | extracted blocks | met (stretch) |
+| model_agreement, model against transistor THD (dB) | at most 3 | 0.59 | | | model (extracted blocks) | met |
+| ofdm, tracking error on the model (dB), stretch | at most -30 | -37.6 | -31.9 | -38.8 | model (extracted blocks) | met (stretch) |
 | logic_bench, failed checks of the SAR testbench | 0 | 0 | | | RTL | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
 | flow_violations, routing, antenna, slew, capacitance and fanout | 0 | 0 | | | routed SAR | met |
@@ -129,27 +133,27 @@ The project adds rows of its own in the same run.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| slew_rise, least rising rate over ten bands of VOUT (V/us) | at least 12 | 11.3 | 6.9 | 15.2 | extracted core | missed, pending |
-| slew_fall, least falling rate over ten bands of VOUT (V/us) | at least 12 | 17.8 | 16.5 | 12.5 | extracted core | met |
-| ofdm_transistor, transistors on the 8 us OFDM segment (dB) | at most -30 | -33.7 | -28.3 | -36.1 | extracted core | missed, pending |
-| ofdm_agreement, model against transistors on that segment (dB) | at most 3 | 3.52 | 1.77 | 2.34 | model (extracted core) | missed, pending |
-| pm_idle_035, pm_idle_090, pm_idle_130, phase margin with the PA idle (deg) | at least 50 | 71.3, 63.5, 53.7 | 73.1, 66.0, 58.7 | 70.1, 62.1, 50.9 | extracted core | met |
-| pm_idle_cal_090, the same at 0.9 V with CAL high (deg) | at least 50 | 63.3 | 66.0 | 61.8 | extracted core | met |
-| dcerr_idle_035, dcerr_idle_090, with the PA idle, 10 samples (mV) | -9 to 9 | -4.8 to 5.0 | -5.0 to 4.9 | -2.6 to 8.0 | extracted core | met |
-| dcerr_idle_130, with the PA idle, 10 samples (mV) | -9 to 9 | -3.4 to 7.5 | -4.7 to 6.9 | 2.0 to 13.3 | extracted core | missed, pending |
-| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 301.0 | 304.4 | 309.0 | extracted core | met |
-| iq_hold_mismatch (uA) | 270 to 330 | 294.4 to 306.1 | 298.2 to 316.0 | 292.7 to 313.9 | extracted core | met |
-| iq_step, larger Iq step beside the landing code (%) | at most 4 | 3.81 | 3.58 | 3.58 | extracted core | met |
-| iq_monotonic, backward Iq steps over 32 codes, 5 samples | 0 | | 0 | | extracted core | met |
-| crest_gain, dVOUT/dGP at the 1.3 V crest | at least 3 | | 3.70 | | extracted core | met |
-| wake_mismatch (us) | at most 2 | 0.62 to 0.66 | 0.78 to 0.88 | 0.49 to 0.51 | extracted core | met |
-| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.10 to -0.08 | -0.72 to -0.33 | -0.36 to 0.37 | extracted core | met |
+| slew_rise, least rising rate over ten bands of VOUT (V/us) | at least 12 | 11.6 | 7.0 | 15.6 | extracted blocks | missed, pending |
+| slew_fall, least falling rate over ten bands of VOUT (V/us) | at least 12 | 18.2 | 16.5 | 13.0 | extracted blocks | met |
+| ofdm_transistor, transistors on the 8 us OFDM segment (dB) | at most -30 | -34.1 | -28.9 | -36.2 | extracted blocks | missed, pending |
+| ofdm_agreement, model against transistors on that segment (dB) | at most 3 | 3.25 | 1.57 | 2.31 | model (extracted blocks) | missed, pending |
+| pm_idle_035, pm_idle_090, phase margin with the PA idle (deg) | at least 50 | 68.0, 60.2 | 70.1, 63.0 | 66.8, 58.4 | extracted blocks | met |
+| pm_idle_130, the same at 1.3 V (deg) | at least 50 | 51.1 | 56.3 | 48.5 | extracted blocks | missed, pending |
+| pm_idle_cal_090, the same at 0.9 V with CAL high (deg) | at least 50 | 59.8 | 62.9 | 57.9 | extracted blocks | met |
+| dcerr_idle_035, dcerr_idle_090, dcerr_idle_130, with the PA idle, 10 samples (mV) | -9 to 9 | -4.3 to 3.2 | -5.2 to 3.0 | -1.3 to 8.3 | extracted blocks | met |
+| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 296.1 | 306.4 | 308.5 | extracted blocks | met |
+| iq_hold_mismatch (uA) | 270 to 330 | 293.8 to 307.5 | 297.1 to 311.3 | 304.5 to 319.8 | extracted blocks | met |
+| iq_step, larger Iq step beside the landing code (%) | at most 4 | 3.82 | 3.60 | 3.58 | extracted blocks | met |
+| iq_monotonic, backward Iq steps over 32 codes, 5 samples | 0 | | 0 | | extracted blocks | met |
+| crest_gain, dVOUT/dGP at the 1.3 V crest | at least 3 | | 3.69 | | extracted blocks | met |
+| wake_mismatch (us) | at most 2 | 0.73 to 0.75 | 0.95 to 1.01 | 0.57 to 0.58 | extracted blocks | met |
+| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.12 to -0.10 | -0.73 to -0.34 | -0.73 to 0.30 | extracted blocks | met |
 
-Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (19 at ss_cold, 11 at ff_hot) and are met there: 24.4 and 39.4 MHz, at least 68.1 degrees, 0.83 and 0.50 us, -46.4 and -45.9 dBc.
+Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (19 at ss_cold, 11 at ff_hot) and are met there: 25.7 and 41.6 MHz, at least 67.2 degrees, 0.98 and 0.58 us, -46.4 and -45.9 dBc.
 
-`signoff/zander_core.toml` ends SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched, core_bw met, and the planted layout fault caught by LVS. `signoff/zander_crossed.toml` ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.26 uA (at most 10), phase margin at 0.9 V at ss with low resistors 70.6 degrees, wake 0.64, 0.72 and 0.84 us at ff cold, sf cold and ff with high resistors, the lowest VOUT after enable with the PA idle -3.6 and -12.9 mV at ff cold and sf cold (the design review's bound is -20 mV), and the held code at fs and sf, at 85 C and 1.98 V and at -20 C and 1.62 V, 289.7 to 318.1 uA (276.0 to 322.5 uA over ten mismatch samples at each). `signoff/zander.toml` ends SIGNOFF OPEN: its three planted faults are caught (the start-up kick left out, by row wake; the NMOS pair's tail mirror given the size of the tail compensation mirror below it, by row thd_model; the SAR's settle counter reloaded one short, by row logic_bench), and the four rows of the project's own that it misses (slew_rise, ofdm_transistor, ofdm_agreement and dcerr_idle_130) stand in `signoff/pending`.
+`signoff/zander_core.toml`, `signoff/zander_bias.toml`, `signoff/zander_idac.toml`, `signoff/zander_comp.toml` and `signoff/zander_macro.toml` end SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched and each locked row met on the extracted block, the macro's LEF true of its layout, and the planted layout faults caught by LVS (the output array's replica pairs drained onto VOUT in the core, and every unit of the DAC's series strings drawn as the string's first device). `signoff/zander_crossed.toml`, which keeps the bias, the DAC and the comparator as schematics with the core extracted, ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.26 uA (at most 10), phase margin at 0.9 V at ss with low resistors 70.4 degrees, wake 0.64, 0.70 and 0.83 us at ff cold, sf cold and ff with high resistors, the lowest VOUT after enable with the PA idle -3.0 and -13.0 mV at ff cold and sf cold (the design review's bound is -20 mV), and the held code at fs and sf, at 85 C and 1.98 V and at -20 C and 1.62 V, 289.9 to 322.9 uA (277.2 to 327.2 uA over ten mismatch samples at each). `signoff/zander.toml` ends SIGNOFF OPEN: its three planted faults are caught (the start-up kick left out of the bias's cell and drawing, by row wake; the NMOS pair's tail mirror given the size of the tail compensation mirror below it, by row thd_model; the SAR's settle counter reloaded one short, by row logic_bench), and the four rows of the project's own that it misses (slew_rise, ofdm_transistor, ofdm_agreement and pm_idle_130) stand in `signoff/pending`. Row dcerr_idle_130, missed at ff_hot before the blocks were drawn, is met with every block extracted (8.3 mV at most).
 
-The bias, the DAC, the comparator and the whole macro are not drawn yet. They stand in `signoff/pending` with those four rows and the review's budget lines that are still missed, each with its figure, and CI prints the list. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
+The pending list also holds the review's budget lines that are still missed, each with its figure, and CI's CPU time, and CI prints it. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
 
 ## Building and testing
 
