@@ -241,13 +241,12 @@ def main():
     labels.append(("m5", "VOUT", right - 0.5, sum(vout) / 2))
 
     # VDDO: the core's metal5 plate meets the lower edge
-    layer, x, y = core_labels["VDDO"]
+    _, x, y = core_labels["VDDO"]
     labels.append(("m5", "VDDO", *core.at(x, y)))
 
     # left edge pins on metal4
-    net_of_pin = {"VIN": "VIN", "VFB": "VFB"}
     for pin in LEFT_PINS:
-        labels.append(("m4", net_of_pin.get(pin, pin), left + 0.5, track_y[pin]))
+        labels.append(("m4", pin, left + 0.5, track_y[pin]))
 
     # report
     print("block placement (lower left x, y, width, height, turned over):")
