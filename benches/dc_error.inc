@@ -8,8 +8,7 @@ if $?figure_prefix
 end
 foreach level 035 090 130
   let vin_level = $level/100
-  alterparam vin = $&vin_level
-  reset
+  alter vin dc = $&vin_level
   op
   let error_mv = (v(vout) - vin_level)*1e3
   echo err_{$prefix}{$level}_mv = $&error_mv

@@ -290,7 +290,7 @@ def wake(run, rev):
     lower.set_ylabel("V")
     lower.set_xlabel("time (us)")
     lower.legend(fontsize=7, ncol=2, loc="upper right")
-    lower.set_xlim(0.5, 3)
+    lower.set_xlim(0, 2.1)
     for axis in (upper, lower):
         axis.grid(True, linewidth=0.3)
     caption(figure, [run], rev)

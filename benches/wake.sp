@@ -1,5 +1,7 @@
 zander wake: EN rises with VIN at 0.9 V, time until VOUT stays within 9 mV of it
-.param en0=0 t_en=1u t_stop=3.5u
+* EN rises 0.1 us in: the deck starts from the powered-down operating point, so time spent before
+* EN only costs solver steps; 2.5 us after EN leaves the settled part of the run as before
+.param en0=0 t_en=0.1u t_stop=2.6u
 .include zander_cells.inc
 .include fixture.inc
 .include trim_code.inc

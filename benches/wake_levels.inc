@@ -14,8 +14,11 @@ set enable_time = $&t_enable
 meas tran vout_low min v(vout) from=$enable_time
 let vout_low_mv = vout_low*1e3
 print vout_low_mv
+* the same enable with the PA idle; the dip falls within about 40 ns of EN, and this run ends 1 us
+* after EN
 alter rl = 1e12
-tran 2n 2.5u
+let idle_stop = t_enable + 1u
+tran 2n $&idle_stop
 meas tran vout_low_idle min v(vout) from=$enable_time
 let vout_low_idle_mv = vout_low_idle*1e3
 print vout_low_idle_mv
