@@ -1,0 +1,124 @@
+"""Merge the identical parallel transistors of a block's Magic extraction into one instance each.
+
+Magic writes every finger and every unit of a drawn array as its own transistor: the DAC's 605
+transistors are 75 dummies and 114 groups of equal devices. ngspice evaluates each one, so a
+simulation of the extracted macro spends most of its time on copies. This script writes the
+same netlist with each group as one instance of m = N, which carries N times the current and
+the charge, and mult = N, which the kit's four transistors used here take into their threshold
+mismatch as 1/sqrt(W L mult): N parallel units with independent mismatch and one such instance
+have the same spread of their total current.
+
+Transistors are equal when they have the same model, W and L, gate and body, and the same two
+diffusion terminals, each with the same net, area and perimeter (the drain of one may be the
+source of another). Junction geometry is matched exactly, not averaged, so that every junction
+keeps the area and perimeter that Magic gave it (Magic gives a shared diffusion's whole area and
+perimeter to one of the devices on it). A transistor whose four terminals sit on one net
+conducts nothing and is left out. Resistors, capacitors and every other element pass through
+unchanged, and so do the net names and the port order.
+
+    python3 layout/merge_extracted.py build/extracted/zander_idac.spice build/merged/zander_idac.spice
+"""
+
+import sys
+from pathlib import Path
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def parse_device(line):
+    """Split an X line into its name, nets, model and parameters."""
+    words = line.split()
+    plain = [w for w in words[1:] if "=" not in w]
+    params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    if len(plain) < 2:
+        raise NetlistError(f"no nets or model on: {line}")
+    return words[0], plain[:-1], plain[-1], params
+
+
+def transistor(line):
+    _, nets, model, _ = parse_device(line)
+    return len(nets) == 4 and "fet" in model
+
+
+def group_key(nets, model, params, line):
+    """What two transistors must share to be one instance; None for one that conducts nothing."""
+    drain, gate, source, body = nets
+    if drain == gate == source == body:
+        return None
+    try:
+        sides = sorted([(drain, params["ad"], params["pd"]), (source, params["as"], params["ps"])])
+    except KeyError as missing:
+        raise NetlistError(f"no junction {missing} on: {line}") from None
+    if "m" in params or "mult" in params:
+        raise NetlistError(f"already multiplied: {line}")
+    rest = tuple(sorted((k, v) for k, v in params.items() if k not in ("ad", "pd", "as", "ps")))
+    return model, gate, body, tuple(sides), rest
+
+
+def merge(text):
+    """The netlist with equal parallel transistors merged; transistors before, instances after
+    and transistors left out."""
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise NetlistError("continuation lines are not read; Magic writes one line an element")
+    out, groups = [], {}
+    inside, before, after, dropped = False, 0, 0, 0
+    for line in lines:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            if inside:
+                raise NetlistError("a .subckt inside another")
+            inside = True
+            out.append(line)
+        elif first == ".ends":
+            if not inside:
+                raise NetlistError(".ends without .subckt")
+            for slot, count in groups.values():
+                if count > 1:
+                    out[slot] += f" m={count} mult={count}"
+            after += len(groups)
+            groups = {}
+            inside = False
+            out.append(line)
+        elif inside and first[:1] == "x" and transistor(line):
+            name, nets, model, params = parse_device(line)
+            before += 1
+            key = group_key(nets, model, params, line)
+            if key is None:
+                dropped += 1
+            elif key in groups:
+                slot, count = groups[key]
+                groups[key] = (slot, count + 1)
+            else:
+                # the group's first transistor stands for all, in its own place and orientation
+                groups[key] = (len(out), 1)
+                out.append(line)
+        else:
+            out.append(line)
+    if inside:
+        raise NetlistError("no .ends")
+    if before == 0:
+        raise NetlistError("no transistor found")
+    return "\n".join(out) + "\n", before, after, dropped
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: merge_extracted.py EXTRACTED.spice MERGED.spice")
+    source, target = Path(argv[1]), Path(argv[2])
+    try:
+        text, before, after, dropped = merge(source.read_text())
+    except NetlistError as error:
+        sys.exit(f"{source}: {error}")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* {source.name} with its equal parallel transistors merged, generated by "
+                      f"layout/merge_extracted.py: {before} transistors, {dropped} with every "
+                      f"terminal on one net left out, {after} instances\n" + text)
+    print(f"{target}: {before} transistors, {after} instances, {dropped} left out")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
