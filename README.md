@@ -4,7 +4,7 @@ ZANDER is a SKY130 hard macro that supplies the 2.4 GHz WLAN power amplifier of 
 
 The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO (1560/1 um) and MNO (216/0.5 um). A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. The Miller capacitor on GP goes straight to VOUT, and the one on GN through a nulling resistor, which holds the loop's margin with the PA idle. A slew boost pulls GP up while the input is well below VFB, so the falling output is not held to the summing stage's current, and it carries tens of nA at rest. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN. The DAC's reference adds a current that falls with temperature to the beta multiplier's, which rises, so that a code found at 27 C holds Iq over temperature. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
 
-Every block is drawn by a short gdstk script on one shared module of drawing functions, and `layout/zander.py` places the four drawn blocks and wires them into the macro, 417.7 x 381.7 um, with a LEF abstract written by Magic. Each block and the assembled macro pass DRC in KLayout and Magic and LVS in netgen, and are extracted with their capacitance. Every row of `signoff/zander.toml` runs with the core, the bias, the DAC and the comparator extracted and the macro's top-level wiring as its schematic, with the drawn VDD, VDDO, VOUT and VSS metal of the supply and load currents in series, and row macro_function runs on the whole extracted macro.
+Every block is drawn by a short gdstk script on one shared module of drawing functions, and `layout/zander.py` places the four drawn blocks and wires them into the macro, 417.7 x 381.7 um, with a LEF abstract written by Magic. Each block and the assembled macro pass DRC in KLayout and Magic and LVS in netgen, and are extracted with their capacitance. Every row of `signoff/zander.toml` runs with the core, the bias, the DAC and the comparator extracted (Magic's netlists with their equal parallel transistors merged into one instance each, `layout/merge_extracted.py`) and the macro's top-level wiring as its schematic, with the drawn VDD, VDDO, VOUT and VSS metal of the supply and load currents in series, and row macro_function runs on the whole extracted macro.
 
 A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve, the input stage's large-signal transfer and the output's sustained slew rates in bands of VOUT from simulations of the extracted blocks at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The model bench also runs a fixed 8 us segment of that envelope on the transistors and scores both with the same error. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
 
@@ -161,7 +161,7 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command of this workplace. It is the project's sign-off: it runs every bench at every corner, checks DRC and LVS of every drawn block and of the macro, extracts them, checks the macro's LEF, and judges each figure against the locked limits in `signoff/*.limits.toml`, unchanged copies that each configuration includes. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, and the SKY130 kit under `$PDK_ROOT`.
-- Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction. `make layout` also runs Magic to write the macro's LEF.
+- Magic, Netgen and KLayout, which `signoff` runs for DRC, LVS and extraction. `make layout` also runs Magic to write the macro's LEF, and `make merged` takes each leaf's extraction from `signoff extract`.
 - Icarus Verilog (`iverilog`, with the `ivlng` co-simulation library of ngspice).
 - OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for the SAR's flow.
 - Python 3 with numpy, pytest and gdstk, and matplotlib for `make plots`.
@@ -171,6 +171,7 @@ From a fresh clone:
 ```
 make          # runs the product sequence at tt and prints the wake time, the trim code, Iq after the trim and the THD
 make layout   # draws every block and the macro into build/layout/, with the macro's LEF
+make merged   # each leaf's Magic extraction with its equal parallel transistors merged, into build/merged/
 make layout-png  # the layout pictures of the README, doc/zander_layout.png and doc/zander_core_layout.png
 make test     # runs the tests, then signoff run on every configuration in signoff/, and prints signoff/pending
 make sweeps   # the review's sweeps on the schematic, written to doc/sweeps/
@@ -194,7 +195,7 @@ make datasheet  # the electrical characteristics of doc/datasheet.md, from the s
 | `signoff/zander_idac.toml` | analog | DRC, LVS and extraction of zander_idac, row idac_iq_trim, and the planted layout fault of the DAC's series strings |
 | `signoff/zander_comp.toml` | analog | DRC, LVS and extraction of zander_comp, row comp_iq_trim |
 | `signoff/zander_macro.toml` | analog | DRC, LVS, extraction and LEF of the whole macro zander, row macro_function |
-| `signoff/zander_crossed.toml` | models | the crossings of process, supply, temperature and passives that keep a thin margin, and the held trim code at fs and sf, hot and high supply and cold and low supply, with mismatch; the core extracted, the bias, the DAC and the comparator as schematics |
+| `signoff/zander_crossed.toml` | models | the crossings of process, supply, temperature and passives that keep a thin margin, and the held trim code at fs and sf, hot and high supply and cold and low supply, with mismatch; the four blocks extracted |
 
 `make sweeps` reads `benches/sweeps.toml`, which runs the schematic at the locked corners: phase margin over 0.6 to 1.0 V, gm1 over 0.35 to 1.3 V, Iq against code with 5 mismatch samples at ss_cold, the output stage's DC transfer at ss_cold, and the replica's leakage with CAL low at ff_hot. Each CSV in `doc/sweeps/` names the revision that made it and summarises each run in its comment lines, misses too.
 
@@ -204,10 +205,10 @@ make datasheet  # the electrical characteristics of doc/datasheet.md, from the s
 |---|---|
 | `cells/` | one subcircuit a file: the five leaf blocks, `zander_core` and `zander` |
 | `benches/` | ngspice decks, one a bench, with their shared fixtures, the gm/ID sweep, the sweeps' runner and the generators of the curves and the datasheet table |
-| `layout/` | the shared drawing module, one gdstk script a block, the macro's assembly, its LEF script for Magic and the pictures' generator |
+| `layout/` | the shared drawing module, one gdstk script a block, the macro's assembly, its LEF script for Magic, the pictures' generator and the merger of parallel transistors in the extracted leaves |
 | `rtl/` | `zander_sar.sv`, its d_cosim wrapper, its testbench and its reset test |
 | `flow/` | the OpenROAD flow configuration, constraints and timing script of the SAR, and the reader of its reports |
 | `model/` | the behavioural model of the follower and the generator of its long records |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes, the review table, the gm/ID tables, the sweeps, the layout pictures, the curves (`plots/`) and the electrical characteristics |
-| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation, the flow's report reader, the spectrum of the curves, the datasheet table and the resistance and capacitance of the drawn metal; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `tests/` | pytest tests of the measurements, the sweeps' runner, the gm/ID tabulator, the SAR co-simulation, the flow's report reader, the spectrum of the curves, the datasheet table, the resistance and capacitance of the drawn metal and the merger of extracted transistors; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |

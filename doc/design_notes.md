@@ -506,7 +506,7 @@ With every block extracted the DAC holds 605 devices and 1556 capacitors against
 
 One operating point of the macro with every block extracted (1132 devices and 2447 capacitors) takes 1300 to 2200 Newton iterations and about 20 s of CPU, against about 5 s with the bias, the DAC and the comparator as schematics, and the benches that step through codes with operating points (hold, iqcode) took 5 to 16 minutes a run. The default solver spent most of its time on the larger matrix, and KLU, set for every bench in `benches/fixture.inc`, halves the operating point and the loop-gain runs with the same figures to five digits (phase margin 83.3528 and 83.3527 degrees at 0.35 V at tt). The noise bench keeps the default solver, because KLU breaks `.noise`. The hold bench read the corner's temperature and supply from an operating point of its own, and now reads them from the deck (`$temp` and the VDD source) before it sets 27 C and 1.8 V. A DC sweep over the codes, and a staircase of codes in one transient, were tried for the iqcode bench and rejected: a DC step from one code to the next took as long as a fresh operating point, and Iq had not settled within 200 ns a code (259.7 against 295.9 uA at code 16).
 
-`signoff/zander_crossed.toml` keeps the bias, the DAC and the comparator as schematics with the core extracted, as before they were drawn, because its 44 runs of the hold bench with every block extracted would take more CPU time than the whole of CI is given. Every row of `signoff/zander.toml` runs with all four blocks extracted.
+`signoff/zander_crossed.toml` kept the bias, the DAC and the comparator as schematics with the core extracted, as before they were drawn, because its 44 runs of the hold bench with every block extracted would have taken more CPU time than the whole of CI is given. Every row of `signoff/zander.toml` runs with all four blocks extracted, and since the merged netlists below the crossings do too.
 
 ### CPU time of a whole run
 
