@@ -8,12 +8,6 @@
 * switches back, because KLU breaks .noise
 .option klu
 
-* Operating points go straight to source stepping. With every block extracted the first Newton
-* pass never converged, and the dynamic gmin stepping that followed failed after about a thousand
-* iterations before true gmin stepping found the point; source stepping finds the same point
-* (Iq within 0.01 uA, DC error within 6 uV) in about a quarter of the time.
-.option noopiter gminsteps=-1
-
 VDD VDDS 0 {vdd}
 RMDD VDDS VDD {r_vdd_macro}
 VDDO VDDOS 0 {vdd}

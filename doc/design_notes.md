@@ -512,9 +512,9 @@ One operating point of the macro with every block extracted (1132 devices and 24
 
 The clean-clone run at c562e18 took 445 CPU-minutes, of which the simulations of `signoff/zander.toml` took about 360: trim 125, wake 58, hold 52, iqcode 51 and dcerr_idle 22 (CPU-minutes, read from each run folder's times). Each step below was tried at tt on the decks of that run, and kept only where the figures stayed within the solver's tolerance.
 
-- Operating points. The first Newton pass failed at every operating point, and so did the dynamic gmin stepping that followed, about a thousand iterations later; true gmin stepping then found the point (2174 iterations at tt). Source stepping straight away (`.option noopiter gminsteps=-1` in `benches/fixture.inc`) finds the same point in 646 iterations: Iq within 0.01 uA, DC error within 6 uV, phase margin within 0.001 degrees. An operating point by a transient (ngspice's `optran`) took 1047 to 1070 iterations, and over 2 us it had not settled (1.02 mA from VDDO). Where EN is low the powered-down state has nodes that only leakage defines, and there the new start moves the figures a little: the lowest VOUT after EN with the PA idle at ff_cold from -2.98 to -2.57 mV (limit -20 mV), the power-down current at ff_hot from 2.136 to 2.143 uA, the wake time by 3 ns.
+- Operating points. The first Newton pass fails at every operating point of the extracted macro, and so does the dynamic gmin stepping that follows, about a thousand iterations later; true gmin stepping then finds the point (2174 iterations at tt). Source stepping straight away (`.option noopiter gminsteps=-1`) found the same point at tt in 646 iterations (Iq within 0.01 uA, DC error within 6 uV, phase margin within 0.001 degrees), and an operating point by a transient (ngspice's `optran`) took 1047 to 1070 iterations and over 2 us had not settled (1.02 mA from VDDO). Over a whole sign-off run, though, source stepping failed in 66 runs (23 of the wake runs and 24 of the trim runs, which start with EN low, and 19 others), where ngspice fell back to its transient operating point, which the sign-off notes may leave a node unsettled. There it gave wrong points: Iq of 146 uA at code 7 and 291 uA at code 24 at ss_cold with mismatch sample 4 (about 200 and 370 uA on either side), and one hold run found no point at all. The benches keep ngspice's default order (gmin stepping, then source stepping), which the merged netlists below make four times cheaper.
 - DC sweeps. A sweep that starts each point from the last one would make the iqcode bench one operating point and small steps. Every point of such a sweep failed its Newton pass and fell back to a fresh operating point, even a null step of 1 mV on CAL, also with every block as its schematic. The bias cell alone shows it: its beta multiplier with the PMOS cascodes fails every point under the HSPICE compatibility that the sign-off runs ngspice in (`ngbehavior=hsa`), converges at every point without it, and converges with it once the PMOS cascodes are shorted. An iteration limit of 1000 in place of 50 gives the same count of iterations, so the point fails on something other than the limit. The sweep with the bits ramped in eighths of a code took as long as the operating points, and the iqcode bench keeps one operating point a code.
 - Trim. The SAR's clock is now a triangle (`benches/sar.inc`): two breakpoints a period instead of four, 1988 time points instead of 7566 and 94 s instead of 212 s at tt, with the same code and Iq within 0.01 uA; a sine took 98 s. A maximum step of 10 ns in place of 5 ns lost clock edges, because the bridge sees the clock only at the solver's time points, and the SAR never finished; at 5 ns there is a time point in each 6.25 ns half of a ramp.
 - Wake. EN now rises 0.1 us into the run instead of 1 us, since the run starts from the powered-down operating point, and the run with the PA idle ends 1 us after EN: 1912 time points instead of 3062 at the same 2 ns step, with the same figures. A 10 ns step halved the run again but moved the lowest VOUT after EN from -5.0 to -3.8 mV at tt, because that dip is read from the time points, so the step stays 2 ns.
 - DC error. The three levels are set with `alter` on VIN, without the `reset` that `alterparam` needs (13.4 s against 15.5 s a run).
-- Merged netlists. Magic writes every finger and unit as its own transistor, 1067 in the four leaves, of which 119 have all four terminals on one net. `layout/merge_extracted.py` writes each leaf's extraction with every group of equal parallel transistors (same model, W, L, gate, body, and the same two diffusion nets with the same areas and perimeters) as one instance of m = N and mult = N, and leaves out the transistors that conduct nothing: 246 instances. mult is what the kit's models divide the threshold mismatch by (as 1/sqrt(W L mult)), so that one instance has the spread of N independent units; over 40 seeds at 0.8 V on the gate, a 2/1 nfet alone gave 11.74 uA with a standard deviation of 0.324 uA, and one instance of m = 4 and mult = 4 gave 11.72 uA a unit with 0.164 uA, half of it, as four independent units would. The operating point at tt took 1.5 s with the merged leaves against 5.9 s (same Iq to 0.3 nA), and the hold, iqcode, trim and wake runs at tt took 6, 43, 39 and 30 s. With tolerances tightened to reltol 1e-6 the core's bandwidth is 32.1685 MHz on Magic's netlist and 32.1713 MHz on the merged one; at the default tolerances the same two gave 32.317 and 32.167 MHz, and the figure moves as much when only the order of the elements changes, because the operating point is found only within reltol (1e-3), so about 0.5 % on a bandwidth is the solver's and not the netlist's. An average of the junction areas over a group was tried first and dropped for the exact match, so that every junction keeps the geometry that Magic gave it. `make merged` runs `signoff extract` on each leaf's own configuration, which keeps simulating Magic's netlist as it is, and merges the result into `build/merged/`; `signoff/zander.toml` and `signoff/zander_crossed.toml` simulate those files (`extracted`), and the sign-off's pex check compares them with Magic's capacitance. The crossings now run with every block extracted, as `signoff/zander.toml` does.
+- Merged netlists. Magic writes every finger and unit as its own transistor, 1067 in the four leaves, of which 119 have all four terminals on one net. `layout/merge_extracted.py` writes each leaf's extraction with every group of equal parallel transistors (same model, W, L, gate, body, and the same two diffusion nets with the same areas and perimeters) as one instance of m = N and mult = N, and leaves out the transistors that conduct nothing: 246 instances. mult is what the kit's models divide the threshold mismatch by (as 1/sqrt(W L mult)), so that one instance has the spread of N independent units; over 40 seeds at 0.8 V on the gate, a 2/1 nfet alone gave 11.74 uA with a standard deviation of 0.324 uA, and one instance of m = 4 and mult = 4 gave 11.72 uA a unit with 0.164 uA, half of it, as four independent units would. By source stepping, the operating point at tt took 1.5 s with the merged leaves against 5.9 s with Magic's (same Iq to 0.3 nA). With tolerances tightened to reltol 1e-6 the core's bandwidth is 32.1685 MHz on Magic's netlist and 32.1713 MHz on the merged one; at the default tolerances the same two gave 32.317 and 32.167 MHz, and the figure moves as much when only the order of the elements changes, because the operating point is found only within reltol (1e-3), so about 0.5 % on a bandwidth is the solver's and not the netlist's. An average of the junction areas over a group was tried first and dropped for the exact match, so that every junction keeps the geometry that Magic gave it. `make merged` runs `signoff extract` on each leaf's own configuration, which keeps simulating Magic's netlist as it is, and merges the result into `build/merged/`; `signoff/zander.toml` and `signoff/zander_crossed.toml` simulate those files (`extracted`), and the sign-off's pex check compares them with Magic's capacitance. The crossings now run with every block extracted, as `signoff/zander.toml` does.
