@@ -68,3 +68,4 @@ def test_a_missing_netlist_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"),
                            str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert done.returncode != 0
+    assert "none.spice" in done.stderr and "Traceback" not in done.stderr
