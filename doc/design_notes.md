@@ -518,7 +518,7 @@ The clean-clone run at c562e18 took 445 CPU-minutes, of which the simulations of
 - Wake. EN now rises 0.1 us into the run instead of 1 us, since the run starts from the powered-down operating point, and the run with the PA idle ends 1 us after EN: 1912 time points instead of 3062 at the same 2 ns step, with the same figures. A 10 ns step halved the run again but moved the lowest VOUT after EN from -5.0 to -3.8 mV at tt, because that dip is read from the time points, so the step stays 2 ns.
 - DC error. The three levels are set with `alter` on VIN, without the `reset` that `alterparam` needs (13.4 s against 15.5 s a run).
 
-A clean-clone run at 9cd3abf, with all of the above but source stepping, took 25.5 minutes on 8 cores and 142 CPU-minutes, against 67.7 minutes and 445 CPU-minutes at c562e18. The simulations of `signoff/zander.toml` took 85 CPU-minutes (trim 21, iqcode 16, hold 15, wake 12, dcerr_idle 5) and those of `signoff/zander_crossed.toml` 24, now with every block extracted (its hold runs 22). Every figure of signoff/zander.toml without mismatch is within 3 parts in 100,000 of its value at c562e18; the mismatch rows differ because the merged netlists draw one sample for each group, and dcerr_idle_130 at ff_hot went from 8.30 to 11.45 mV at sample 10 (pending). The remaining cost is the operating point: with gmin stepping each takes about 2000 Newton iterations on the merged netlists too, and hold, iqcode and dcerr_idle are operating points one after another.
+A clean-clone run at 9cd3abf, with all of the above but source stepping, took 25.5 minutes on 8 cores and 142 CPU-minutes, against 67.7 minutes and 445 CPU-minutes at c562e18. The simulations of `signoff/zander.toml` took 85 CPU-minutes (trim 21, iqcode 16, hold 15, wake 12, dcerr_idle 5) and those of `signoff/zander_crossed.toml` 24, now with every block extracted (its hold runs 22). Every figure of signoff/zander.toml without mismatch is within 3 parts in 100,000 of its value at c562e18; the mismatch rows differ because the merged netlists draw one sample for each group, and dcerr_idle_130 at ff_hot went from 8.30 to 11.45 mV at sample 10 (pending). A second run at 70e1c5d, after a change to the merger's reading that leaves its output the same, gave the same figures in 24.5 minutes and 130 CPU-minutes (the simulations of `signoff/zander.toml` 78, of `signoff/zander_crossed.toml` 17). The remaining cost is the operating point: with gmin stepping each takes about 2000 Newton iterations on the merged netlists too, and hold, iqcode and dcerr_idle are operating points one after another.
 
 ### Enable dip at the crossings with every block extracted
 
