@@ -84,5 +84,7 @@ XMSE1 SX BR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 XMSE2 SX SX VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * twice XMSE2; at 1:4 the fall into 0.35 V recovered more slowly at ff_hot
 XMSE3 GP SX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gate load on BL matching XMSE1's on BR, so the fold stays balanced
+XMSE1D VSS BL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends zander_input
