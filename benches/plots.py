@@ -297,6 +297,31 @@ def wake(run, rev):
     save(figure, "wake.png")
 
 
+def pa_switch(runs, rev):
+    names = ["time", "v(vins)", "v(vout)", "v(pa)"]
+    figure, axes = new_figure(2)
+    for axis, level in zip(axes, ("090", "130")):
+        droop, rise = f"pa_on_droop_{level}_mv", f"pa_off_rise_{level}_mv"
+        for run in runs:
+            data = read_table(run.path(f"pa_switch_{level}.dat"), names)
+            figures = read_log(run.path("run.log"), [droop, rise])
+            label = f"{run.corner}: {figures[droop]:.1f}, {figures[rise]:.1f} mV"
+            axis.plot(data["time"] * 1e6, (data["v(vout)"] - data["v(vins)"]) * 1e3,
+                      color=COLOURS[run.corner], label=label)
+        load = axis.twinx()
+        load.plot(data["time"] * 1e6, data["v(pa)"] * 5, color="0.6", linewidth=0.8, linestyle=":")
+        load.set_ylabel("PA load (mS)", fontsize=7)
+        load.set_ylim(-0.5, 5.5)
+        axis.set_ylabel("VOUT - VIN (mV)")
+        axis.set_title(f"PA switched on and off over 200 ns, VOUT {LEVELS[level]}, 20 pF", fontsize=9)
+        axis.legend(fontsize=7, title="droop at switch-on, rise at switch-off", title_fontsize=7,
+                    loc="lower center")
+        axis.grid(True, linewidth=0.3)
+    axes[-1].set_xlabel("time (us)")
+    caption(figure, runs, rev)
+    save(figure, "pa_switch.png")
+
+
 def sine(run, rev):
     data = read_table(run.path("sine_wave.dat"), ["time", "v(vins)", "v(vout)"])
     figures = read_log(run.path("run.log"), ["thd_dbc"])
@@ -391,13 +416,15 @@ def main():
     track = Run("track", "tt", {"code": 16})
     iqcode = [Run("iqcode", corner) for corner in CORNERS]
     hold = [Run("hold", "tt", {"temp": temperature}) for temperature in TEMPERATURES]
+    pa = [Run("pa_switch", corner) for corner in CORNERS]
 
     try:
-        simulate(stb + [wake_run, track] + ac + iqcode + hold)
+        simulate(stb + [wake_run, track] + ac + iqcode + hold + pa)
         closed_loop(ac, rev)
         for level in LEVELS:
             loop_gain(stb, level, rev)
         wake(wake_run, rev)
+        pa_switch(pa, rev)
         sine(track, rev)
         iq_code(iqcode, rev)
         iq_temperature(hold, rev)

@@ -102,3 +102,35 @@ def test_crest_gain_fails_when_the_output_never_reaches_the_crest(tmp_path):
     code, log = run_case(tmp_path, "crest_gain_clipped.sp")
     assert re.search(r"(?m)^Error: measure\s+a2_crest", log), log[-2000:]
     assert not re.search(r"(?m)^a2_crest[ \t]*=[ \t]*[-+0-9.]", log)
+
+
+def test_pa_edges_of_a_known_offset(tmp_path):
+    code, log = run_case(tmp_path, "pa_edges_known.sp")
+    assert code == 0, log[-2000:]
+    # the offset is doubled at 1.3 V; levels are +1 mV loaded and +4 mV idle at 0.9 V
+    expected = {
+        "090": {"on": (30, 13, 0.21), "off": (6, 30, 0.255)},
+        "130": {"on": (60, 26, 0.255), "off": (12, 60, 0.2775)},
+    }
+    for level, edges in expected.items():
+        for edge, (droop, rise, settle) in edges.items():
+            assert figure(log, f"pa_{edge}_droop_{level}_mv") == pytest.approx(droop, abs=0.05)
+            assert figure(log, f"pa_{edge}_rise_{level}_mv") == pytest.approx(rise, abs=0.05)
+            assert figure(log, f"pa_{edge}_settle_{level}_us") == pytest.approx(settle, abs=0.002)
+
+
+def test_pa_edges_settle_at_once_inside_the_band(tmp_path):
+    code, log = run_case(tmp_path, "pa_edges_quiet.sp")
+    assert code == 0, log[-2000:]
+    assert figure(log, "pa_on_droop_090_mv") == pytest.approx(5, abs=0.05)
+    assert figure(log, "pa_off_rise_130_mv") == pytest.approx(4, abs=0.05)
+    for level in ("090", "130"):
+        for edge in ("on", "off"):
+            assert figure(log, f"pa_{edge}_settle_{level}_us") == 0
+
+
+@pytest.mark.parametrize("name", ["pa_edges_unsettled.sp", "pa_edges_no_output.sp"])
+def test_pa_edges_fail_without_a_flat_level(tmp_path, name):
+    code, log = run_case(tmp_path, name)
+    assert re.search(r"(?m)^Error: no flat level of VOUT at the end of the on hold at 090", log), log[-2000:]
+    assert not re.search(r"(?m)^pa_\w+[ \t]*=[ \t]*[-+0-9.]", log)
