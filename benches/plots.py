@@ -109,6 +109,12 @@ def harmonics_dbc(amplitudes):
 
 # runs
 
+def only_measured_misses(output):
+    """True when signoff printed its rows and judged every one, met or missed."""
+    verdicts = re.findall(r"(?m)^row \S+, ([^:]+):", output)
+    return bool(verdicts) and all(verdict.split()[0] in ("met", "missed") for verdict in verdicts)
+
+
 def revision():
     described = subprocess.run(["git", "describe", "--always", "--dirty"],
                                capture_output=True, text=True)
@@ -118,10 +124,11 @@ def revision():
 class Run:
     """One signoff sim of one bench at one corner, in its own folder."""
 
-    def __init__(self, bench, corner, at=None):
+    def __init__(self, bench, corner, at=None, misses=False):
         self.bench = bench
         self.corner = corner
         self.at = at or {}
+        self.misses = misses
         suffix = "_".join(f"{name}{value}" for name, value in self.at.items())
         self.out = os.path.join(RUNS, "_".join(filter(None, [bench, corner, suffix])))
         self.folder = None
@@ -141,8 +148,11 @@ class Run:
         done = subprocess.run(self.command(), capture_output=True, text=True)
         folders = glob.glob(os.path.join(self.out, "spec", self.bench, "*"))
         folders = [folder for folder in folders if os.path.isdir(folder)]
-        if done.returncode != 0 or len(folders) != 1:
-            tail = (done.stdout + done.stderr)[-600:]
+        output = done.stdout + done.stderr
+        judged = done.returncode == 0 or (self.misses and done.returncode == 1
+                                          and only_measured_misses(output))
+        if not judged or len(folders) != 1:
+            tail = output[-600:]
             raise PlotError(f"{self.shown()} failed or left {len(folders)} runs: {tail}")
         self.folder = folders[0]
         print(f"done: {self.shown()}", flush=True)
@@ -416,7 +426,8 @@ def main():
     track = Run("track", "tt", {"code": 16})
     iqcode = [Run("iqcode", corner) for corner in CORNERS]
     hold = [Run("hold", "tt", {"temp": temperature}) for temperature in TEMPERATURES]
-    pa = [Run("pa_switch", corner) for corner in CORNERS]
+    # rows of the PA switching bench are missed today, and its curves show by how much
+    pa = [Run("pa_switch", corner, misses=True) for corner in CORNERS]
 
     try:
         simulate(stb + [wake_run, track] + ac + iqcode + hold + pa)

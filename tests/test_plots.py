@@ -67,3 +67,14 @@ def test_garbled_data_file_fails():
         plots.read_table(CASES / "plots_garbled.dat", ["time", "v(vout)"])
     with pytest.raises(plots.PlotError, match="no column"):
         plots.read_table(CASES / "plots_wrdata.dat", ["time", "v(vin)"])
+
+
+def test_a_run_of_met_and_missed_rows_is_judged():
+    output = (CASES / "plots_sim_missed.log").read_text()
+    assert plots.only_measured_misses(output)
+
+
+def test_an_unmeasured_row_or_no_rows_is_not_judged():
+    output = (CASES / "plots_sim_unmeasured.log").read_text()
+    assert not plots.only_measured_misses(output)
+    assert not plots.only_measured_misses("pa_switch tt: build/merged/zander_core.spice is not an extraction of this cell\n")
