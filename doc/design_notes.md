@@ -524,3 +524,55 @@ A clean-clone run at 9cd3abf, with all of the above but source stepping, took 25
 
 With the bias, the DAC and the comparator extracted as well as the core, the lowest VOUT after EN with the PA idle is -19.1 mV at ff_cold and -16.6 mV at sf_cold, against -3.0 and -13.0 mV with those three as schematics, and wake at the crossings is 0.77, 0.83 and 0.94 us against 0.64, 0.70 and 0.83 us (ff_cold, sf_cold and ff_hot_rc_high). Row enable_dip (at least -20 mV) is met with 0.9 mV to spare at ff_cold. At ff_cold the lowest point comes 37 ns after EN against 27 ns, PRE lasts 0.68 us against 0.55 us, and GN ends PRE 77 mV above its settled level against 10 mV below it; at sf_cold GP is at 1.61 V and GN at 6 mV when PRE ends (R14 in the pending list). Which of the three extracted blocks deepens the dip has not been traced yet.
 - Merged netlists. Magic writes every finger and unit as its own transistor, 1067 in the four leaves, of which 119 have all four terminals on one net. `layout/merge_extracted.py` writes each leaf's extraction with every group of equal parallel transistors (same model, W, L, gate, body, and the same two diffusion nets with the same areas and perimeters) as one instance of m = N and mult = N, and leaves out the transistors that conduct nothing: 246 instances. mult is what the kit's models divide the threshold mismatch by (as 1/sqrt(W L mult)), so that one instance has the spread of N independent units; over 40 seeds at 0.8 V on the gate, a 2/1 nfet alone gave 11.74 uA with a standard deviation of 0.324 uA, and one instance of m = 4 and mult = 4 gave 11.72 uA a unit with 0.164 uA, half of it, as four independent units would. By source stepping, the operating point at tt took 1.5 s with the merged leaves against 5.9 s with Magic's (same Iq to 0.3 nA). With tolerances tightened to reltol 1e-6 the core's bandwidth is 32.1685 MHz on Magic's netlist and 32.1713 MHz on the merged one; at the default tolerances the same two gave 32.317 and 32.167 MHz, and the figure moves as much when only the order of the elements changes, because the operating point is found only within reltol (1e-3), so about 0.5 % on a bandwidth is the solver's and not the netlist's. An average of the junction areas over a group was tried first and dropped for the exact match, so that every junction keeps the geometry that Magic gave it. `make merged` runs `signoff extract` on each leaf's own configuration, which keeps simulating Magic's netlist as it is, and merges the result into `build/merged/`; `signoff/zander.toml` and `signoff/zander_crossed.toml` simulate those files (`extracted`), and the sign-off's pex check compares them with Magic's capacitance. The crossings now run with every block extracted, as `signoff/zander.toml` does.
+
+## PA switched at burst start
+
+The PA's own bias turns its load on and off at the start and end of a burst while VOUT holds its level, and the loop must answer with GP and GN alone (ZANDER architecture, Budgets). `benches/pa_switch.sp` holds EN high from the start at code 16, with VIN at DC through the DAC source and 20 pF alone on VOUT. A behavioural current source then draws v(VOUT) times a conductance that ramps linearly from zero to 1/200 Ohm over 200 ns from 0.1 us, holds it for 0.8 us and ramps it back to zero over 200 ns, after which VOUT holds for another 0.8 us with 20 pF alone. The deck runs at 0.9 V and again at 1.3 V (VIN altered, a second transient, steps of 2 ns).
+
+`benches/pa_edges.inc` judges each edge against the level that VOUT holds over the last 0.1 us of the hold that follows it, which is the loaded level after switch-on and the idle level after switch-off. VIN is not used as the level because rows dcerr and dcerr_idle already hold the DC error with and without the load, and counting it here again would let the idle error (+6.5 mV at 1.3 V at ff_hot in this bench) use up most of the 9 mV window. The droop is the level minus the lowest VOUT from the start of the ramp to the end of the hold, the rise is the highest VOUT minus the level, and the settling time runs from the start of the ramp until VOUT stays within 9 mV of the level. If VOUT moves by more than 1 mV within the level's window, the deck stops with an error and prints no figure. An edge after which VOUT never leaves the 9 mV band reads 0 us. The rise at switch-on and the droop at switch-off are only the step between the two levels plus a small overshoot, often under 1 mV, and the configuration lists them as printed because signoff otherwise takes such values for a missing unit prefix.
+
+| row | figure | limit |
+|---|---|---|
+| pa_on_droop_090, pa_on_droop_130 | VOUT below its loaded level after switch-on | 40 mV |
+| pa_on_rise_090, pa_on_rise_130 | VOUT above its loaded level after switch-on | 40 mV |
+| pa_off_droop_090, pa_off_droop_130 | VOUT below its idle level after switch-off | 40 mV |
+| pa_off_rise_090, pa_off_rise_130 | VOUT above its idle level after switch-off | 40 mV |
+| pa_on_settle_090, pa_on_settle_130, pa_off_settle_090, pa_off_settle_130 | from the start of the ramp to within 9 mV for good | 0.5 us |
+
+### Figures
+
+The figures below come from `signoff sim signoff/zander.toml pa_switch --corner C` with every block extracted, at revision 57b3273 with one exception. That revision's input stage holds XMSE1D, a dummy gate on BL, which the drawn core does not hold yet, so every bench on the extracted blocks stops there with "build/merged/zander_core.spice is not an extraction of this cell" (15 nfet_01v8 in the layout, 16 in the schematic). The extracted runs were therefore made in a copy of the revision under build/ with `cells/zander_input.spice` as at 756684f, which the merged netlists match. The same revision as it stands was run on the schematic (`--schematic`).
+
+| corner | level | droop at on (mV) | rise at on (mV) | settle at on (us) | droop at off (mV) | rise at off (mV) | settle at off (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9 V | 53.13 | 0.54 | 0.205 | 0.54 | 37.43 | 0.221 |
+| tt | 1.3 V | 87.96 | 1.01 | 0.207 | 1.61 | 61.52 | 0.220 |
+| ss_cold | 0.9 V | 55.87 | 0.41 | 0.206 | 0.41 | 38.68 | 0.225 |
+| ss_cold | 1.3 V | 87.41 | 0.74 | 0.212 | 0.74 | 62.57 | 0.229 |
+| ff_hot | 0.9 V | 46.33 | 3.83 | 0.204 | 3.83 | 34.44 | 0.217 |
+| ff_hot | 1.3 V | 81.57 | 6.22 | 0.206 | 6.22 | 58.29 | 0.216 |
+
+On the schematic at 57b3273, with XMSE1D:
+
+| corner | level | droop at on (mV) | rise at on (mV) | settle at on (us) | droop at off (mV) | rise at off (mV) | settle at off (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9 V | 49.00 | 0.52 | 0.205 | 0.65 | 34.94 | 0.220 |
+| tt | 1.3 V | 80.33 | 1.00 | 0.207 | 2.49 | 58.01 | 0.220 |
+| ss_cold | 0.9 V | 50.74 | 0.39 | 0.205 | 0.39 | 35.84 | 0.222 |
+| ss_cold | 1.3 V | 78.67 | 0.73 | 0.212 | 1.11 | 58.49 | 0.225 |
+| ff_hot | 0.9 V | 43.32 | 3.58 | 0.204 | 3.58 | 32.33 | 0.217 |
+| ff_hot | 1.3 V | 75.24 | 6.05 | 0.206 | 6.05 | 55.23 | 0.217 |
+
+Rows pa_on_droop_090, pa_on_droop_130 and pa_off_rise_130 are missed at every corner, and the other nine are met. The settling time is about the ramp itself, because VOUT stays more than 9 mV from its level for the whole 200 ns and is back within 4 to 29 ns of the ramp's end. The curves at the three corners are drawn by `make plots` from runs of the same copy at f1bd31d, whose deck is unchanged.
+
+![VOUT while the PA switches](plots/pa_switch.png)
+
+One run of the deck with every block extracted takes 19.1 s of CPU at tt, 16.1 s at ss_cold and 15.6 s at ff_hot (ngspice alone, rerun on each run folder's deck), for two operating points and two transients of 1.7 us.
+
+### Droop set by the gate drive
+
+At tt and 0.9 V, VOUT falls 53 mV within 21 ns of the start of the ramp, when the load has reached only a tenth of its conductance, and then runs 15 to 26 mV low for the rest of the ramp while GP falls from 1.296 to 1.014 V (a scratch deck of the same bench with GP, GN and I(VDDO) saved, 1 ns steps, extracted, in the same copy). The error is what the input stage needs to pull GP down at the rate that the ramp asks of MPO, so the droop is held by the same gate drive as the slew rows. At switch-off the rise grows through the whole ramp and peaks 0.6 ns after its end at every corner and level. At 1.3 V the load draws 6.5 mA instead of 4.5 mA, and both figures are 1.6 to 1.8 times those at 0.9 V. The front end whose current grows with the error (ZANDER architecture, Budgets, large-signal tracking) is the remedy for both, and the bench is to be rerun on it.
+
+### Time step
+
+With a maximum step of 10 ns the transient lost the first dip entirely (about 20 mV of droop at tt instead of 53 mV), because the truncation error control let the step grow across it. Steps of 0.5, 1, 2 and 3 ns gave droops within 0.24 mV of each other, and the bench keeps 2 ns, the same as the wake bench. The holds were cut from 1.5 to 0.8 us and the level's window from 0.2 to 0.1 us, which took `signoff sim` at tt from 65.5 to 47.7 s of user time (its own extraction check included) with the same figures to four digits.
