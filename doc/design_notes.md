@@ -541,7 +541,7 @@ The PA's own bias turns its load on and off at the start and end of a burst whil
 
 ### Figures
 
-The figures below come from `signoff sim signoff/zander.toml pa_switch --corner C` with every block extracted, at revision 57b3273 with one exception. That revision's input stage holds XMSE1D, a dummy gate on BL, which the drawn core does not hold yet, so every bench on the extracted blocks stops there with "build/merged/zander_core.spice is not an extraction of this cell" (15 nfet_01v8 in the layout, 16 in the schematic). The extracted runs were therefore made in a copy of the revision under build/ with `cells/zander_input.spice` as at 756684f, which the merged netlists match. The same revision as it stands was run on the schematic (`--schematic`).
+The figures below come from `signoff sim signoff/zander.toml pa_switch --corner C` (ss_cold and ff_hot with `--out` to folders of their own) with every block extracted, at revision 57b3273 with one exception. That revision's input stage holds XMSE1D, a dummy gate on BL, which the drawn core does not hold yet, so every bench on the extracted blocks stops there with "build/merged/zander_core.spice is not an extraction of this cell" (15 nfet_01v8 in the layout, 16 in the schematic). The extracted runs were therefore made in a copy of the revision under build/ with `cells/zander_input.spice` as at 756684f, which the merged netlists match. The same revision as it stands was run on the schematic (`--schematic`).
 
 | corner | level | droop at on (mV) | rise at on (mV) | settle at on (us) | droop at off (mV) | rise at off (mV) | settle at off (us) |
 |---|---|---|---|---|---|---|---|
