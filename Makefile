@@ -60,12 +60,14 @@ layout: python
 
 # each leaf's Magic extraction, from its own configuration (which simulates that netlist as it
 # is), with its equal parallel transistors merged: the netlists that signoff/zander.toml and
-# signoff/zander_crossed.toml simulate. A leaf that does not match its schematic stops here.
+# signoff/zander_crossed.toml simulate. A leaf that does not match its schematic stops here,
+# and so does a matched pair of the core's nets whose wiring differs by more than 5 %.
 merged: layout
 	@for cell in $(LEAVES); do \
 	  echo "signoff extract signoff/$$cell.toml"; signoff extract signoff/$$cell.toml || exit 1; \
 	  $(PYTHON) layout/merge_extracted.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	$(PYTHON) layout/net_capacitance.py build/extracted/zander_core.spice
 
 # pictures of the drawn layout for the README, with the Python that has KLayout's module
 layout-png: layout

@@ -206,7 +206,7 @@ class Array:
     """
 
     def __init__(self, name, channel, lvt, islands, rail, straps=None, strap_widths=None,
-                 strap_spaces=None, pins=None, lead=0.0, top_tap=False, tap_after=()):
+                 strap_spaces=None, pins=None, lead=0.0, top_tap=False, tap_after=(), centred=False):
         self.name, self.channel, self.lvt = name, channel, lvt
         self.islands, self.rail = islands, rail
         for island in islands:
@@ -233,6 +233,7 @@ class Array:
         assert len(self.gate_rows) <= len(PAD_ROW), name
         self.pin_order = pins or self.straps + [f"{g}/gate" for g in self.gate_rows]
         self.lead, self.top_tap, self.tap_after = lead, top_tap, set(tap_after)
+        self.centred = centred
         assert not self.tap_after or top_tap, name
         self.layout()
 
@@ -389,10 +390,13 @@ class Array:
             gx = [ox + xg + f.length / 2 for xg, f in self.gates if f.device]
             d.rect("npc", min(gx) - 0.35, PAD_ROW[len(rows) - 1] - 0.19, max(gx) + 0.35, PAD_ROW[0] + 0.19)
 
-        # pins, one slot each along the footprint
+        # pins, one slot each along the footprint, or about the diffusion's centre
         pins = []
+        first = left + 0.6
+        if self.centred:
+            first = snap(ox + (self.diff_width - SLOT * (len(self.pin_order) - 1)) / 2)
         for i, net in enumerate(self.pin_order):
-            x = left + 0.6 + i * SLOT
+            x = first + i * SLOT
             if not net.endswith("/gate"):
                 y0, y1 = self.strap_y[net]
                 pins.append((net, x, (y0 + y1) / 2, "m2"))
@@ -411,19 +415,29 @@ def pair_fingers(a, b, nf, pattern, length, width):
     pattern "source": a and b share the source net, so the columns run drain, source,
     drain ... with each drain between two fingers of one device.
     pattern "stack": a's drain is b's source, and the columns run a.s, mid, b.d, mid, a.s ...
-    pattern "apart": no shared net, so each device keeps to islands of its own (A BB AA B ...).
+    pattern "apart": no shared net, so each device keeps to islands of its own (A BB AA B ...),
+    which turn their sources towards each other and their drains to the array's ends.
+    pattern "outer": as "source", but the fingers go in pairs (AA BB BB AA ...), so that the
+    source takes both end columns and each device has as many drain columns as the other.
     """
-    order = ["AB"[(i + 1) // 2 % 2] for i in range(2 * nf)]
+    if pattern == "outer":
+        assert nf % 4 == 0, (a[0], b[0], nf)
+        order = ["AB"[(i + 2) // 4 % 2] for i in range(2 * nf)]
+    else:
+        order = ["AB"[(i + 1) // 2 % 2] for i in range(2 * nf)]
     fingers = []
     for i, which in enumerate(order):
         name, drain, gate, source = a if which == "A" else b
-        if pattern == "source":
+        if pattern == "outer":
+            left, right = (source, drain) if i % 2 == 0 else (drain, source)
+        elif pattern == "source":
             left, right = (drain, source) if i % 2 == 0 else (source, drain)
         elif pattern == "stack":
             first = i % 4 == (0 if which == "A" else 1)
             left, right = (source, drain) if first else (drain, source)
         else:
-            left, right = (source, drain) if i % 4 in (0, 1) else (drain, source)
+            first = i > 0 and order[i - 1] != which
+            left, right = (source, drain) if first else (drain, source)
         fingers.append(Finger(gate, left, right, name, length, width))
     return fingers
 
@@ -654,19 +668,53 @@ def draw_row(d, groups, base, x=0.0, stacked=()):
     return [(net, px, py + base, layer) for net, px, py, layer in pins], placed, spans
 
 
+def mirrored(order, pairs, shielded=False):
+    """order with the nets of every pair found in it moved into one block at the place of the
+    first of them, pair after pair. With shielded a shield (None) stands on both sides of every
+    net of the block, so that the two nets of a pair are mirror images about the shield between
+    them."""
+    present = [(a, b) for a, b in pairs if a in order and b in order]
+    if not present:
+        return order
+    members = [net for pair in present for net in pair]
+    at = min(order.index(net) for net in members)
+    rest = [net for net in order if net not in members]
+    before = sum(1 for net in order[:at] if net not in members)
+    block = [None] if shielded else []
+    for a, b in present:
+        block += [a, None, b, None] if shielded else [a, b]
+    return rest[:before] + block + rest[before:]
+
+
 class Tracks:
     """Metal4 tracks above each row, metal3 risers from the pins, and a metal3 spine a net at
     the left edge that joins a net's tracks in several rows. Ports other than those in edge
-    are labelled at the top of their spine; wide names the nets drawn wider than a track."""
+    are labelled at the top of their spine; wide names the nets drawn wider than a track.
 
-    def __init__(self, d, spines, ports=(), edge=(), wide=None):
+    The nets of pairs have their spines and their tracks in each row side by side in one
+    block, and both tracks of a pair span the same length. With shield, a track and a spine of
+    that net lie on both sides of every net of the block."""
+
+    def __init__(self, d, spines, ports=(), edge=(), wide=None, pairs=(), shield=None):
         self.d = d
         self.spines = spines
         self.ports, self.edge, self.wide = set(ports), set(edge), wide or {}
-        self.spine_x = {net: -3.0 - i * TRACK_PITCH for i, net in enumerate(spines or [])}
+        self.pairs, self.shield = list(pairs), shield
+        self.partner = {a: b for a, b in self.pairs}
+        self.partner.update({b: a for a, b in self.pairs})
+        order = mirrored(list(spines or []), self.pairs, shield is not None)
+        self.spine_x = {net: -3.0 - i * TRACK_PITCH for i, net in enumerate(order) if net}
+        self.shield_x = [-3.0 - i * TRACK_PITCH for i, net in enumerate(order) if net is None]
         self.spine_y = {}
         self.risers = []
         self.rows = []
+        self.tracks = []
+
+    def span(self, net, nets):
+        """Left and right ends of the net's track, over its pair when both are in the row."""
+        names = [net] + [other for other in [self.partner.get(net)] if other in nets]
+        low = min(self.spine_x[n] if n in self.spine_x else min(p[0] for p in nets[n]) for n in names)
+        return low - 0.2, max(p[0] for n in names for p in nets[n]) + 0.2
 
     def band(self, pins, y):
         d = self.d
@@ -674,7 +722,18 @@ class Tracks:
         for net, px, py, layer in pins:
             nets.setdefault(net, []).append((px, py, layer))
         self.rows.append(set(nets))
-        for net in sorted(nets, key=lambda n: min(p[0] for p in nets[n])):
+        order = sorted(nets, key=lambda n: min(p[0] for p in nets[n]))
+        block_end = max([self.span(net, nets)[1] for net in order if net in self.partner] or [0.0])
+        for net in mirrored(order, self.pairs, self.shield in self.spine_x):
+            if net is None:
+                ty = y + TRACK_WIDTH / 2
+                y += TRACK_PITCH
+                low = self.spine_x[self.shield] - 0.2
+                d.rect("m4", low, ty - TRACK_WIDTH / 2, block_end, ty + TRACK_WIDTH / 2)
+                d.via3(self.spine_x[self.shield], ty)
+                self.spine_y.setdefault(self.shield, []).append(ty)
+                self.tracks.append((self.shield, ty, low, block_end))
+                continue
             spined = net in self.spine_x
             if not spined and len(nets[net]) < 2:
                 if self.spines is None:
@@ -684,9 +743,9 @@ class Tracks:
             width = self.wide.get(net, TRACK_WIDTH)
             ty = y + width / 2
             y += width + TRACK_PITCH - TRACK_WIDTH
-            xs = [px for px, _, _ in nets[net]]
-            low = (self.spine_x[net] if spined else min(xs)) - 0.2
-            d.rect("m4", low, ty - width / 2, max(xs) + 0.2, ty + width / 2)
+            low, high = self.span(net, nets)
+            d.rect("m4", low, ty - width / 2, high, ty + width / 2)
+            self.tracks.append((net, ty, low, high))
             for px, py, layer in nets[net]:
                 if layer == "m2":
                     d.via2(px, py)
@@ -702,6 +761,7 @@ class Tracks:
         clashes = [(a, b) for i, a in enumerate(self.risers) for b in self.risers[i + 1:]
                    if a[0] != b[0] and abs(a[1] - b[1]) < 0.7 and min(a[3], b[3]) > max(a[2], b[2]) - 0.7]
         assert not clashes, clashes[:5]
+        ends = []
         for net, x in self.spine_x.items():
             ys = self.spine_y.get(net, [top - 2.0])
             labelled = net in self.ports and net not in self.edge
@@ -709,6 +769,15 @@ class Tracks:
             self.d.rect("m3", x - 0.2, min(ys) - 0.2, x + 0.2, high)
             if labelled:
                 self.d.label("m3", net, x, high - 0.3)
+            if net in self.partner:
+                ends += [min(ys) - 0.2, high]
+
+        # shields over the block's height, tied to every track of their net that they cross
+        for x in self.shield_x:
+            self.d.rect("m3", x - 0.2, min(ends), x + 0.2, max(ends))
+            for net, ty, low, high in self.tracks:
+                if net == self.shield and low <= x <= high and min(ends) <= ty <= max(ends):
+                    self.d.via3(x, ty)
 
 
 def upper_metal(d, span, y0, y1, layers):

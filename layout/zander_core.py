@@ -213,7 +213,13 @@ def metal_params(routes):
 
 def floorplan(cells):
     """Rows above the output stage, bottom up, each of groups (well, rail, devices) placed left
-    to right. A row may end short of the widest; its free end is room for devices to come."""
+    to right. A row may end short of the widest; its free end is room for devices to come.
+
+    The matched pairs list their pins as a mirror image about the array's centre, so that the
+    risers of the two sides see the same surroundings."""
+    def pair(first, second, pattern, pins, straps=None):
+        return cells.matched(first, second, pattern, pins=pins, straps=straps, centred=True)
+
     class_ab = [
         ("n", "VDD", [
             cells.single("XMXP"),
@@ -232,32 +238,39 @@ def floorplan(cells):
             cells.single("XMZN"),
         ]),
     ]
+    # The dummies' VDD strap lies between the gate rows and the drains of the pmos pair, and
+    # XMS1 and XMS2 stack their drains the other way up from XMC1 and XMC2, so that FL and FR
+    # each have the strap beside VDD once.
     input_pairs = [
         ("n", "VDD", [
             cells.single("XMTP"),
-            cells.matched("XMP1", "XMP2", "source"),
+            pair("XMP1", "XMP2", "source", ["INP/gate", "BR", "VDD", "TP", "VDD", "BL", "INN/gate"],
+                 straps=["VDD", "BR", "TP", "BL"]),
             cells.single("XMSW"),
             cells.single("XMCD"),
-            cells.matched("XMC1", "XMC2", "source"),
-            cells.matched("XMS1", "XMS2", "source"),
-            cells.single("XMSE2"),
-            cells.single("XMSE3"),
+            pair("XMC1", "XMC2", "outer", ["FL", "VDD", "CD/gate", "VDD", "FR"]),
+            pair("XMS1", "XMS2", "outer", ["FL", "VDD", "PB/gate", "VDD", "FR"], straps=["VDD", "FR", "FL"]),
         ]),
         ("p", "VSS", [
             cells.single("XMSD"),
             cells.single("XMTN"),
             cells.single("XMCN"),
-            cells.matched("XMN1", "XMN2", "source"),
-            cells.single("XMSE1"),
+            pair("XMN1", "XMN2", "source", ["INP/gate", "FR", "VSS", "TN", "VSS", "FL", "INN/gate"]),
         ]),
     ]
     summing = [
         ("n", "VDD", [
-            cells.matched("XMK1", "XMK2", "apart"),
+            pair("XMK1", "XMK2", "apart", ["VDD", "LT", "FL", "PC/gate", "FR", "GP", "VDD"],
+                 straps=["LT", "FL", "FR", "GP", "VDD"]),
+            cells.single("XMSE2"),
+            cells.single("XMSE3"),
         ]),
         ("p", "VSS", [
-            cells.matched("XMB1", "XMB2", "source"),
-            cells.matched("XMD1", "XMD2", "apart"),
+            cells.single("XMSE1", pins=["SX", "VSS", "BR/gate"]),
+            cells.single("XMSE1D", pins=["BL/gate", "VSS"]),
+            pair("XMB1", "XMB2", "outer", ["VSS", "BL", "LB/gate", "BR", "VSS"]),
+            pair("XMD1", "XMD2", "apart", ["VSS", "LB", "BL", "NC/gate", "BR", "GN", "VSS"],
+                 straps=["LB", "BL", "BR", "GN", "VSS"]),
             cells.single("XMRD"),
             cells.single("XMRE"),
         ]),
@@ -289,6 +302,8 @@ PORTS = ["VDD", "VDDO", "VSS", "EN", "PRE", "INP", "INN", "NB", "PB", "NC", "PC"
          "IABP", "IABN", "CAL", "IREP"]
 # labelled on metal5 at the lower and right edges
 EDGE_PORTS = {"VDDO", "VOUT", "VSS"}
+# matched nets routed as mirror images between VSS shields
+PAIRS = [("BR", "BL"), ("FR", "FL"), ("INP", "INN")]
 
 
 def build(cells, rows_of=None):
@@ -296,7 +311,7 @@ def build(cells, rows_of=None):
     pins are only collected."""
     spines = None if rows_of is None else spines_for(rows_of, PORTS, EDGE_PORTS)
     d = Drawing()
-    tracks = Tracks(d, spines, PORTS, EDGE_PORTS, WIDE)
+    tracks = Tracks(d, spines, PORTS, EDGE_PORTS, WIDE, PAIRS, "VSS")
 
     stage, sink, order, groups = output_row(cells)
     pins, placed, spans = draw_row(d, groups, 0.0, stacked=("VDDO",))
