@@ -4,8 +4,9 @@ Design review
 The plan of ZANDER was reviewed before design work by readers who had only the specification and
 the plan (R1 to R8). A second reading of the plan added S1 and S2, and a review of the first
 transistor-level cut, shown by simulation, added R9 to R16, and a review of the drawn core, the
-model and the trim logic added R17 to R22. Each finding below names its failing case, its
-severity, the fix as built, and the test or run that covers it.
+model and the trim logic added R17 to R22, and a review of the slew boost, the idle compensation
+and the compact core added R23 to R25. Each finding below names its failing case, its severity,
+the fix as built, and the test or run that covers it.
 
 Figures are from the sign-off runs named in the README (``signoff run`` of each configuration),
 where zander_core is the extracted layout (capacitance only, with the drawn VDDO, VOUT and VSS metal in
@@ -217,8 +218,8 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - Odd-finger pairs placed ABBAAB, MPR's centroid 1.3 um from MPO's, and MNO 240 um from MPO
        with about 13 Ohm of unextracted metal in its VOUT and VSS routes.
      - minor
-     - The core is five rows, 172.6 x 166.6 um. XMC and XMS have four fingers each, placed
-       ABBAABBA, MPR's centroid lies on MPO's, and MNO sits beside MPO. The script prints every
+     - The core is five rows, 178.2 x 174.4 um. XMC and XMS have four fingers each, placed
+       AABBBBAA, MPR's centroid lies on MPO's, and MNO sits beside MPO. The script prints every
        route of the load current (VDDO 0.071, VOUT 0.181 and MNO's VSS return 0.105 Ohm), and
        the fixture keeps each in series.
      - LVS and core_bw in the drawn core's configuration; every row on the extracted core
@@ -228,3 +229,13 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - minor
      - The timing script prints each count at both corners, and the flow's figure adds them.
      - row flow_violations
+   * - R25
+     - On the extracted core BR carried 104.1 fF of wiring against BL's 84.7 fF, INP coupled
+       13.08 fF to BR against 6.36 fF from INN to BL, and FR and FL carried 84.1 and 80.1 fF.
+     - minor
+     - The matched nets run side by side between VSS shields, the pairs' pins and finger orders
+       are mirrored, and the dummy XMSE1D loads BL beside XMSE1 on BR. BL and BR carry 96.7 and
+       95.3 fF, FL and FR 92.5 and 93.3 fF and INP and INN 76.5 and 77.9 fF, and INP couples
+       7.60 fF to BR against 7.39 fF from INN to BL (design notes, "Matched nets of the core").
+     - ``layout/net_capacitance.py`` in ``make merged``, which stops on a pair more than 5 %
+       apart; offset with mismatch and the THD rows on the extracted core

@@ -4,7 +4,7 @@ ZANDER is a SKY130 hard macro that supplies the 2.4 GHz WLAN power amplifier of 
 
 The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO (1560/1 um) and MNO (216/0.5 um). A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. The Miller capacitor on GP goes straight to VOUT, and the one on GN through a nulling resistor, which holds the loop's margin with the PA idle. A slew boost pulls GP up while the input is well below VFB, so the falling output is not held to the summing stage's current, and it carries tens of nA at rest. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN. The DAC's reference adds a current that falls with temperature to the beta multiplier's, which rises, so that a code found at 27 C holds Iq over temperature. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
 
-Every block is drawn by a short gdstk script on one shared module of drawing functions, and `layout/zander.py` places the four drawn blocks and wires them into the macro, 417.7 x 381.7 um, with a LEF abstract written by Magic. Each block and the assembled macro pass DRC in KLayout and Magic and LVS in netgen, and are extracted with their capacitance. Every row of `signoff/zander.toml` runs with the core, the bias, the DAC and the comparator extracted (Magic's netlists with their equal parallel transistors merged into one instance each, `layout/merge_extracted.py`) and the macro's top-level wiring as its schematic, with the drawn VDD, VDDO, VOUT and VSS metal of the supply and load currents in series, and row macro_function runs on the whole extracted macro.
+Every block is drawn by a short gdstk script on one shared module of drawing functions, and `layout/zander.py` places the four drawn blocks and wires them into the macro, 423.3 x 381.7 um, with a LEF abstract written by Magic. Each block and the assembled macro pass DRC in KLayout and Magic and LVS in netgen, and are extracted with their capacitance. Every row of `signoff/zander.toml` runs with the core, the bias, the DAC and the comparator extracted (Magic's netlists with their equal parallel transistors merged into one instance each, `layout/merge_extracted.py`) and the macro's top-level wiring as its schematic, with the drawn VDD, VDDO, VOUT and VSS metal of the supply and load currents in series, and row macro_function runs on the whole extracted macro.
 
 A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve, the input stage's large-signal transfer and the output's sustained slew rates in bands of VOUT from simulations of the extracted blocks at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The model bench also runs a fixed 8 us segment of that envelope on the transistors and scores both with the same error. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
 
@@ -51,12 +51,12 @@ A behavioural model of the follower (`model/zander_model.py`) takes its loop gai
 
 `make layout` runs the script of each block (`layout/zander_core.py`, `zander_bias.py`, `zander_idac.py`, `zander_comp.py`), then `layout/zander.py`, which assembles the macro into `build/layout/zander.gds`, and Magic, which writes its LEF abstract `build/layout/zander.lef` (none of them is committed). The scripts share `layout/draw.py`, which holds the drawing of finger arrays with their taps, contacts and vias, the common-centroid orders, res_high_po segments, MIM capacitors, rows of device groups and the metal4 tracks over each row. Every block brings each port up on a metal3 spine to its upper edge and labels it there. VSS is the only net that taps the substrate. The pictures are made by `make layout-png` (`layout/render.py`, with the Python that has KLayout's module).
 
-The macro is 417.7 x 381.7 um (1.09 to 1). The DAC and the core form the lower row, the core at the right, so that VDDO enters at the lower edge and VOUT and VSS leave at the right edge. The comparator and the bias are turned over above a channel that holds one metal4 track for each net between blocks or to a pin, into which every block's ports drop on metal3 stubs. VDD and VSS run at the channel's edges, 2 um of metal4 under 6 um of metal5. A metal3 strap at the right edge takes VSS down from the channel to the core's VSS exit, and the signal pins and VDD leave the channel at the left edge.
+The macro is 423.3 x 381.7 um (1.11 to 1). The DAC and the core form the lower row, the core at the right, so that VDDO enters at the lower edge and VOUT and VSS leave at the right edge. The comparator and the bias are turned over above a channel that holds one metal4 track for each net between blocks or to a pin, into which every block's ports drop on metal3 stubs. VDD and VSS run at the channel's edges, 2 um of metal4 under 6 um of metal5. A metal3 strap at the right edge takes VSS down from the channel to the core's VSS exit, and the signal pins and VDD leave the channel at the left edge.
 
 | block | lower left corner (um) | size (um) | placement |
 |---|---|---|---|
 | zander_idac | 1.0, 0.0 | 234.1 x 257.8 | lower row |
-| zander_core | 241.1, 0.0 | 172.6 x 166.6 | lower row |
+| zander_core | 241.1, 0.0 | 178.2 x 174.4 | lower row |
 | zander_comp | 37.8, 281.2 | 58.3 x 53.5 | upper row, turned over |
 | zander_bias | 102.1, 281.2 | 135.5 x 100.5 | upper row, turned over |
 
@@ -70,7 +70,7 @@ The macro is 417.7 x 381.7 um (1.09 to 1). The DAC and the core form the lower r
 | CMP | left | metal4 | y 268.30 |
 | VIN | left | metal4 | y 269.10 |
 | VFB | left | metal4 | y 269.90 |
-| VDDO | lower | metal5 | x 325.63 (the core's plate, 115.9 um wide) |
+| VDDO | lower | metal5 | x 331.24 (the core's plate, 115.9 um wide) |
 | VOUT | right | metal5 | y 12.54 |
 | VSS | right | metal3 | y 5.13 |
 
@@ -89,7 +89,7 @@ The other routes of the channel carry tens of uA at most. `layout/zander.py` pri
 
 ### Blocks
 
-The core is 172.6 x 166.6 um (1.04 to 1) in five rows stacked over one another. The output row is at the bottom: MPO with MPR's finger pairs among its own in a VDDO well, MNO beside it on its own VSS taps, and the Miller and reference capacitors on MIM over MPO. The class-AB pair with the stacks and the precharge switches, the input pairs, the summing-stage cascodes, mirrors and resistors, and the replica switches follow upwards. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends (XMC and XMS have four fingers each, placed ABBAABBA), and MPR's centroid lies on MPO's.
+The core is 178.2 x 174.4 um (1.02 to 1) in five rows stacked over one another. The output row is at the bottom: MPO with MPR's finger pairs among its own in a VDDO well, MNO beside it on its own VSS taps, and the Miller and reference capacitors on MIM over MPO. The class-AB pair with the stacks and the precharge switches, the input pairs, the summing-stage cascodes, mirrors and resistors, and the replica switches follow upwards. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends (XMC, XMS and XMB are placed in finger pairs, AABBBBAA), and MPR's centroid lies on MPO's. The matched nets BR and BL, FR and FL, and INP and INN run side by side between VSS shields, so that the two nets of each pair carry the same wiring capacitance within 2 % (design notes, section "Matched nets of the core").
 
 The DAC's 138 PMOS unit sources of every group, reference and outputs alike, form one 5 x 29 lattice with dummies, and its NMOS units one 3 x 21 lattice, with every group's centroid on the lattice's centre. The bias draws XMwide's 16 units with XMnref and XMsense as one NMOS array (d WWWW SS WWWW SS N SS WWWW SS WWWW d), the PB mirror's 6/1 units (XMpref, XMpmirror, XMct_feed) and their cascodes as matched PMOS arrays, and the loop resistors in one row with a dummy at each end. The comparator's pair and mirror are ABBA with dummies, its bias copies TD 77 DT, and its resistor string equal segments with end dummies.
 

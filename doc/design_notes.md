@@ -250,14 +250,15 @@ With the product sequence in `make`, the SAR found code 17 at tt, with 305.1 uA 
 
 ## Compact core layout
 
-The core is drawn as five rows stacked over one another, 159.1 x 164.2 um (26,135 um2, 1.03 to 1). The output stage is the lowest row: XMDP and MPO with MPR in the VDDO well, and MNO 4 um to the right of MPO's footprint on its own VSS taps. VDDO enters on a metal5 plate at the lower edge, and VOUT and VSS leave at the right edge on metal4 and metal5 (VOUT) and metal3 and metal4 (VSS). The Miller capacitors CCP and CCN and the reference capacitor CR sit on MIM over MPO's upper fingers, with CCP and CCN on the drain strap's metal3. The rows above hold, from the bottom, the class-AB pair with the translinear stacks and the precharge switches, the input pairs with their tails and the tail compensation, the summing-stage cascodes and mirrors with the reference string and the level-shift resistor, and the replica's switches. Every row has its own tap rails and a band of metal4 tracks over its fingers, reached by metal3 risers from the pins. A net that appears in more than one row, and every port, has a metal3 spine at the left edge that joins its tracks. The other ports are labelled on their spines at the upper edge, and NB, which no device of the core uses, gets a stub there.
+The core is drawn as five rows stacked over one another, 178.2 x 174.4 um (31,065 um2, 1.02 to 1). The output stage is the lowest row: XMDP and MPO with MPR in the VDDO well, and MNO 4 um to the right of MPO's footprint on its own VSS taps. VDDO enters on a metal5 plate at the lower edge, and VOUT and VSS leave at the right edge on metal4 and metal5 (VOUT) and metal3 and metal4 (VSS). The Miller capacitors CCP and CCN and the reference capacitor CR sit on MIM over MPO's upper fingers, with CCP and CCN on the drain strap's metal3. The rows above hold, from the bottom, the class-AB pair with the translinear stacks and the precharge switches, the input pairs with their tails and the tail compensation, the summing-stage cascodes and mirrors with the falling slew boost, the reference string and the level-shift resistor, and the replica's switches. Every row has its own tap rails and a band of metal4 tracks over its fingers, reached by metal3 risers from the pins. A net that appears in more than one row, and every port, has a metal3 spine at the left edge that joins its tracks. The other ports are labelled on their spines at the upper edge, and NB, which no device of the core uses, gets a stub there.
 
-A device is added by one line in `floorplan()` of `layout/zander_core.py`, and its tracks and spines follow from its nets. The rows end short of the widest: the class-AB row has 48.9 um free at its right end, just above the capacitors, for the nulling resistors and the slew boost, and the other rows have 18.1, 27.8 and 53.4 um. MPO's columns have 37 um free to the right of CR for further MIM.
+A device is added by one line in `floorplan()` of `layout/zander_core.py`, and its tracks and spines follow from its nets. The rows end short of the widest: the class-AB row has 57.5 um free at its right end, the input row 30.7 um, the summing row 33.5 um and the replica row 66.0 um (the output row sets the width). MPO's columns have 37 um free to the right of CR for further MIM.
 
 | matched devices | placement | centroid offset (um) |
 |---|---|---|
-| XMC1, XMC2 (now 4 fingers each) | d ABBAABBA d | 0.000 |
-| XMS1, XMS2 (now 4 fingers each) | d ABBAABBA d | 0.000 |
+| XMC1, XMC2 (now 4 fingers each) | d AABBBBAA d | 0.000 |
+| XMS1, XMS2 (now 4 fingers each) | d AABBBBAA d | 0.000 |
+| XMB1, XMB2 | d AABBBBAAAABBBBAA d | 0.000 |
 | MPR among MPO, 5 segments | OOOROO, OOROOOO, ROO r OOR, OOOOROO, OOROOO | 0.000 |
 | XMP1, XMP2 (15 fingers each) | d ABBA ... AB d | 0.043 |
 
@@ -524,3 +525,43 @@ A clean-clone run at 9cd3abf, with all of the above but source stepping, took 25
 
 With the bias, the DAC and the comparator extracted as well as the core, the lowest VOUT after EN with the PA idle is -19.1 mV at ff_cold and -16.6 mV at sf_cold, against -3.0 and -13.0 mV with those three as schematics, and wake at the crossings is 0.77, 0.83 and 0.94 us against 0.64, 0.70 and 0.83 us (ff_cold, sf_cold and ff_hot_rc_high). Row enable_dip (at least -20 mV) is met with 0.9 mV to spare at ff_cold. At ff_cold the lowest point comes 37 ns after EN against 27 ns, PRE lasts 0.68 us against 0.55 us, and GN ends PRE 77 mV above its settled level against 10 mV below it; at sf_cold GP is at 1.61 V and GN at 6 mV when PRE ends (R14 in the pending list). Which of the three extracted blocks deepens the dip has not been traced yet.
 - Merged netlists. Magic writes every finger and unit as its own transistor, 1067 in the four leaves, of which 119 have all four terminals on one net. `layout/merge_extracted.py` writes each leaf's extraction with every group of equal parallel transistors (same model, W, L, gate, body, and the same two diffusion nets with the same areas and perimeters) as one instance of m = N and mult = N, and leaves out the transistors that conduct nothing: 246 instances. mult is what the kit's models divide the threshold mismatch by (as 1/sqrt(W L mult)), so that one instance has the spread of N independent units; over 40 seeds at 0.8 V on the gate, a 2/1 nfet alone gave 11.74 uA with a standard deviation of 0.324 uA, and one instance of m = 4 and mult = 4 gave 11.72 uA a unit with 0.164 uA, half of it, as four independent units would. By source stepping, the operating point at tt took 1.5 s with the merged leaves against 5.9 s with Magic's (same Iq to 0.3 nA). With tolerances tightened to reltol 1e-6 the core's bandwidth is 32.1685 MHz on Magic's netlist and 32.1713 MHz on the merged one; at the default tolerances the same two gave 32.317 and 32.167 MHz, and the figure moves as much when only the order of the elements changes, because the operating point is found only within reltol (1e-3), so about 0.5 % on a bandwidth is the solver's and not the netlist's. An average of the junction areas over a group was tried first and dropped for the exact match, so that every junction keeps the geometry that Magic gave it. `make merged` runs `signoff extract` on each leaf's own configuration, which keeps simulating Magic's netlist as it is, and merges the result into `build/merged/`; `signoff/zander.toml` and `signoff/zander_crossed.toml` simulate those files (`extracted`), and the sign-off's pex check compares them with Magic's capacitance. The crossings now run with every block extracted, as `signoff/zander.toml` does.
+
+## Matched nets of the core
+
+Each matched pair of the core's nets (BR and BL, FR and FL, INP and INN) is drawn so that its two nets see the same wiring. The spines of a pair stand side by side at the left edge, and in every row that holds both nets their metal4 tracks lie side by side and span the same length, from the outer of the two spines to the farther of the two nets' last pins. A VSS shield runs on both sides of every such track (metal4) and spine (metal3), tied to every VSS track that it crosses, so the two nets of a pair are mirror images about the shield between them. The pairs are listed in `PAIRS` of `layout/zander_core.py`, and the `Tracks` of `layout/draw.py` draw the shields for every net listed there. No other block passes pairs, and the bias, DAC and comparator GDS were compared shape by shape before and after the change to `layout/draw.py` and are unchanged.
+
+Inside the arrays the pins of each matched pair are listed as a mirror image and placed about the centre of the diffusion, so that the risers of the two sides cross the same columns. The finger orders give both devices the same columns:
+
+- XMC, XMS and XMB are placed in finger pairs, AABBBBAA (XMB twice over), with the shared source at both ends, so that each drain has as many columns as the other, each between two fingers. ABBAABBA gave both end columns to FL (and to BL in XMB).
+- XMK and XMD keep A BB AA B, but each island turns its source towards the other device's islands, so that FL faces FR across every gap of XMK and BL faces BR in XMD, while LT and LB take the ends.
+- XMN keeps ABBA, because two fingers a device are too few for AABBBBAA, and FR keeps its two end columns next to the VSS dummies.
+- XMP stacks the dummies' VDD strap under BR, TP and BL, so that neither drain lies next to the gate rows. XMS stacks VDD, FR and FL, the other way up from XMC's VDD, FL and FR, so that FL and FR each lie beside VDD once.
+
+XMSE1, with its gate on BR, and the dummy XMSE1D on BL stand side by side at the start of the summing row's nmos group, with XMSE2 and XMSE3 beside XMK1 and XMK2 above them. BR and BL then reach no farther than XMD1 and XMD2, where BR used to run to XMSE1 at the far end of the input row.
+
+The wiring capacitance below is the sum of every capacitor on the net in Magic's C-only extraction, read by `python3 layout/net_capacitance.py build/extracted/zander_core.spice` after `signoff extract signoff/zander_core.toml`. Before is revision 756684f, the layout that the review read, whose schematic has no XMSE1D. After is revision 81a62a4 (`make merged`, which runs the reader and stops on a pair more than 5 % apart). The coupling row is printed and not judged.
+
+| nets | before (fF) | difference | after (fF) | difference |
+|---|---|---|---|---|
+| FL, FR | 80.15, 84.09 | 4.9 % | 92.54, 93.27 | 0.8 % |
+| BL, BR | 84.66, 104.06 | 22.9 % | 96.68, 95.26 | 1.5 % |
+| INP, INN | 68.22, 74.05 | 8.5 % | 76.49, 77.93 | 1.9 % |
+| INP to BR, INN to BL | 13.08, 6.36 | 105.7 % | 7.60, 7.39 | 2.8 % |
+
+The coupling within each pair fell, FR to FL from 17.16 to 14.16 fF, BR to BL from 11.33 to 5.90 fF and INP to INN from 27.51 to 6.23 fF, and most of each net's wiring now goes to the shields, which adds 9 to 12 fF to FR, FL and BL. What is left over comes from parts that are not mirrored: the second gate row of each input pair, where INN lies nearer the tap rail (6.43 fF to VDD against INP's 3.78 fF), XMN's end columns on FR, GN beside BR against LB beside BL in XMD, and SX beside XMSE1's gate.
+
+`signoff run signoff/zander_core.toml` at revision 81a62a4 ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, the planted layout fault caught by LVS, and core_bw on the extracted core 31.79, 25.47 and 37.67 MHz at tt, ss_cold and ff_hot. `signoff sim signoff/zander_core.toml ac` at 756684f gave 32.16, 25.79 and 38.10 MHz. `signoff run signoff/zander_macro.toml` after `make layout merged` at 81a62a4 ends SIGNOFF PASS with macro_function at -47.47, -46.49 and -45.95 dBc, the macro now 423.3 x 381.7 um. The shields widen the core by seven spines (5.6 um) and raise it by 7.7 um, to 178.2 x 174.4 um.
+
+The input row has 30.7 um free at its right end and the summing row 33.5 um, for the front end's new devices. A device on a matched net should come with its mirror partner, as a matched array through `pair()` in `floorplan()` or as two singles side by side like XMSE1 and XMSE1D. A lone device still leaves both tracks of the pair equal in length, because each spans its partner's pins, but its gate and riser load only its own net. A new pair of nets that must match is added to `PAIRS`. When the rows are full the core grows to the right, and the macro's assembly follows the core's size.
+
+### Dummy straps left floating
+
+With their pins listed by hand, XMP and XMN lost the pins of their dummies' rails, so those straps floated. LVS still matched, since each dummy had all its terminals on that one floating net, but the extraction held two unnamed nets coupled to BR, BL and INP. The pin lists now hold the rail.
+
+### FL and FR apart after the first reorder
+
+AABBBBAA on XMC and XMS alone moved FL and FR from 2.7 % to 7.6 % apart, FR the larger. The end columns that ABBAABBA had given FL no longer offset the two end columns of FR in XMN, and XMK's islands put FR's columns at their edges, facing LT, with 8.3 fF more coupling to LT and GP than FL had. Turning the islands of XMK and XMD source to source brought the pair to 0.2 %.
+
+### Pairs side by side without a shield between them
+
+With a shield only between pairs, the two tracks of a pair coupled 30.2 fF (FR to FL) and 18.2 fF (BR to BL), which a differential signal sees twice. With the pairs nested instead (BR, FR, INP, INN, FL, BL), INP coupled 15.8 fF onto FR and INN onto FL. A shield on both sides of every net gives the figures above.
