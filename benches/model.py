@@ -21,18 +21,21 @@ import sweeps  # noqa: E402
 import zander_model  # noqa: E402
 
 DECK = ROOT / "benches" / "model_blocks.sp"
-RAMP = (0.2e-6, 2.2e-6)
-FALL = (2.4e-6, 2.8e-6)
-RISE = (2.8e-6, 3.2e-6)
 CURVE_STEP_V = 0.01
 BAND_LOW_V = 0.35
 BAND_HIGH_V = 1.30
 BANDS = 10
-SMALL_PULSE_V = 0.01
-LARGE_PULSES_V = [0.03, 0.06, 0.1, 0.3]
-PULSE_S = 15e-9
-PULSE_SETTLE_S = 5e-9
-RECOVERY_S = 60e-9
+# bands of VOUT that overlap this span count as the pairs' handover
+HANDOVER_V = (0.8, 1.0)
+RAMP_RATES_V_US = [3, 6, 9]
+RAMP_LOW_V = 0.15
+RAMP_HIGH_V = 1.35
+RAMP_HOLD_S = 0.12e-6
+RAMP_SETTLE_S = 30e-9
+KEPT_UP = 0.1
+FRONT_LEVELS_V = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
+FRONT_HALF_WIDTH_V = 0.05
+ERROR_GRID_V = [round(0.005 * step, 4) for step in range(-100, 101)]
 OFDM_LENGTH_S = 8e-6
 OFDM_LEAD_S = 2e-6
 
@@ -162,112 +165,165 @@ def sustained_rate(rates):
     return float(rates.min())
 
 
-def plateau_rate(times, vout, start, stop):
-    """Rate in V/us of a straight-line fit to VOUT over a window."""
-    grid = np.linspace(start, stop, 41)
-    if times[0] > start or times[-1] < stop:
-        raise BenchError("a pulse window lies outside the record")
-    return float(np.polyfit(grid, np.interp(grid, times, vout), 1)[0]) / 1e6
+def least_rate_across(centres, rates, span=HANDOVER_V, width=(BAND_HIGH_V - BAND_LOW_V) / BANDS):
+    """The least rate of the bands of the given width that overlap a span of VOUT."""
+    centres = np.asarray(centres, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if len(centres) != len(rates) or not np.all(np.isfinite(rates)):
+        raise BenchError("band centres and rates do not pair up")
+    overlapping = (centres + width / 2 > span[0]) & (centres - width / 2 < span[1])
+    if not overlapping.any():
+        raise BenchError(f"no band overlaps {span[0]:.3g} to {span[1]:.3g} V")
+    return float(rates[overlapping].min())
 
 
-def pulse_schedule(small=SMALL_PULSE_V, large=LARGE_PULSES_V):
-    """Open-loop pulses of the front end's input error, for VOUT rising first.
+def source_schedule(rates=RAMP_RATES_V_US, low=RAMP_LOW_V, high=RAMP_HIGH_V, hold=RAMP_HOLD_S):
+    """VIN of the transient as PWL points, with the windows that the bench reads.
 
-    The loop is held open from the operating point through the small pair, then closed again for
-    a recovery before each large pulse, so that every pulse starts from VOUT at its level. Returns
-    the injected voltage and the hold switch's control as PWL points, each pulse's window and
-    error, and the stop time.
+    A slow ramp over 0.30 to 1.35 V gives the output stage's static transfer, steps from 1.40 to
+    0.25 V and back give the band rates, and then VIN ramps from high to low and back at each
+    rate in turn, each ramp followed by a hold.
     """
-    injected, hold, windows = [(0.0, 0.0), (10e-9, 0.0)], [(0.0, 0.0)], []
-    time = 10e-9
-
-    def pulse(time, error):
-        if time > injected[-1][0]:
-            injected.append((time, 0.0))
-        injected.extend([(time + 1e-9, -error), (time + 1e-9 + PULSE_S, -error), (time + 2e-9 + PULSE_S, 0.0)])
-        windows.append((time + 1e-9 + PULSE_SETTLE_S, time + PULSE_S, error))
-        return time + 2e-9 + PULSE_S
-
-    time = pulse(time, small)
-    time = pulse(time, -small)
-    for amplitude in large:
-        for error in [amplitude, -amplitude]:
-            hold.extend([(time, 0.0), (time + 0.5e-9, 1.0), (time + RECOVERY_S, 1.0),
-                         (time + RECOVERY_S + 0.5e-9, 0.0)])
-            time = pulse(time + RECOVERY_S + 1e-9, error)
-    return {"injected": injected, "hold": hold, "windows": windows, "stop": time + 5e-9}
+    points = [(0.0, 0.30), (0.2e-6, 0.30), (2.2e-6, 1.35), (2.25e-6, 1.40), (2.4e-6, 1.40),
+              (2.401e-6, 0.25), (2.8e-6, 0.25), (2.801e-6, 1.40), (3.2e-6, 1.40), (3.25e-6, high)]
+    time = 3.2e-6 + hold
+    points.append((time, high))
+    ramps = []
+    for rate in rates:
+        for start_v, stop_v in [(high, low), (low, high)]:
+            stop = time + abs(stop_v - start_v) / (rate * 1e6)
+            ramps.append((math.copysign(rate, stop_v - start_v), time, stop))
+            time = stop + hold
+            points.extend([(stop, stop_v), (time, stop_v)])
+    return {"points": points, "slow": (0.2e-6, 2.2e-6), "fall": (2.4e-6, 2.8e-6),
+            "rise": (2.8e-6, 3.2e-6), "ramps": ramps, "stop": time}
 
 
-def write_pulses(folder, schedule=None):
-    """The injection source and hold switch of the open-loop pulses, scaled by probe and order."""
-    schedule = schedule or pulse_schedule()
-
-    def pwl(points, scale):
-        return " ".join(f"{time:.4e} {{{scale}*({value:.4g})}}" for time, value in points)
-
-    text = "\n".join([
-        f"VZ VFB VBRK DC 0 AC 1 PWL({pwl(schedule['injected'], 'probe*order')})",
-        f"VHOLD HOLD 0 PWL({pwl(schedule['hold'], 'probe')})",
-        f".csparam t_front={schedule['stop']:.4e}", ""])
-    (folder / "model_pulses.inc").write_text(text)
+def write_source(folder, schedule=None):
+    """VIN for the transient, which holds the level vin for the loop-gain analyses."""
+    schedule = schedule or source_schedule()
+    pwl = " ".join(f"{time:.6e} {value:.4f}" for time, value in schedule["points"])
+    text = f"VIN VINS 0 DC {{vin}} PWL({pwl})\n.csparam t_source={schedule['stop']:.6e}\n"
+    (folder / "model_source.inc").write_text(text)
 
 
-def front_end_transfer(times, vout, schedule=None):
-    """The front end's large-signal transfer, in volts of effective error against the error.
+def ramp_points(times, pin, vout, ramps, levels=FRONT_LEVELS_V, half_width=FRONT_HALF_WIDTH_V,
+                settle=RAMP_SETTLE_S):
+    """Error at the pin and rate of VOUT as VOUT crosses a band about each level on each ramp.
 
-    With the loop open VOUT moves at a rate proportional to the front end's output current, so the
-    rate on each pulse over the slope of rate against a small error is that current over gm1. It
-    saturates at Itail/gm1. The order of the pulses is read from the first small one.
+    The rate is the band's width over the time VOUT takes to cross it, and the error is its mean
+    over that time. A crossing counts only if it begins after the ramp has run for the settling
+    time and ends before the ramp does. Returns the triples (error in V, rate of VOUT and rate of
+    the ramp, both in V/s) of each level.
     """
-    schedule = schedule or pulse_schedule()
-    rates = [plateau_rate(times, vout, start, stop) for start, stop, _ in schedule["windows"]]
-    errors = [error for _, _, error in schedule["windows"]]
-    order = 1 if rates[0] > 0 else -1
-    errors = [order * error for error in errors]
-    if any(rate * error <= 0 for rate, error in zip(rates, errors)):
-        raise BenchError("the open-loop pulses did not move VOUT with their errors")
-    gain = (rates[0] - rates[1]) / (errors[0] - errors[1])
-    pairs = sorted(zip(errors + [0.0], rates + [0.0]))
-    return {"error_v": [error for error, _ in pairs], "effective_v": [rate / gain for _, rate in pairs],
-            "gbw_hz": gain * 1e6 / (2 * np.pi)}
+    found = {level: [] for level in levels}
+    for rate, start, stop in ramps:
+        if times[0] > start + settle or times[-1] < stop:
+            raise BenchError("a ramp lies outside the record")
+        falling = rate < 0
+        window = (times >= start + settle) & (times <= stop)
+        ramp_times, ramp_vout, ramp_error = times[window], vout[window], (pin - vout)[window]
+        for level in levels:
+            enter, leave = (level + half_width, level - half_width) if falling else \
+                (level - half_width, level + half_width)
+            started = ramp_vout[0] <= enter if falling else ramp_vout[0] >= enter
+            if started or not (ramp_vout <= leave if falling else ramp_vout >= leave).any():
+                continue
+            entered = first_crossing(ramp_times, ramp_vout, enter, falling)
+            left = first_crossing(ramp_times, ramp_vout, leave, falling)
+            grid = np.linspace(entered, left, 101)
+            error = float(np.mean(np.interp(grid, ramp_times, ramp_error)))
+            found[level].append((error, (leave - enter) / (left - entered), rate * 1e6))
+    return found
+
+
+def transfer_points(found, rise_limit, fall_limit, tolerance=KEPT_UP):
+    """Error against rate of VOUT at one level, through zero and out to the sustained rates.
+
+    A crossing counts where its ramp is slower than the sustained rate and VOUT kept up with it
+    within the tolerance, which leaves out the bursts and stalls of a boost. Beyond the largest
+    error that counts, the transfer goes on along its last slope until it reaches the sustained
+    rate, and holds there. Rates in V/s, the limits in V/s as positive numbers.
+    """
+    if any(error * ramp <= 0 or rate * ramp <= 0 for error, rate, ramp in found):
+        raise BenchError("a ramp moved VOUT against its error")
+    points = [(0.0, 0.0)]
+    for sign, limit, name in [(1, rise_limit, "rising"), (-1, fall_limit, "falling")]:
+        kept = sorted([(error, rate) for error, rate, ramp in found
+                       if ramp * sign > 0 and abs(ramp) < limit
+                       and abs(rate - ramp) <= tolerance * abs(ramp)], key=lambda pair: abs(pair[0]))
+        if not kept:
+            raise BenchError(f"no {name} ramp slower than {limit / 1e6:.3g} V/us kept up")
+        last_error, last_rate = kept[-1]
+        before_error, before_rate = kept[-2] if len(kept) > 1 else (0.0, 0.0)
+        slope = (last_rate - before_rate) / (last_error - before_error)
+        if slope <= 0:
+            slope = last_rate / last_error
+        if limit > abs(last_rate):
+            kept.append((last_error + (sign * limit - last_rate) / slope, sign * limit))
+        points.extend(kept)
+    return sorted(points)
+
+
+def front_end_from_ramps(found, loop, stage, slew, grid=ERROR_GRID_V):
+    """The front end's transfer at each level, sampled at the errors of the grid.
+
+    Each rate of VOUT becomes the effective error that holds the model's own VOUT at that rate,
+    so that on a steady ramp the model needs the transistors' error. Beyond the ends of the grid
+    the model holds the end values.
+    """
+    front = {"vout_v": [], "error_v": list(grid), "effective_v": []}
+    for level in sorted(found):
+        rise_limit, fall_limit = (1e6 * float(np.interp(level, slew["vout_v"], slew[key]))
+                                  for key in ["rise_v_per_us", "fall_v_per_us"])
+        points = transfer_points(found[level], rise_limit, fall_limit)
+        pairs = [(error, zander_model.ramp_effective_error(loop, stage, level, rate) if error else 0.0)
+                 for error, rate in points]
+        if any(error * effective <= 0 for error, effective in pairs if error):
+            raise BenchError(f"the transfer at {level:.3g} V does not take the sign of its error")
+        errors, effective = zip(*pairs)
+        if np.any(np.diff(errors) <= 0):
+            raise BenchError(f"two ramps at {level:.3g} V gave the same error")
+        front["vout_v"].append(level)
+        front["effective_v"].append([round(float(value), 6) for value in np.interp(grid, errors, effective)])
+    return front
 
 
 def deck_levels(deck=DECK):
-    """The levels of the loop-gain and front-end analyses, as the deck's two foreach lines list
-    them (VIN in cV)."""
+    """The levels of the loop-gain analyses, as the deck's foreach line lists them (VIN in cV)."""
     found = re.findall(r"^\s*foreach level ((?:\s*\d{3})+)\s*$", Path(deck).read_text(), flags=re.M)
-    if len(found) != 2:
-        raise BenchError(f"{deck} lists no levels for the loop gain and the front end")
-    return [levels.split() for levels in found]
+    if len(found) != 1:
+        raise BenchError(f"{deck} lists no levels for the loop gain")
+    return found[0].split()
 
 
 def rounded(value):
     return round(value, 6 - int(math.floor(math.log10(abs(value)))))
 
 
-def extract(folder, corner):
-    tran = read_columns(folder / "model_tran.txt", 4)
-    times, vout, control = tran[:, 0], tran[:, 1], tran[:, 3]
-    centres, rise = band_rates(times, vout, *RISE, falling=False)
-    _, fall = band_rates(times, vout, *FALL, falling=True)
+def extract(folder, corner, schedule=None):
+    schedule = schedule or source_schedule()
+    tran = read_columns(folder / "model_tran.txt", 6)
+    times, pin, vout, control = tran[:, 0], tran[:, 1], tran[:, 3], tran[:, 5]
+    centres, rise = band_rates(times, vout, *schedule["rise"], falling=False)
+    _, fall = band_rates(times, vout, *schedule["fall"], falling=True)
 
-    loop_levels, front_levels = deck_levels()
     loop = {key: [] for key in ["vout_v", "a0", "pole1_hz", "pole2_hz", "fu_hz", "pm_deg", "a2"]}
-    for level in loop_levels:
+    for level in deck_levels():
         data = read_columns(folder / f"model_loop_{level}.txt", 6)
         fitted = loop_parameters(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
         loop["vout_v"].append(int(level) / 100)
         for key, value in fitted.items():
             loop[key].append(rounded(value))
 
-    front = {"vout_v": [], "error_v": None, "effective_v": [], "gbw_hz": []}
-    for level in front_levels:
-        data = read_columns(folder / f"model_front_{level}.txt", 2)
-        found = front_end_transfer(data[:, 0], data[:, 1])
-        front["vout_v"].append(int(level) / 100)
-        front["error_v"] = [round(value, 4) for value in found["error_v"]]
-        front["effective_v"].append([round(value, 6) for value in found["effective_v"]])
-        front["gbw_hz"].append(rounded(found["gbw_hz"]))
+    stage = output_stage_curve(times, vout, control, *schedule["slow"])
+    slew = {"vout_v": [round(value, 4) for value in centres],
+            "rise_v_per_us": [round(value, 4) for value in rise],
+            "fall_v_per_us": [round(value, 4) for value in fall]}
+    found = ramp_points(times, pin, vout, schedule["ramps"])
+    front = front_end_from_ramps(found, loop, stage, slew)
+    front["ramps"] = {f"{level:.2f}": [[round(error, 6), round(rate / 1e6, 4), round(ramp / 1e6, 4)]
+                                       for error, rate, ramp in triples] for level, triples in found.items()}
 
     return {
         "generated_by": "benches/model.py, the model bench of signoff/zander.toml",
@@ -276,11 +332,9 @@ def extract(folder, corner):
         "source": {"resistance_ohm": 1000.0, "capacitance_f": 0.5e-12},
         "load": {"resistance_ohm": 200.0, "capacitance_f": 20e-12},
         "loop": loop,
-        "output_stage": output_stage_curve(times, vout, control, *RAMP),
+        "output_stage": stage,
         "front_end": front,
-        "slew": {"vout_v": [round(value, 4) for value in centres],
-                 "rise_v_per_us": [round(value, 4) for value in rise],
-                 "fall_v_per_us": [round(value, 4) for value in fall]},
+        "slew": slew,
     }
 
 
@@ -288,8 +342,8 @@ def prepare(folder):
     """Links the corner's header and netlist where the decks look for them, and ngspice's settings."""
     folder.mkdir(parents=True, exist_ok=True)
     # files of an earlier run in the same folder must never stand in for this one's
-    for pattern in ["model_tran.txt", "model_loop_*.txt", "model_front_*.txt", "model_ofdm.txt",
-                    "model_ofdm_source.inc", "model_pulses.inc", "model_params.json", "model_*.log"]:
+    for pattern in ["model_tran.txt", "model_loop_*.txt", "model_ofdm.txt", "model_ofdm_source.inc",
+                    "model_source.inc", "model_params.json", "model_*.log"]:
         for stale in folder.glob(pattern):
             stale.unlink()
     for name, variable in [("model_header.spice", "SIGNOFF_HEADER"), ("model_netlist.spice", "SIGNOFF_NETLIST")]:
@@ -358,7 +412,7 @@ def main():
     if not os.environ.get("SIGNOFF_DIR") or None in corner.values():
         raise BenchError("the SIGNOFF_ environment is incomplete")
     prepare(folder)
-    write_pulses(folder)
+    write_source(folder)
     write_ofdm_source(folder)
 
     # two ngspice runs at a time at most: the sine of tt waits for the blocks
@@ -389,11 +443,11 @@ def model_figures(folder, corner, running):
     print(f"thd_dbc = {thd:.4f}")
     print(f"ofdm_err_db = {ofdm:.4f}")
     print(f"ofdm_delay_ns = {delay * 1e9:.4f}")
-    print(f"slew_rise_v_us = {sustained_rate(params['slew']['rise_v_per_us']):.4f}")
-    print(f"slew_fall_v_us = {sustained_rate(params['slew']['fall_v_per_us']):.4f}")
-    for level, effective in zip(params["front_end"]["vout_v"], params["front_end"]["effective_v"]):
-        print(f"range_rise_{round(level * 100):03d}_mv = {effective[-1] * 1e3:.3f}")
-        print(f"range_fall_{round(level * 100):03d}_mv = {-effective[0] * 1e3:.3f}")
+    slew = params["slew"]
+    for direction in ["rise", "fall"]:
+        rates = slew[f"{direction}_v_per_us"]
+        print(f"slew_{direction}_v_us = {sustained_rate(rates):.4f}")
+        print(f"slew_{direction}_handover_v_us = {least_rate_across(slew['vout_v'], rates):.4f}")
 
     finish(folder, "model_ofdm", running["model_ofdm"], "model_ofdm_done")
     segment, segment_delay = transistor_segment(folder / "model_ofdm.txt")

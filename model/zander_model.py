@@ -4,20 +4,22 @@
 The follower is solved in time with a fixed step, each stage explicit:
 
     source      Cs dvp/dt = (vs - vp) / Rs
-    front end   e = G(vp - vout; vout)            measured large-signal transfer, -Vfall..+Vrise
+    front end   e = G(vp - vout; vout)            measured large-signal transfer
                 z = A1(vout) e / (1 + s/w1(vout)),   A1 = A0 / A2
                 x = x0 - z                      control node (GP), held within the curve's range
     output      vout_static = F(x)              static transfer into 200 Ohm || 20 pF
     slew, load  dvout/dt = w2(vout) (F(x) - vout), held within -SRfall(vout) and +SRrise(vout)
 
 so that the small-signal loop gain at each level is A0 / ((1 + s/w1)(1 + s/w2)). G is the front
-end's output current over gm1, in volts of input error: it has unit slope at zero and saturates at
-its linear range, Vrise or Vfall, which is Itail/gm1 of the input stage. A large error then moves
-VOUT at A0 w1 Vrise or A0 w1 Vfall, the front end's own slew, and no faster. SRrise and SRfall are
-the output's sustained rates in bands of VOUT. The second pole sits on the output node, where the
-PA load's 20 pF is, and F holds the load's 200 Ohm. Beyond the ends of F the output holds its end
-value, which is how a clip shows. x0 is the control level that gives VOUT = 0.825 V with no error,
-so the static error at a level is (x0 - F^-1(v)) / A1.
+end's output current over gm1, in volts of input error. It has about unit slope at zero,
+compresses as the error grows and levels off where VOUT reaches its sustained rate. It is taken
+from closed-loop ramps of VIN, in which the input pair's tails and common-mode node move as they
+do while the output tracks, and set so that on a steady ramp the model needs the error that the
+transistors needed (see ramp_effective_error). A large error moves VOUT at A0 w1 G and no faster.
+SRrise and SRfall are the output's sustained rates in bands of VOUT. The second pole sits on the
+output node, where the PA load's 20 pF is, and F holds the load's 200 Ohm. Beyond the ends of F the
+output holds its end value, which is how a clip shows. x0 is the control level that gives
+VOUT = 0.825 V with no error, so the static error at a level is (x0 - F^-1(v)) / A1.
 
 A0, the poles, A2, G and the slew rates vary with VOUT and are interpolated linearly between the
 extracted levels and held beyond them. G is interpolated linearly between its errors and held beyond
@@ -281,6 +283,28 @@ class Follower:
             vout += change
             out[n] = vout
         return np.array(out)
+
+
+def ramp_effective_error(loop, stage, level, rate):
+    """The effective error G that holds the model's VOUT on a steady ramp of rate (V/s) through level.
+
+    On such a ramp VOUT lags its target by rate/w2, so the control sits at x = F^-1(level + rate/w2)
+    and moves at rate/F'(x). The front end's state z = x0 - x then needs A1 G = z + (dz/dt)/w1.
+    """
+    levels = loop["vout_v"]
+    a1 = np.interp(level, levels, loop["a0"]) / np.interp(level, levels, loop["a2"])
+    w1 = 2 * np.pi * np.interp(level, levels, loop["pole1_hz"])
+    w2 = 2 * np.pi * np.interp(level, levels, loop["pole2_hz"])
+    vout = np.array(stage["vout_v"], dtype=float)
+    control = np.array(stage["control_v"], dtype=float)
+
+    target = level + rate / w2
+    span = 0.01
+    if not math.isfinite(target) or not vout.min() <= target - span < target + span <= vout.max():
+        raise ValueError(f"a ramp of {rate / 1e6:.3g} V/us through {level:.3g} V leaves the output stage's curve")
+    slope = 2 * span / float(np.interp(target + span, vout, control) - np.interp(target - span, vout, control))
+    state = float(np.interp(BALANCE_V, vout, control) - np.interp(target, vout, control))
+    return (state - rate / slope / w1) / a1
 
 
 def harmonic_amplitudes(times, signal, frequency, count=9):

@@ -367,62 +367,177 @@ def test_sustained_rate_fails_without_rates(rates):
         bench.sustained_rate(rates)
 
 
-# the front end's transfer from the open-loop pulses
+# the front end from closed-loop ramps
 
-def open_loop_record(order, rate_of):
-    """VOUT on the bench's pulse schedule, moving at rate_of(error) in V/us on each pulse and held
-    still between them, the first pulse of each pair in the order given."""
-    schedule = bench.pulse_schedule()
-    times = np.linspace(0, schedule["stop"], 20001)
-    rate = np.zeros(len(times))
-    for start, stop, error in schedule["windows"]:
-        rate[(times >= start - 4e-9) & (times < stop + 1e-9)] = rate_of(order * error) * 1e6
-    return times, 0.9 + np.r_[0, np.cumsum(rate[:-1] * np.diff(times))], schedule
-
-
-@pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("rise, fall", [(0.06, 0.12), (0.12, 0.06)])
-def test_front_end_transfer_of_a_known_front_end(order, rise, fall):
-    # 15 MHz gain-bandwidth: 94.25 V/us for each volt of error, clipped at +rise and -fall
-    gain = 2 * math.pi * 15e6 / 1e6
-    times, vout, _ = open_loop_record(order, lambda error: gain * min(max(error, -fall), rise))
-    found = bench.front_end_transfer(times, vout)
-    assert found["gbw_hz"] == pytest.approx(15e6, rel=1e-3)
-    assert found["error_v"] == [-0.3, -0.1, -0.06, -0.03, -0.01, 0.0, 0.01, 0.03, 0.06, 0.1, 0.3]
-    transfer = dict(zip(found["error_v"], found["effective_v"]))
-    assert transfer[0.3] == pytest.approx(rise, rel=1e-3)
-    assert transfer[-0.3] == pytest.approx(-fall, rel=1e-3)
-    assert transfer[0.03] == pytest.approx(0.03, rel=1e-3)
-    assert transfer[-0.1] == pytest.approx(-min(0.1, fall), rel=1e-3)
+def test_ramp_effective_error_of_a_straight_stage():
+    # at the balance level only the lag through both poles is left: G = r (1/w1 + 1/w2) / A0
+    params = parameters(a0=3000.0, pole1=5e3, pole2=60e6, a2=4.0)
+    expected = 6e6 * (1 / (2 * math.pi * 5e3) + 1 / (2 * math.pi * 60e6)) / 3000
+    found = model.ramp_effective_error(params["loop"], params["output_stage"], model.BALANCE_V, 6e6)
+    assert found == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(0.06366, rel=1e-3)
+    falling = model.ramp_effective_error(params["loop"], params["output_stage"], model.BALANCE_V, -6e6)
+    assert falling == pytest.approx(-expected, rel=1e-6)
 
 
-def test_front_end_transfer_fails_when_a_pulse_moves_the_wrong_way():
-    times, vout, _ = open_loop_record(1, lambda error: 94.0 * error if abs(error) < 0.2 else -94.0 * error)
-    with pytest.raises(bench.BenchError, match="did not move VOUT"):
-        bench.front_end_transfer(times, vout)
+@pytest.mark.parametrize("rate", [4e6, -4e6])
+def test_model_needs_the_ramp_effective_error_on_a_ramp(rate):
+    params = parameters(pole2=60e6)
+    follower = model.Follower(params, step=50e-12)
+    times = follower.step * np.arange(16000)
+    start_v = 0.5 if rate > 0 else 1.3
+    source = start_v + rate * np.clip(times - 50e-9, 0, None)
+    vout = follower.run(source)
+    pin = source - rate * 0.5e-9
+    index = int(np.argmax(vout >= 0.9 if rate > 0 else vout <= 0.9))
+    expected = model.ramp_effective_error(params["loop"], params["output_stage"], 0.9, rate)
+    assert pin[index] - vout[index] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("level, rate", [(1.49, 1e6), (0.9, math.nan), (0.2, -1e6)])
+def test_ramp_effective_error_fails_off_the_curve(level, rate):
+    params = parameters()
+    with pytest.raises(ValueError, match="leaves the output stage's curve"):
+        model.ramp_effective_error(params["loop"], params["output_stage"], level, rate)
+
+
+def lagging_ramps(ramps, error_of, times):
+    """Pin and VOUT along the given ramps, VOUT lagging the pin by error_of(vout, ramp rate)."""
+    pin = np.full(len(times), np.nan)
+    vout = np.full(len(times), np.nan)
+    for rate, start, stop in ramps:
+        window = (times >= start) & (times <= stop)
+        start_v = 0.2 if rate > 0 else 1.3
+        vout[window] = start_v + rate * 1e6 * (times[window] - start)
+        pin[window] = vout[window] + error_of(vout[window], rate)
+    return pin, vout
+
+
+def test_ramp_points_of_a_known_lag():
+    ramps = [(3.0, 0.0, 0.4e-6), (-6.0, 0.5e-6, 0.7e-6)]
+    times = np.linspace(0, 0.7e-6, 70001)
+    pin, vout = lagging_ramps(ramps, lambda v, rate: 0.01 * rate * (1 + 0.5 * (v - 0.5)), times)
+    found = bench.ramp_points(times, pin, vout, ramps, levels=[0.5, 0.9], half_width=0.05, settle=10e-9)
+    for level in [0.5, 0.9]:
+        (rise_error, rise_rate, rise_ramp), (fall_error, fall_rate, fall_ramp) = found[level]
+        assert rise_ramp == 3e6 and fall_ramp == -6e6
+        assert rise_rate == pytest.approx(3e6, rel=1e-3)
+        assert fall_rate == pytest.approx(-6e6, rel=1e-3)
+        assert rise_error == pytest.approx(0.03 * (1 + 0.5 * (level - 0.5)), rel=1e-3)
+        assert fall_error == pytest.approx(-0.06 * (1 + 0.5 * (level - 0.5)), rel=1e-3)
+
+
+def test_ramp_points_leave_out_crossings_near_the_ends_of_a_ramp():
+    ramps = [(9.0, 0.0, 0.1e-6)]
+    times = np.linspace(0, 0.1e-6, 20001)
+    pin, vout = lagging_ramps(ramps, lambda v, rate: 0.1 + 0 * v, times)
+    # VOUT runs from 0.2 to 1.1 V: 0.3 V is crossed before 30 ns, 1.1 V only at the stop
+    found = bench.ramp_points(times, pin, vout, ramps, levels=[0.3, 0.7, 1.1], half_width=0.05, settle=30e-9)
+    assert found[0.3] == [] and found[1.1] == []
+    assert found[0.7][0][:2] == pytest.approx((0.1, 9e6), rel=1e-3)
+
+
+def test_ramp_points_fail_on_a_ramp_outside_the_record():
+    ramps = [(3.0, 0.0, 0.4e-6)]
+    times = np.linspace(0, 0.4e-6, 4001)
+    pin, vout = lagging_ramps(ramps, lambda v, rate: 0.03 + 0 * v, times)
     with pytest.raises(bench.BenchError, match="outside the record"):
-        bench.front_end_transfer(times[:5000], vout[:5000])
+        bench.ramp_points(times[:2000], pin[:2000], vout[:2000], ramps)
 
 
-def test_pulses_written_for_the_deck(tmp_path):
-    bench.write_pulses(tmp_path)
-    lines = (tmp_path / "model_pulses.inc").read_text().splitlines()
-    assert lines[0].startswith("VZ VFB VBRK DC 0 AC 1 PWL(0.0000e+00 {probe*order*(0)}")
-    assert "{probe*order*(-0.3)}" in lines[0] and "{probe*order*(0.3)}" in lines[0]
-    assert lines[1].startswith("VHOLD HOLD 0 PWL(")
-    stop = bench.pulse_schedule()["stop"]
-    assert lines[2] == f".csparam t_front={stop:.4e}"
-    schedule = bench.pulse_schedule()
-    for points in [schedule["injected"], schedule["hold"]]:
-        assert np.all(np.diff([time for time, _ in points]) > 0)
-    # the injection rests at zero while the loop is closed, and holds each error over its window
-    times, values = np.array(schedule["injected"]).T
-    hold_times, hold_values = np.array(schedule["hold"]).T
-    closed = np.linspace(0, schedule["stop"], 5001)
-    closed = closed[np.interp(closed, hold_times, hold_values) > 0]
-    assert np.all(np.interp(closed, times, values) == 0)
-    for start, stop, error in schedule["windows"]:
-        assert np.all(np.interp(np.linspace(start, stop, 11), times, values) == -error)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_transfer_points_run_on_to_the_sustained_rates(reverse):
+    found = [(0.03, 3e6, 3e6), (0.06, 6e6, 6e6), (-0.02, -3e6, -3e6), (-0.05, -6e6, -6e6)]
+    points = bench.transfer_points(found[::-1] if reverse else found, 12e6, 9e6)
+    # 1e8 V/s for each volt of error, on above 0.06 V up to 12 V/us and below -0.05 V down to -9 V/us
+    assert np.array(points) == pytest.approx(np.array([
+        (-0.08, -9e6), (-0.05, -6e6), (-0.02, -3e6), (0.0, 0.0), (0.03, 3e6), (0.06, 6e6), (0.12, 12e6)]))
+
+
+def test_transfer_points_leave_out_bursts_stalls_and_ramps_beyond_the_limit():
+    found = [(0.03, 3e6, 3e6), (0.05, 8e6, 6e6), (0.15, 4e6, 6e6), (0.2, 8.1e6, 9e6),
+             (-0.02, -3e6, -3e6), (-0.04, -6e6, -6e6), (-0.03, -9e6, -6e6)]
+    points = bench.transfer_points(found, 8e6, 20e6)
+    # rising: only the 3 V/us pair counts, and the 9 V/us ramp is beyond the 8 V/us limit
+    assert np.array(points[-2:]) == pytest.approx(np.array([(0.03, 3e6), (0.08, 8e6)]))
+    # falling: 1.5e8 V/s for each volt on from the 6 V/us pair, without the burst
+    assert np.array(points[:3]) == pytest.approx(np.array([(-0.04 - 14 / 150, -20e6), (-0.04, -6e6), (-0.02, -3e6)]))
+    assert len(points) == 6
+
+
+def test_transfer_points_fail_without_a_ramp_that_kept_up():
+    with pytest.raises(bench.BenchError, match="no falling ramp"):
+        bench.transfer_points([(0.03, 3e6, 3e6), (-0.05, -1e6, -3e6)], 12e6, 9e6)
+    with pytest.raises(bench.BenchError, match="no rising ramp"):
+        bench.transfer_points([(-0.03, -3e6, -3e6)], 12e6, 9e6)
+
+
+def test_front_end_from_ramps_recovers_a_linear_front_end():
+    params = parameters(pole2=60e6)
+    loop, stage = params["loop"], params["output_stage"]
+    slew = {"vout_v": [0.5, 1.0], "rise_v_per_us": [12.0, 12.0], "fall_v_per_us": [9.0, 9.0]}
+    found = {}
+    for level in [0.75, 0.9]:
+        found[level] = [(model.ramp_effective_error(loop, stage, level, sign * rate * 1e6), sign * rate * 1e6,
+                         sign * rate * 1e6) for rate in [3, 6, 9] for sign in [1, -1]]
+    front = bench.front_end_from_ramps(found, loop, stage, slew)
+    assert front["vout_v"] == [0.75, 0.9]
+    # unit slope up to the sustained rates of 12 and 9 V/us, 127 and 95 mV of effective error;
+    # what is left is the model's own static error of 25 uV, 75 mV either side of balance
+    errors = np.array(front["error_v"])
+    fastest = 12e6 * (1 / (2 * math.pi * 5e3) + 1 / (2 * math.pi * 60e6)) / 3000
+    for row in front["effective_v"]:
+        assert row == pytest.approx(np.clip(errors, -0.75 * fastest, fastest), abs=5e-5)
+    model.check_parameters({**params, "front_end": front, "slew": slew})
+
+
+def test_front_end_from_ramps_fails_on_a_ramp_against_its_error():
+    params = parameters()
+    slew = {"vout_v": [0.9], "rise_v_per_us": [12.0], "fall_v_per_us": [9.0]}
+    found = {0.9: [(0.03, 3e6, 3e6), (-0.03, -3e6, -3e6), (0.06, -6e6, -6e6)]}
+    with pytest.raises(bench.BenchError, match="against its error"):
+        bench.front_end_from_ramps(found, params["loop"], params["output_stage"], slew)
+
+
+def test_source_schedule_ramps_at_their_rates(tmp_path):
+    schedule = bench.source_schedule()
+    times, values = np.array(schedule["points"]).T
+    assert np.all(np.diff(times) > 0)
+    assert [rate for rate, _, _ in schedule["ramps"]] == [-3, 3, -6, 6, -9, 9]
+    for rate, start, stop in schedule["ramps"]:
+        inside = np.linspace(start, stop, 11)
+        assert np.diff(np.interp(inside, times, values)) / np.diff(inside) == pytest.approx(rate * 1e6, rel=1e-6)
+        ends = np.interp([start, stop], times, values)
+        assert list(ends) == ([1.35, 0.15] if rate < 0 else [0.15, 1.35])
+    # the steps of the band rates stay where the slew rows define them
+    assert np.interp([2.45e-6, 2.85e-6], times, values) == pytest.approx([0.25, 1.40])
+    assert schedule["stop"] > schedule["ramps"][-1][2]
+
+    bench.write_source(tmp_path, schedule)
+    lines = (tmp_path / "model_source.inc").read_text().splitlines()
+    assert lines[0].startswith("VIN VINS 0 DC {vin} PWL(0.000000e+00 0.3000 ")
+    assert lines[1] == f".csparam t_source={schedule['stop']:.6e}"
+
+
+# handover
+
+def test_least_rate_across_the_handover():
+    centres = 0.3975 + 0.095 * np.arange(10)
+    rates = [3.0, 9.0, 9.5, 9.0, 7.0, 6.5, 8.0, 5.0, 9.0, 9.0]
+    # bands 0.73 to 0.825, 0.825 to 0.92 and 0.92 to 1.015 V overlap 0.8 to 1.0 V
+    assert bench.least_rate_across(centres, rates) == 6.5
+    assert bench.least_rate_across(centres[::-1], rates[::-1]) == 6.5
+    assert bench.least_rate_across(centres, rates, span=(0.97, 1.2)) == 5.0
+
+
+def test_least_rate_across_fails_without_bands():
+    centres = 0.3975 + 0.095 * np.arange(10)
+    with pytest.raises(bench.BenchError, match="no band overlaps"):
+        bench.least_rate_across(centres, np.ones(10), span=(1.4, 1.6))
+    with pytest.raises(bench.BenchError, match="do not pair up"):
+        bench.least_rate_across(centres, np.ones(9))
+    with pytest.raises(bench.BenchError, match="do not pair up"):
+        bench.least_rate_across(centres, np.r_[np.ones(9), math.nan])
 
 
 def test_saturating_front_end_gives_its_own_slew():
@@ -532,10 +647,12 @@ def test_transistor_segment_of_a_perfect_copy_and_of_bad_records(tmp_path):
 
 
 def test_deck_levels_are_read_from_the_deck(tmp_path):
-    loop_levels, front_levels = bench.deck_levels()
-    assert loop_levels[0] == "030" and loop_levels[-1] == "135"
-    assert front_levels == ["045", "075", "090", "105", "120"]
+    levels = bench.deck_levels()
+    assert levels[0] == "030" and levels[-1] == "135" and len(levels) == 11
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.control\nforeach level 030 090\n.endc\n")
+    deck.write_text("title\n.control\nforeach level 030 090\nforeach level 045\n.endc\n")
+    with pytest.raises(bench.BenchError, match="lists no levels"):
+        bench.deck_levels(deck)
+    deck.write_text("title\n.control\n.endc\n")
     with pytest.raises(bench.BenchError, match="lists no levels"):
         bench.deck_levels(deck)
