@@ -220,9 +220,9 @@ The first `signoff sim` of the wake bench for its curve also ran the ten mismatc
 
 ## Behavioural model
 
-The model (`model/zander_model.py`) solves the follower in time with a fixed step of 50 ps. The source's 1 kOhm and 0.5 pF feed a front end of gain A0/A2 with the loop's first pole, whose output is the control node GP. The front end's input error is held within its linear range in each direction, the input stage's Itail/gm1, so that a large error moves VOUT at the front end's own slew and no faster. The output stage's static transfer from GP to VOUT into 200 Ohm gives the output's target, and VOUT moves towards it through the second pole, with its rate clamped to the sustained rate of the band of VOUT that it is in, rising or falling. The loop gain of the model at each level is then A0 / ((1 + s/w1)(1 + s/w2)). THD is summed over the same 2000 points as the transistor benches, and the OFDM error is taken over a periodic record of 16 symbols after the best fractional delay, against the envelope's rms about its mean.
+The model (`model/zander_model.py`) solves the follower in time with a fixed step of 50 ps. The source's 1 kOhm and 0.5 pF feed a front end of gain A0/A2 with the loop's first pole, whose output is the control node GP. The front end's effective error follows the large-signal transfer measured at each level and levels off where VOUT reaches its sustained rate, so that a large error moves VOUT at the front end's own slew and no faster. The output stage's static transfer from GP to VOUT into 200 Ohm gives the output's target, and VOUT moves towards it through the second pole, with its rate clamped to the sustained rate of the band of VOUT that it is in, rising or falling. The loop gain of the model at each level is then A0 / ((1 + s/w1)(1 + s/w2)). THD is summed over the same 2000 points as the transistor benches, and the OFDM error is taken over a periodic record of 16 symbols after the best fractional delay, against the envelope's rms about its mean.
 
-The model bench (`benches/model.py`) extracts every parameter at its own corner from one deck on the extracted core. A slow ramp of VIN over 0.30 to 1.35 V gives GP against VOUT in steps of 10 mV, steps of VIN from 1.40 to 0.25 V and back give the band rates, an AC analysis at 11 levels gives the loop gain and A2, and open-loop pulses at six levels give the front end's linear range. The slew figures are defined in the section on sustained slew below. The inverse loop gain is fitted by c0 + c1 s + c2 s^2, whose roots are the two poles, so the fit holds the in-band gain that sets the harmonics. It reproduces the extracted crossover within 2.1 % at tt (14.1 to 18.7 MHz against 14.2 to 19.0 MHz).
+The model bench (`benches/model.py`) extracts every parameter at its own corner from one deck on the extracted core. A slow ramp of VIN over 0.30 to 1.35 V gives GP against VOUT in steps of 10 mV, steps of VIN from 1.40 to 0.25 V and back give the band rates, an AC analysis at 11 levels gives the loop gain and A2, and closed-loop ramps of VIN give the front end's large-signal transfer (see the section on the front end from closed-loop ramps). The slew figures are defined in the section on sustained slew below. The inverse loop gain is fitted by c0 + c1 s + c2 s^2, whose roots are the two poles, so the fit holds the in-band gain that sets the harmonics. It reproduces the extracted crossover within 2.1 % at tt (14.1 to 18.7 MHz against 14.2 to 19.0 MHz).
 
 | corner | model THD (dBc) | transistor THD, same sine (dBc) | thd_error_db | OFDM error (dB) | slew rise, fall (V/us) |
 |---|---|---|---|---|---|
@@ -295,7 +295,7 @@ The spines were ordered by the iteration of a set of net names, so each run drew
 
 The model's slew is the output's sustained rate in bands of VOUT. VIN steps through the DAC source from 1.40 to 0.25 V and from 0.25 to 1.40 V with the PA active load, and VOUT between 0.35 and 1.3 V is cut into ten equal bands of 95 mV. The rate of a band is its width over the time that VOUT takes to cross it, and figures `model.slew_rise_v_us` and `model.slew_fall_v_us` are the least band rate of each direction (rows slew_rise and slew_fall, 12 V/us or more). The model clamps dVOUT/dt to the band rate at the present VOUT, interpolated between band centres and held beyond the end bands.
 
-The front end's large-signal transfer comes from the same deck with the loop held open. CBRK holds the feedback at its operating point and VZ injects an error of 10 mV of each sign, then 30, 60, 100 and 300 mV of each sign, with the loop closed again through SBRK for 60 ns before each large pulse so that every pulse starts from VOUT at its level. With the loop open VOUT moves at a rate proportional to the front end's output current, so each rate over the slope of rate against the 10 mV error is the effective error of the model's front end, and the 300 mV value is Itail/gm1 in that direction. The slope itself gives a gain-bandwidth product 10 % below to 2 % above the loop-gain fit's crossover at the same level, low mostly because the second pole has not quite settled 5 ns after the edge. Small and large pulses share that, so their ratio holds. The transfer is taken at 0.45, 0.75, 0.9, 1.05 and 1.2 V.
+Until the closed-loop ramps described further down replaced them, the front end's large-signal transfer came from the same deck with the loop held open. CBRK held the feedback at its operating point and VZ injected an error of 10 mV of each sign, then 30, 60, 100 and 300 mV of each sign, with the loop closed again through SBRK for 60 ns before each large pulse so that every pulse starts from VOUT at its level. With the loop open VOUT moves at a rate proportional to the front end's output current, so each rate over the slope of rate against the 10 mV error is the effective error of the model's front end, and the 300 mV value is Itail/gm1 in that direction. The slope itself gives a gain-bandwidth product 10 % below to 2 % above the loop-gain fit's crossover at the same level, low mostly because the second pole has not quite settled 5 ns after the edge. Small and large pulses share that, so their ratio holds. The transfer was taken at 0.45, 0.75, 0.9, 1.05 and 1.2 V.
 
 The OFDM segment is the 8 us of the seed 1 record with the largest rms slope (it starts at 3.7 us), after 2 us of the record as lead-in. The bench writes it as a PWL include and runs the transistors on it with EN high from the start, code 16 and the PA active load (`benches/model_ofdm.sp`, steps of 2.5 ns). The model runs the same source from its DC state. Both are scored on the segment with the whole record delayed and then cut, against the segment's rms about its mean, and `model.ofdm_agreement_db` is the difference (row ofdm_agreement, 3 dB or less). Row ofdm_transistor holds the transistors at -30 dB or better.
 
@@ -460,7 +460,52 @@ With the falling boost, the nulling branch and the wider MNO, the extracted core
 
 ## Model reads the tracking 3.5 dB better than the transistors at tt
 
-On the circuit as built the model gives -37.2 dB on the OFDM segment at tt where the transistors give -33.7 dB, while it agrees within 1.8 and 2.3 dB at ss_cold and ff_hot. The difference between the two outputs follows the envelope's slope. Over the samples where the envelope rises at 3 to 6 V/us the transistors sit 2.7 mV lower than the model on average, and 7.4 mV lower above 6 V/us, while on falls of the same rates they sit 1.3 and 2.1 mV higher. The part that is proportional to the slope is a delay and is removed, so what remains is the rising edge's extra lag. The transistors' rise during the envelope is therefore limited well below the sustained 11.3 V/us of a full step, and the model's front end gives the rising edge more current at moderate errors than the transistors do. Row ofdm_agreement stays open at tt after the three fronts the model has had (a hard clip at Itail/gm1, a tanh, and the measured transfer). These figures come from the model bench's run folder at tt (revision f9f7ceb, extracted core), with the model run again on its parameters and compared sample by sample.
+On the circuit as built the model gives -37.2 dB on the OFDM segment at tt where the transistors give -33.7 dB, while it agrees within 1.8 and 2.3 dB at ss_cold and ff_hot. The difference between the two outputs follows the envelope's slope. Over the samples where the envelope rises at 3 to 6 V/us the transistors sit 2.7 mV lower than the model on average, and 7.4 mV lower above 6 V/us, while on falls of the same rates they sit 1.3 and 2.1 mV higher. The part that is proportional to the slope is a delay and is removed, so what remains is the rising edge's extra lag. The transistors' rise during the envelope is therefore limited well below the sustained 11.3 V/us of a full step, and the model's front end gives the rising edge more current at moderate errors than the transistors do. Row ofdm_agreement stayed open at tt after the three fronts the model had then had (a hard clip at Itail/gm1, a tanh, and the measured transfer). The fourth, from closed-loop ramps, is described in the next section. These figures come from the model bench's run folder at tt (revision f9f7ceb, extracted core), with the model run again on its parameters and compared sample by sample.
+
+## Front end from closed-loop ramps
+
+The model's front end now takes its large-signal transfer from the closed loop. After the steps of the band rates, the model bench's transient ramps VIN through the source from 1.35 to 0.15 V and back at 3, 6 and 9 V/us, with a hold of 120 ns after each ramp. VFB follows VOUT throughout, so TP and the tail switch move as they do while the output tracks, which the held-VFB pulses could not show. Run on such ramps (between 0.25 and 1.40 V) with a scratch deck at tt, the model with the pulses' transfer needed 80 to 90 mV of error at 9 V/us rising where the transistors needed 92 to 103 mV, and 49 to 59 mV against 51 to 63 mV at 6 V/us.
+
+For each ramp and each level from 0.4 to 1.2 V in steps of 0.1 V, the crossing of VOUT through the 100 mV band about the level gives a rate (the band's width over the time taken) and an error at the pin (its mean over that time). A crossing counts only if it begins at least 30 ns after its ramp and ends before the ramp does, its ramp is slower than the sustained rate of the band at that level, and VOUT kept up with the ramp within 10 %. Each rate that counts is turned into the effective error that holds the model's own VOUT at that rate on a steady ramp, from the model's equations (`ramp_effective_error`), so on a steady ramp the model needs the error that the transistors needed. Beyond the largest error that counts, the transfer goes on along its last slope until it reaches the sustained rate of that level, and holds there, so the front end's own limit meets the slew clamp. The transfer is sampled every 5 mV from -0.5 to 0.5 V and the model holds it beyond. The open-loop pulses, the hold switch and the five transients at fixed levels are gone from the deck, and the bench writes VIN of the one transient into the run folder. The ramps and the pairs that each crossing gave are kept in the parameter file.
+
+The bench also prints the least rising and falling band rate across the pairs' handover (`model.slew_rise_handover_v_us`, `model.slew_fall_handover_v_us`), from the bands that overlap 0.8 to 1.0 V (0.73 to 0.825, 0.825 to 0.92 and 0.92 to 1.015 V).
+
+| corner | ofdm_transistor_db | ofdm_segment_model_db | ofdm_agreement_db | agreement with the pulses (dB) | slew rise, fall (V/us) | across the handover, rise, fall (V/us) | thd_dbc (model) |
+|---|---|---|---|---|---|---|---|
+| tt | -34.10 | -34.95 | 0.85 | 3.25 | 11.62, 18.23 | 11.62, 34.68 | -47.69 |
+| ss_cold | -28.86 | -30.65 | 1.79 | 1.57 | 7.01, 16.50 | 8.42, 22.57 | -45.37 |
+| ff_hot | -36.16 | -36.53 | 0.37 | 2.31 | 15.65, 12.96 | 16.24, 42.52 | -45.63 |
+
+Row ofdm_agreement is met at all three corners. At tt the transistors' THD on the same sine is -47.48 dBc, so thd_error_db went from 0.59 to 0.21 dB. At ss_cold and ff_hot the model's THD moved from -48.01 and -47.16 dBc with the pulses to -45.37 and -45.63 dBc, nearer the -46.5 and -46.0 dBc of row function in the clean-clone run at 70e1c5d. Rows slew_rise at tt and ss_cold and ofdm_transistor at ss_cold stay missed, since nothing in the circuit changed. The band rates from 0.35 V (first) to 1.3 V (last), in V/us:
+
+| corner | direction | band rates |
+|---|---|---|
+| tt | rise | 11.79, 11.92, 12.03, 12.06, 11.62, 12.06, 11.77, 12.21, 12.50, 11.92 |
+| tt | fall | 18.23, 26.47, 30.50, 33.11, 34.68, 35.61, 36.40, 36.74, 36.74, 35.52 |
+| ss_cold | rise | 9.02, 8.94, 8.91, 8.86, 8.44, 8.63, 8.42, 8.57, 8.32, 7.01 |
+| ss_cold | fall | 16.50, 18.52, 19.99, 21.46, 22.61, 22.74, 22.57, 22.56, 21.82, 18.70 |
+| ff_hot | rise | 15.65, 16.27, 16.62, 16.73, 16.24, 16.99, 17.01, 16.88, 17.66, 17.38 |
+| ff_hot | fall | 12.96, 23.63, 33.26, 39.59, 42.52, 43.98, 44.86, 45.53, 45.80, 44.20 |
+
+These figures come from `signoff sim signoff/zander.toml model --corner C` at revision 9d844e3 on the blocks extracted under `build/merged`, and the column with the pulses from the same command with the bench of 9abe40c. The drawn core does not yet hold XMSE1D, the dummy gate that 9abe40c added to the input cell, so the sign-off tool refuses that extraction against the present cell. These runs therefore used a copy of the tree in which `cells/zander_input.spice` is that of 756684f, and they should be repeated once the core is drawn again.
+
+Without the five pulse transients and their operating points, the deck of the blocks took 45.9 s of CPU at tt against 67.6 s before, each run alone. The whole bench, run back to back with the earlier one while the machine carried a load of about four, took 190 s against 234 s of CPU at tt (with the sine) and 164 s against 204 s at ss_cold. Both counts include the sign-off tool's own check of the extraction, about 16 s, and under such a load CPU time reads high: the deck of the blocks took 61.1 s beside another simulation against 45.9 s alone.
+
+### Ramps from the crest at ss_cold
+
+The first ramps ran between 0.15 and 1.45 V. At ss_cold MPO is close to triode at 1.45 V, and the falling ramps lagged by up to 88 mV at 3 V/us and 330 mV at 9 V/us over their first 100 ns, against about 30 mV at 3 V/us once they tracked. Those crossings made the falling transfer weak at 0.85 to 1.1 V. The ramps now start from 1.35 V, inside the range where the loop is linear at every corner.
+
+### Saturated ramps read as compression
+
+At ss_cold the output sustains only 7 to 9 V/us rising, so on the 9 V/us ramp the error grew along the whole ramp (141 mV at 0.4 V to 185 mV at 1.0 V) while VOUT rose at about 8.3 V/us. Joined to the 6 V/us pair at about 75 mV, these made the model's front end too weak between 80 and 180 mV of error, and the model read -24.9 dB against -28.9 dB on the segment, most of the difference on the steepest rises (28.8 against 17.5 mV rms). A crossing now counts only where its ramp is slower than the sustained rate and VOUT kept up, and the transfer runs on along its last slope to the sustained rate. The model then reads -30.65 dB.
+
+### Falling boost in bursts
+
+At ss_cold the falling boost fires in bursts on the 6 and 9 V/us ramps, so VOUT crossed some bands at up to 22 V/us and stalled in others at 4.5 V/us. Pairs such as 20 mV at 10.6 V/us beside 29.5 mV at 2.9 V/us at 0.75 V made the transfer fold back on itself. Because of the 10 % tolerance on the kept-up rate, these crossings are left out. Over tolerances from 5 to 20 % the agreement at ss_cold stays between 1.37 and 1.80 dB, and at tt and ff_hot between 0.36 and 1.09 dB.
+
+### Fast pairs missing near the ends of the ramps
+
+With a settling time of 45 ns or more, the levels near the ends of the ramps lost their 9 V/us crossings and some their 6 V/us ones as well. While the transfer still held at the value of its fastest crossing, the model then read 9 to 16 dB worse than the transistors at tt. Running the transfer on to the sustained rate beyond its last pair removes that failure. At tt the level of 1.2 V keeps only its 3 V/us crossing falling and its 3 and 6 V/us crossings rising, and still reaches its sustained rates.
 
 ## Held code outside the window at cold and high supply
 
