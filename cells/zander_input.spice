@@ -90,8 +90,8 @@ XMSE1D VSS BL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 * slew paths: two small pairs that see the input error over the whole common-mode range and
 * drive GP directly only while the error is large
 * Each pair's devices come in copies, so that every comparison has a device that feeds a diode
-* and one that feeds a compare node. A compare node is sunk or sourced at 1.25 times the opposite
-* side's copy, so it stays off within about 6 mV of balance at ss_cold (9 mV at ff_hot) and
+* and one that feeds a compare node. A compare node is sunk or sourced at 1.4 times the opposite
+* side's copy, so it stays off within about 9 mV of balance at ss_cold (13 mV at ff_hot) and
 * conducts only the excess. At rest GP sees tens of nA. L 1 on the pair devices: at L 0.5 their drain-
 * induced current held the compare nodes of the nmos pair half on at 1.3 V at ss_cold.
 
@@ -110,16 +110,16 @@ XMUC UB INN UT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMUN UA UA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * matched to XMUN
 XMUNB UB UB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.25 times the INP copy, the dead band of the rising path
-XMUM UY UA VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
-* 1.25 times the INN copy, the dead band of the falling path
-XMUM2 UZ UB VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* 1.4 times the INP copy, the dead band of the rising path
+XMUM UY UA VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* 1.4 times the INN copy, the dead band of the falling path
+XMUM2 UZ UB VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * rising output, GP pulled down
 * Short devices keep UY near 20 fF, so the path turns on within a few ns. The gain from
 * XMUD to XMUO also grows with GP through the short channel.
 XMUD UY UY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* at 3.5 um the rising step overshot 17 mV at ff_hot and tracking at ss_cold lost 2 dB
+* at 3.5 um the rising step overshot 19 mV at ff_hot and tracking at ss_cold lost 2.3 dB
 XMUO GP UY VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58
 * falling excess of the pmos pair, handed to the falling output, 1:1
 XMUZ UZ UZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -143,17 +143,17 @@ XMVD VX INN VT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 XMVP VB VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * matched to XMVP
 XMVPC VC VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.25 times the INN copy, the dead band of the rising path
-XMVQ VW VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
-* 1.25 times the INP copy, the dead band of the falling path
-XMVQC VX VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* 1.4 times the INN copy, the dead band of the rising path
+XMVQ VW VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* 1.4 times the INP copy, the dead band of the falling path
+XMVQC VX VC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
 * Eight times the INN copy: this path opens beyond about 60 mV of error at ss_cold, above the
 * errors of the OFDM envelope, and carries the rise through the top band, where MPO works in
 * triode and its gate-drain capacitance loads GP.
 XMVQ8 VW8 VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * rising excess handed to UY, 1:1
 XMVW VW VW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1:1; at 1:2 tracking at ss_cold lost 2.5 dB, because the path opens inside the envelope's errors
+* 1:1; at 1:2 tracking at ss_cold lost 4 dB, because the path opens inside the envelope's errors
 XMVO UY VW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * large-error excess handed to UY, 1:2
 XMVW8 VW8 VW8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -162,7 +162,7 @@ XMVO8 UY VW8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2
 
 * falling output, GP pulled up; short as on the rising side
 XMVE VX VX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* about 35 uA at ff_hot
+* sized with XMUO on the OFDM segment at ss_cold (design notes)
 XMVF GP VX VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends zander_input
