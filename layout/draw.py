@@ -206,7 +206,8 @@ class Array:
     """
 
     def __init__(self, name, channel, lvt, islands, rail, straps=None, strap_widths=None,
-                 strap_spaces=None, pins=None, lead=0.0, top_tap=False, tap_after=(), centred=False):
+                 strap_spaces=None, pins=None, lead=0.0, top_tap=False, tap_after=(), centred=False,
+                 short=False):
         self.name, self.channel, self.lvt = name, channel, lvt
         self.islands, self.rail = islands, rail
         for island in islands:
@@ -233,7 +234,7 @@ class Array:
         assert len(self.gate_rows) <= len(PAD_ROW), name
         self.pin_order = pins or self.straps + [f"{g}/gate" for g in self.gate_rows]
         self.lead, self.top_tap, self.tap_after = lead, top_tap, set(tap_after)
-        self.centred = centred
+        self.centred, self.short = centred, short
         assert not self.tap_after or top_tap, name
         self.layout()
 
@@ -354,9 +355,24 @@ class Array:
                 y = v0 + i * 0.32
                 d.rect("via1", xc - 0.075, y, xc + 0.075, y + 0.15)
 
+        # pin slots along the footprint, or about the diffusion's centre
+        first = left + 0.6
+        if self.centred:
+            first = snap(ox + (self.diff_width - SLOT * (len(self.pin_order) - 1)) / 2)
+        slots = [(net, first + i * SLOT) for i, net in enumerate(self.pin_order)]
+
+        def reach(net, xs):
+            """A strap or gate bar over the whole footprint, or with short only from the net's
+            first to its last contact."""
+            if not self.short:
+                return left + 0.1, right - 0.1
+            xs = xs + [x for name, x in slots if name in (net, net + "/gate")]
+            return min(xs) - 0.25, max(xs) + 0.25
+
         # straps
         for net, (y0, y1) in self.strap_y.items():
-            d.rect("m2", left + 0.1, y0, right - 0.1, y1)
+            x0s, x1s = reach(net, [ox + column[0] for column in self.columns if column[1] == net])
+            d.rect("m2", x0s, y0, x1s, y1)
 
         # gates
         rows = {net: i for i, net in enumerate(self.gate_rows)}
@@ -381,22 +397,19 @@ class Array:
                 d.rect("li", xl - 0.085, yc - 0.085, xr + 0.085, yc + 0.085)
         for net, row in rows.items():
             yc = PAD_ROW[row]
-            d.rect("li", left + 0.1, yc - 0.085, right - 0.1, yc + 0.085)
-            d.rect("m1", left + 0.1, yc - 0.115, right - 0.1, yc + 0.115)
-            for i in range(int((right - left - 0.5) // 0.6)):
-                x = left + 0.3 + i * 0.6
+            x0s, x1s = reach(net, [ox + xg + f.length / 2 for xg, f in self.gates if f.device and f.gate == net])
+            d.rect("li", x0s, yc - 0.085, x1s, yc + 0.085)
+            d.rect("m1", x0s, yc - 0.115, x1s, yc + 0.115)
+            for i in range(max(1, int((x1s - x0s - 0.3) // 0.6))):
+                x = x0s + 0.2 + i * 0.6
                 d.rect("mcon", x, yc - 0.085, x + 0.17, yc + 0.085)
         if rows:
             gx = [ox + xg + f.length / 2 for xg, f in self.gates if f.device]
             d.rect("npc", min(gx) - 0.35, PAD_ROW[len(rows) - 1] - 0.19, max(gx) + 0.35, PAD_ROW[0] + 0.19)
 
-        # pins, one slot each along the footprint, or about the diffusion's centre
+        # pins
         pins = []
-        first = left + 0.6
-        if self.centred:
-            first = snap(ox + (self.diff_width - SLOT * (len(self.pin_order) - 1)) / 2)
-        for i, net in enumerate(self.pin_order):
-            x = first + i * SLOT
+        for net, x in slots:
             if not net.endswith("/gate"):
                 y0, y1 = self.strap_y[net]
                 pins.append((net, x, (y0 + y1) / 2, "m2"))
@@ -693,10 +706,13 @@ class Tracks:
 
     The nets of pairs have their spines and their tracks in each row side by side in one
     block, and both tracks of a pair span the same length. With shield, a track and a spine of
-    that net lie on both sides of every net of the block."""
+    that net lie on both sides of every net of the block. The nets in lowest take the lowest
+    tracks of a band, so that their risers stay short, and share them where they don't overlap,
+    with an empty track between any two, so that they couple little."""
 
-    def __init__(self, d, spines, ports=(), edge=(), wide=None, pairs=(), shield=None):
+    def __init__(self, d, spines, ports=(), edge=(), wide=None, pairs=(), shield=None, lowest=()):
         self.d = d
+        self.lowest = list(lowest)
         self.spines = spines
         self.ports, self.edge, self.wide = set(ports), set(edge), wide or {}
         self.pairs, self.shield = list(pairs), shield
@@ -723,6 +739,22 @@ class Tracks:
             nets.setdefault(net, []).append((px, py, layer))
         self.rows.append(set(nets))
         order = sorted(nets, key=lambda n: min(p[0] for p in nets[n]))
+
+        # the lowest nets share tracks where they don't overlap, with an empty track between
+        lowest = [net for net in order if net in self.lowest and net not in self.spine_x
+                  and net not in self.partner and len(nets[net]) > 1]
+        levels = []
+        for net in lowest:
+            low, high = self.span(net, nets)
+            level = next((i for i, spans in enumerate(levels)
+                          if all(low > end + 1.0 or high < start - 1.0 for start, end in spans)), len(levels))
+            if level == len(levels):
+                levels.append([])
+            levels[level].append((low, high))
+            self.track(net, nets, y + 2 * level * TRACK_PITCH + TRACK_WIDTH / 2, TRACK_WIDTH)
+        y += 2 * len(levels) * TRACK_PITCH
+
+        order = [net for net in order if net not in lowest]
         block_end = max([self.span(net, nets)[1] for net in order if net in self.partner] or [0.0])
         for net in mirrored(order, self.pairs, self.shield in self.spine_x):
             if net is None:
@@ -734,28 +766,31 @@ class Tracks:
                 self.spine_y.setdefault(self.shield, []).append(ty)
                 self.tracks.append((self.shield, ty, low, block_end))
                 continue
-            spined = net in self.spine_x
-            if not spined and len(nets[net]) < 2:
+            if net not in self.spine_x and len(nets[net]) < 2:
                 if self.spines is None:
                     continue
                 print(f"warning: {net} has one pin and no other row")
                 continue
             width = self.wide.get(net, TRACK_WIDTH)
-            ty = y + width / 2
+            self.track(net, nets, y + width / 2, width)
             y += width + TRACK_PITCH - TRACK_WIDTH
-            low, high = self.span(net, nets)
-            d.rect("m4", low, ty - width / 2, high, ty + width / 2)
-            self.tracks.append((net, ty, low, high))
-            for px, py, layer in nets[net]:
-                if layer == "m2":
-                    d.via2(px, py)
-                d.rect("m3", px - 0.2, min(py, ty) - 0.2, px + 0.2, max(py, ty) + 0.2)
-                d.via3(px, ty)
-                self.risers.append((net, px, min(py, ty), max(py, ty)))
-            if spined:
-                d.via3(self.spine_x[net], ty)
-                self.spine_y.setdefault(net, []).append(ty)
         return y
+
+    def track(self, net, nets, ty, width):
+        """The net's track at height ty, with a riser from each of its pins and a via to its spine."""
+        d = self.d
+        low, high = self.span(net, nets)
+        d.rect("m4", low, ty - width / 2, high, ty + width / 2)
+        self.tracks.append((net, ty, low, high))
+        for px, py, layer in nets[net]:
+            if layer == "m2":
+                d.via2(px, py)
+            d.rect("m3", px - 0.2, min(py, ty) - 0.2, px + 0.2, max(py, ty) + 0.2)
+            d.via3(px, ty)
+            self.risers.append((net, px, min(py, ty), max(py, ty)))
+        if net in self.spine_x:
+            d.via3(self.spine_x[net], ty)
+            self.spine_y.setdefault(net, []).append(ty)
 
     def finish(self, top):
         clashes = [(a, b) for i, a in enumerate(self.risers) for b in self.risers[i + 1:]

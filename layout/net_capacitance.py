@@ -2,9 +2,9 @@
 """Wiring capacitance of the core's matched nets, read from its C-only extraction.
 
 Each net's figure is the sum of every capacitor on it, to ground and to other nets. The script
-prints each matched pair with the difference of the larger over the smaller, and the coupling
-of each input to the drain of its own pmos device, and fails when a pair differs by more than
-the limit.
+prints each matched pair with the difference of the larger over the smaller, the coupling of
+each input to the drain of its own pmos device and the nodes of the slew paths, and fails when
+a pair differs by more than the limit.
 
     python3 layout/net_capacitance.py build/extracted/zander_core.spice
     python3 layout/net_capacitance.py build/extracted/zander_core.spice --partners BR BL
@@ -18,6 +18,8 @@ NETS = {"FL": "xinput_fl", "FR": "xinput_fr", "BL": "xinput_bl", "BR": "xinput_b
         "INP": "INP", "INN": "INN"}
 PAIRS = [("FL", "FR"), ("BL", "BR"), ("INP", "INN")]
 COUPLINGS = [(("INP", "BR"), ("INN", "BL"))]
+# their wiring sets how fast the slew paths turn on
+NODES = {"UY": "xinput_uy", "UZ": "xinput_uz", "VW": "xinput_vw", "VW8": "xinput_vw8", "VX": "xinput_vx"}
 LIMIT_PERCENT = 5.0
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -78,7 +80,7 @@ def difference(a, b):
 def report(between, limit=LIMIT_PERCENT):
     """Lines to print and the pairs over the limit."""
     total = totals(between)
-    for name in NETS.values():
+    for name in list(NETS.values()) + list(NODES.values()):
         if name not in total:
             raise NetlistError(f"net {name} is not in the netlist")
     lines = [f"{'pair':16s}{'first (fF)':>12s}{'second (fF)':>13s}{'difference':>12s}"]
@@ -95,6 +97,8 @@ def report(between, limit=LIMIT_PERCENT):
         cb = between.get(tuple(sorted(NETS[n] for n in second)), 0.0) * 1e15
         label = f"{'-'.join(first)}/{'-'.join(second)}"
         lines.append(f"{label:16s}{ca:12.2f}{cb:13.2f}{difference(ca, cb):10.1f} %  coupling, not judged")
+    for node, name in NODES.items():
+        lines.append(f"{node:16s}{total[name] * 1e15:12.2f}  slew path node, not judged")
     return lines, missed
 
 

@@ -211,6 +211,27 @@ def metal_params(routes):
 
 # floorplan
 
+def placed_array(cells, name, islands, dummies=True, **options):
+    """An array of single-finger devices in the given islands, each device a name, or a name
+    after "~" when its drain comes first."""
+    rows = []
+    for island in islands:
+        fingers = []
+        for entry in island:
+            m = cells.mos(entry.lstrip("~"))
+            assert m["nf"] == 1, m["name"]
+            left, right = (m["d"], m["s"]) if entry.startswith("~") else (m["s"], m["d"])
+            fingers.append(Finger(m["g"], left, right, m["name"], m["l"], m["finger"]))
+        rows.append(fingers)
+    kinds = {(cells.mos(f.device)["channel"], cells.mos(f.device)["lvt"], cells.mos(f.device)["b"])
+             for fingers in rows for f in fingers}
+    assert len(kinds) == 1, (name, kinds)
+    channel, lvt, rail = kinds.pop()
+    if dummies:
+        rows = with_dummies(rows, rail)
+    return Array(name, channel, lvt, rows, rail, **options)
+
+
 def floorplan(cells):
     """Rows above the output stage, bottom up, each of groups (well, rail, devices) placed left
     to right. A row may end short of the widest; its free end is room for devices to come.
@@ -278,6 +299,36 @@ def floorplan(cells):
             cells.resistors([["XRR1", "XRR2"], ["XRFL"], ["XRZN"]]),
         ]),
     ]
+    # slew paths
+    # Each ratio mirror is drawn as the mirror image of its twin. The arrays that share UY, UZ, VW,
+    # VW8 and VX stand next to each other, because the wiring of those nodes sets how fast the
+    # paths turn on.
+    def tight(name, islands, dummies=True, **options):
+        return placed_array(cells, name, islands, dummies, short=True, **options)
+
+    slew = [
+        ("p", "VSS", [
+            tight("XMVT", [["XMVT"]], dummies=False),
+            tight("XMV_pair", [["~XMVA", "XMVB"], ["XMVA8"], ["~XMVD", "XMVC"]],
+                  pins=["INP/gate", "VT", "VSS", "VX", "VB", "VC", "VW", "VW8", "INN/gate"], centred=True),
+        ]),
+        ("n", "VDD", [
+            tight("XMVP_group", [["~XMVQ"], ["~XMVP"], ["XMVQ8"], ["XMVPC"], ["XMVQC"]],
+                  pins=["VB/gate", "VC/gate", "VB", "VC", "VDD", "VX", "VW", "VW8"]),
+            tight("XMVW_XMVW8", [["~XMVW8"], ["XMVO8"], ["~XMVW", "XMVO"]],
+                  pins=["VW8", "VW", "VW8/gate", "VW/gate", "VDD", "UY"]),
+            tight("XMU_pair", [["~XMUA", "XMUB"], ["~XMUC", "XMUA2"]],
+                  pins=["INP/gate", "UY", "UT", "VDD", "UZ", "UA", "UB", "INN/gate"], centred=True),
+            tight("XMUT", [["XMUT"]], dummies=False),
+            tight("XMVE_XMVF", [["XMVE"], ["XMVF"]], dummies=False, pins=["GP", "VDD", "VX/gate", "VX"]),
+        ]),
+        ("p", "VSS", [
+            tight("XMUZO_XMUZ", [["~XMUZO", "XMUZ"]], pins=["VX", "VSS", "UZ/gate", "UZ"]),
+            tight("XMUN_group", [["~XMUM"], ["~XMUN", "XMUNB"], ["XMUM2"]],
+                  pins=["UZ", "UA", "UB", "UA/gate", "UB/gate", "VSS", "UY"]),
+            tight("XMUD_XMUO", [["XMUD"], ["~XMUO"]], dummies=False, pins=["UY", "UY/gate", "VSS", "GP"]),
+        ]),
+    ]
     replica = [
         ("n", "VDD", [
             cells.single("XMRSP"),
@@ -294,7 +345,7 @@ def floorplan(cells):
             cells.single("XMEIN"),
         ]),
     ]
-    return [class_ab, input_pairs, summing, replica]
+    return [class_ab, input_pairs, summing, slew, replica]
 
 
 WIDE = {"VSS": 1.2, "VDD": 1.2}
@@ -304,6 +355,8 @@ PORTS = ["VDD", "VDDO", "VSS", "EN", "PRE", "INP", "INN", "NB", "PB", "NC", "PC"
 EDGE_PORTS = {"VDDO", "VOUT", "VSS"}
 # matched nets routed as mirror images between VSS shields
 PAIRS = [("BR", "BL"), ("FR", "FL"), ("INP", "INN")]
+# nodes of the slew paths whose capacitance sets how fast the paths turn on
+FAST = ["UY", "UZ", "VW", "VW8", "VX"]
 
 
 def build(cells, rows_of=None):
@@ -311,7 +364,7 @@ def build(cells, rows_of=None):
     pins are only collected."""
     spines = None if rows_of is None else spines_for(rows_of, PORTS, EDGE_PORTS)
     d = Drawing()
-    tracks = Tracks(d, spines, PORTS, EDGE_PORTS, WIDE, PAIRS, "VSS")
+    tracks = Tracks(d, spines, PORTS, EDGE_PORTS, WIDE, PAIRS, "VSS", FAST)
 
     stage, sink, order, groups = output_row(cells)
     pins, placed, spans = draw_row(d, groups, 0.0, stacked=("VDDO",))
@@ -344,6 +397,16 @@ def main():
     d, tracks, placed, info = build(cells, membership(tracks.rows))
 
     report_matching(placed)
+    for name in ("XMU_pair", "XMV_pair"):
+        array = placed[name][0]
+        sums = {}
+        for x, finger in array.gates:
+            if finger.device:
+                total, count = sums.get(finger.gate, (0.0, 0))
+                sums[finger.gate] = (total + x + finger.length / 2, count + 1)
+        inp, inn = (sums[net][0] / sums[net][1] for net in ("INP", "INN"))
+        print(f"{name}: {sums['INP'][1]} copies on INP, {sums['INN'][1]} on INN, "
+              f"centroids {round(inp - inn, 3) + 0.0:+.3f} um apart")
     stage = info["stage"]
     print("output stage segments (O = MPO pair, R = MPR pair, o and r single fingers):", info["order"])
     centres = centroids(stage)

@@ -54,6 +54,20 @@ def test_the_difference_is_the_same_either_way_round(name, first, second):
     assert done.returncode == 1
 
 
+@pytest.mark.parametrize("name, expected", [
+    ("known.spice", {"UY": "20.00", "UZ": "8.00", "VW": "21.00", "VW8": "9.00", "VX": "12.00"}),
+    ("reversed.spice", {"UY": "8.00", "UZ": "20.00", "VW": "9.00", "VW8": "21.00", "VX": "12.00"}),
+])
+def test_slew_nodes_count_their_coupling_and_are_not_judged(name, expected):
+    # UY and UZ share 5 fF, which each of them counts
+    done = run(CASES / name)
+    table = rows(done.stdout)
+    for node, value in expected.items():
+        assert table[node][0] == value, node
+        assert "over" not in table[node]
+    assert "UY" not in done.stderr
+
+
 def test_a_wider_limit_passes():
     done = run(CASES / "known.spice", "--limit", "12")
     assert done.returncode == 0, done.stderr
@@ -71,6 +85,7 @@ def test_partners_split_a_pair_by_net():
     ("garbled_value.spice", "no value in 'nineteen'"),
     ("short_line.spice", "two nets and a value"),
     ("missing_net.spice", "net INN is not in the netlist"),
+    ("missing_node.spice", "net xinput_uz is not in the netlist"),
     ("continued.spice", "continuation"),
     ("no_capacitors.spice", "no capacitor"),
     ("none.spice", "none.spice"),

@@ -11,4 +11,10 @@ Cw6 VSS xinput_br 0.008p
 Cw7 INP xinput_br 1e-15
 Cw8 INP VSS 4e-15
 Cw9 INN VSS 3e-15
+Cw10 xinput_uy VSS 3e-15
+Cw11 xinput_uz xinput_uy 5f
+Cw12 xinput_uz VSS 1.5e-14
+Cw13 xinput_vw VSS 9e-15
+Cw14 xinput_vw8 VSS 2.1e-14
+Cw15 VDD xinput_vx 0.012p
 .ends zander_core
