@@ -218,7 +218,7 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - Odd-finger pairs placed ABBAAB, MPR's centroid 1.3 um from MPO's, and MNO 240 um from MPO
        with about 13 Ohm of unextracted metal in its VOUT and VSS routes.
      - minor
-     - The core is five rows, 178.2 x 174.4 um. XMC and XMS have four fingers each, placed
+     - The core is six rows, 178.2 x 205.0 um. XMC and XMS have four fingers each, placed
        AABBBBAA, MPR's centroid lies on MPO's, and MNO sits beside MPO. The script prints every
        route of the load current (VDDO 0.071, VOUT 0.181 and MNO's VSS return 0.105 Ohm), and
        the fixture keeps each in series.

@@ -56,7 +56,7 @@ The macro is 423.3 x 381.7 um (1.11 to 1). The DAC and the core form the lower r
 | block | lower left corner (um) | size (um) | placement |
 |---|---|---|---|
 | zander_idac | 1.0, 0.0 | 234.1 x 257.8 | lower row |
-| zander_core | 241.1, 0.0 | 178.2 x 174.4 | lower row |
+| zander_core | 241.1, 0.0 | 178.2 x 205.0 | lower row |
 | zander_comp | 37.8, 281.2 | 58.3 x 53.5 | upper row, turned over |
 | zander_bias | 102.1, 281.2 | 135.5 x 100.5 | upper row, turned over |
 
@@ -89,7 +89,7 @@ The other routes of the channel carry tens of uA at most. `layout/zander.py` pri
 
 ### Blocks
 
-The core is 178.2 x 174.4 um (1.02 to 1) in five rows stacked over one another. The output row is at the bottom: MPO with MPR's finger pairs among its own in a VDDO well, MNO beside it on its own VSS taps, and the Miller and reference capacitors on MIM over MPO. The class-AB pair with the stacks and the precharge switches, the input pairs, the summing-stage cascodes, mirrors and resistors, and the replica switches follow upwards. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends (XMC, XMS and XMB are placed in finger pairs, AABBBBAA), and MPR's centroid lies on MPO's. The matched nets BR and BL, FR and FL, and INP and INN run side by side between VSS shields, so that the two nets of each pair carry the same wiring capacitance within 2 % (design notes, section "Matched nets of the core").
+The core is 178.2 x 205.0 um (1.15 to 1) in six rows stacked over one another. The output row is at the bottom: MPO with MPR's finger pairs among its own in a VDDO well, MNO beside it on its own VSS taps, and the Miller and reference capacitors on MIM over MPO. The class-AB pair with the stacks and the precharge switches, the input pairs, the summing-stage cascodes, mirrors and resistors, the slew paths, and the replica switches follow upwards. The input pairs, the summing-stage mirrors and cascodes and the translinear stacks are common-centroid arrays with dummies at both ends (XMC, XMS and XMB are placed in finger pairs, AABBBBAA), and MPR's centroid lies on MPO's. The matched nets BR and BL, FR and FL, and INP and INN run side by side between VSS shields, so that the two nets of each pair carry the same wiring capacitance within about 2 % (design notes, section "Matched nets of the core").
 
 The DAC's 138 PMOS unit sources of every group, reference and outputs alike, form one 5 x 29 lattice with dummies, and its NMOS units one 3 x 21 lattice, with every group's centroid on the lattice's centre. The bias draws XMwide's 16 units with XMnref and XMsense as one NMOS array (d WWWW SS WWWW SS N SS WWWW SS WWWW d), the PB mirror's 6/1 units (XMpref, XMpmirror, XMct_feed) and their cascodes as matched PMOS arrays, and the loop resistors in one row with a dummy at each end. The comparator's pair and mirror are ABBA with dummies, its bias copies TD 77 DT, and its resistor string equal segments with end dummies.
 

@@ -250,7 +250,7 @@ Each curve names the command, the revision and the netlist of its own run under 
 
 ![Layout of zander](zander_layout.png)
 
-The macro is 423.3 x 381.7 um. The DAC (234.1 x 257.8 um) and the core (178.2 x 174.4 um) form the lower row, and the comparator (58.3 x 53.5 um) and the bias (135.5 x 100.5 um) are turned over above a channel of metal4 tracks that joins the blocks' ports. VDD and VSS run along the channel on metal4 under metal5. Every block is drawn with the matching it needs: the input pairs, the summing-stage mirrors and cascodes and the translinear stacks of the core as common-centroid arrays with dummies, MPR's fingers among MPO's with a common centroid, the DAC's unit sources as common-centroid lattices with dummies, the bias's mirrors and loop resistors as matched arrays, and the comparator's pair, mirror and bias copies as common-centroid arrays. VSS is the only net that taps the substrate. The abstract for placement is `build/layout/zander.lef`, written by Magic from the drawn GDS, with every pin below on its own metal and the rest of the cell an obstruction.
+The macro is 423.3 x 381.7 um. The DAC (234.1 x 257.8 um) and the core (178.2 x 205.0 um) form the lower row, and the comparator (58.3 x 53.5 um) and the bias (135.5 x 100.5 um) are turned over above a channel of metal4 tracks that joins the blocks' ports. VDD and VSS run along the channel on metal4 under metal5. Every block is drawn with the matching it needs: the input pairs, the summing-stage mirrors and cascodes and the translinear stacks of the core as common-centroid arrays with dummies, MPR's fingers among MPO's with a common centroid, the DAC's unit sources as common-centroid lattices with dummies, the bias's mirrors and loop resistors as matched arrays, and the comparator's pair, mirror and bias copies as common-centroid arrays. VSS is the only net that taps the substrate. The abstract for placement is `build/layout/zander.lef`, written by Magic from the drawn GDS, with every pin below on its own metal and the rest of the cell an obstruction.
 
 | pin | edge | layer | position (um from the lower left corner) |
 |---|---|---|---|

@@ -250,9 +250,9 @@ With the product sequence in `make`, the SAR found code 17 at tt, with 305.1 uA 
 
 ## Compact core layout
 
-The core is drawn as five rows stacked over one another, 178.2 x 174.4 um (31,065 um2, 1.02 to 1). The output stage is the lowest row: XMDP and MPO with MPR in the VDDO well, and MNO 4 um to the right of MPO's footprint on its own VSS taps. VDDO enters on a metal5 plate at the lower edge, and VOUT and VSS leave at the right edge on metal4 and metal5 (VOUT) and metal3 and metal4 (VSS). The Miller capacitors CCP and CCN and the reference capacitor CR sit on MIM over MPO's upper fingers, with CCP and CCN on the drain strap's metal3. The rows above hold, from the bottom, the class-AB pair with the translinear stacks and the precharge switches, the input pairs with their tails and the tail compensation, the summing-stage cascodes and mirrors with the falling slew boost, the reference string and the level-shift resistor, and the replica's switches. Every row has its own tap rails and a band of metal4 tracks over its fingers, reached by metal3 risers from the pins. A net that appears in more than one row, and every port, has a metal3 spine at the left edge that joins its tracks. The other ports are labelled on their spines at the upper edge, and NB, which no device of the core uses, gets a stub there.
+The core is drawn as six rows stacked over one another, 178.2 x 205.0 um (36,524 um2, 1.15 to 1). The output stage is the lowest row: XMDP and MPO with MPR in the VDDO well, and MNO 4 um to the right of MPO's footprint on its own VSS taps. VDDO enters on a metal5 plate at the lower edge, and VOUT and VSS leave at the right edge on metal4 and metal5 (VOUT) and metal3 and metal4 (VSS). The Miller capacitors CCP and CCN and the reference capacitor CR sit on MIM over MPO's upper fingers, with CCP and CCN on the drain strap's metal3. The rows above hold, from the bottom, the class-AB pair with the translinear stacks and the precharge switches, the input pairs with their tails and the tail compensation, the summing-stage cascodes and mirrors with the falling slew boost, the reference string and the level-shift resistor, the slew paths, and the replica's switches. Every row has its own tap rails and a band of metal4 tracks over its fingers, reached by metal3 risers from the pins. A net that appears in more than one row, and every port, has a metal3 spine at the left edge that joins its tracks. The other ports are labelled on their spines at the upper edge, and NB, which no device of the core uses, gets a stub there.
 
-A device is added by one line in `floorplan()` of `layout/zander_core.py`, and its tracks and spines follow from its nets. The rows end short of the widest: the class-AB row has 57.5 um free at its right end, the input row 30.7 um, the summing row 33.5 um and the replica row 66.0 um (the output row sets the width). MPO's columns have 37 um free to the right of CR for further MIM.
+A device is added by one line in `floorplan()` of `layout/zander_core.py`, and its tracks and spines follow from its nets. The rows end short of the widest: the class-AB row has 57.5 um free at its right end, the input row 30.7 um, the summing row 33.5 um, the slew row 50.7 um and the replica row 66.0 um (the output row sets the width). MPO's columns have 37 um free to the right of CR for further MIM.
 
 | matched devices | placement | centroid offset (um) |
 |---|---|---|
@@ -604,7 +604,22 @@ The coupling within each pair fell, FR to FL from 17.16 to 14.16 fF, BR to BL fr
 
 `signoff run signoff/zander_core.toml` at revision 81a62a4 ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS matched, the planted layout fault caught by LVS, and core_bw on the extracted core 31.79, 25.47 and 37.67 MHz at tt, ss_cold and ff_hot. `signoff sim signoff/zander_core.toml ac` at 756684f gave 32.16, 25.79 and 38.10 MHz. `signoff run signoff/zander_macro.toml` after `make layout merged` at 81a62a4 ends SIGNOFF PASS with macro_function at -47.47, -46.49 and -45.95 dBc, the macro now 423.3 x 381.7 um. The shields widen the core by seven spines (5.6 um) and raise it by 7.7 um, to 178.2 x 174.4 um.
 
-The input row has 30.7 um free at its right end and the summing row 33.5 um, for the front end's new devices. A device on a matched net should come with its mirror partner, as a matched array through `pair()` in `floorplan()` or as two singles side by side like XMSE1 and XMSE1D. A lone device still leaves both tracks of the pair equal in length, because each spans its partner's pins, but its gate and riser load only its own net. A new pair of nets that must match is added to `PAIRS`. When the rows are full the core grows to the right, and the macro's assembly follows the core's size.
+A device on a matched net should come with its mirror partner, as a matched array through `pair()` in `floorplan()` or as two singles side by side like XMSE1 and XMSE1D. A lone device still leaves both tracks of the pair equal in length, because each spans its partner's pins, but its gate and riser load only its own net. A new pair of nets that must match is added to `PAIRS`. When the rows are full the core grows to the right, and the macro's assembly follows the core's size.
+
+### With the slew paths
+
+The slew paths' pairs also take INP and INN, so the two nets now have tracks and shields in the slew row as well. At revision 524bd33 (`make merged`, which prints the reader's table) the pairs read as follows, extracted from the drawn core.
+
+| nets | 81a62a4 (fF) | difference | 524bd33 (fF) | difference |
+|---|---|---|---|---|
+| FL, FR | 92.54, 93.27 | 0.8 % | 92.54, 93.27 | 0.8 % |
+| BL, BR | 96.68, 95.26 | 1.5 % | 96.68, 95.26 | 1.5 % |
+| INP, INN | 76.49, 77.93 | 1.9 % | 109.35, 111.57 | 2.0 % |
+| INP to BR, INN to BL | 7.60, 7.39 | 2.8 % | 7.60, 7.39 | 2.8 % |
+
+INP and INN each gain about 33 fF, the slew row's shielded tracks and the gate rows of the two pairs. Their copies are interdigitated about each array's centre, so both nets see the same columns, and INN's gate row again lies nearer the tap rail. FL, FR, BL and BR do not change, because the slew row stands above the summing row, where their spines already end.
+
+`signoff run signoff/zander_core.toml` at 524bd33 ends SIGNOFF PASS (DRC clean in KLayout and Magic, LVS matched with 91 devices, the planted layout fault caught by LVS), with core_bw on the extracted core at 31.65, 25.35 and 38.13 MHz at tt, ss_cold and ff_hot. `signoff run signoff/zander_macro.toml` after `make layout merged` at 524bd33 ends SIGNOFF PASS with the macro still 423.3 x 381.7 um, since the core at 205.0 um stays below the DAC's 257.8 um.
 
 ### Dummy straps left floating
 
@@ -617,3 +632,35 @@ AABBBBAA on XMC and XMS alone moved FL and FR from 2.7 % to 7.6 % apart, FR the 
 ### Pairs side by side without a shield between them
 
 With a shield only between pairs, the two tracks of a pair coupled 30.2 fF (FR to FL) and 18.2 fF (BR to BL), which a differential signal sees twice. With the pairs nested instead (BR, FR, INP, INN, FL, BL), INP coupled 15.8 fF onto FR and INN onto FL. A shield on both sides of every net gives the figures above.
+
+## Slew paths in the core's layout
+
+The 30 devices of the slew paths fill a row of their own between the summing row and the replica row, 99.2 um of arrays in three groups. The nmos pair and its tail come first, then one well holds the pmos mirrors, XMVW to XMVO8, the pmos pair with its tail and XMVE with XMVF, and the last group holds XMUZO with XMUZ, the nmos mirrors and XMUD with XMUO. Every device is drawn as the cell gives it, one finger each, and XMVQ8's single 8 um finger sets the row's diffusion height.
+
+| array | order (d dummy) | matched by |
+|---|---|---|
+| pmos pair on UT | d XMUA XMUB, XMUC XMUA2 d | INP and INN centroids 0.000 um apart |
+| nmos pair on VT | d XMVA XMVB, XMVA8, XMVD XMVC d | INP and INN centroids 0.000 um apart |
+| nmos mirrors | d XMUM, XMUN XMUNB, XMUM2 d | each side the mirror image of the other |
+| pmos mirrors | d XMVQ, XMVP, XMVQ8, XMVPC, XMVQC d | each side the mirror image of the other, XMVQ8 at the centre |
+| XMVW and XMVO, XMVW8 and XMVO8 | d XMVW8, XMVO8, XMVW XMVO d | each pair beside each other, XMVW and XMVO on one source |
+| XMUZO and XMUZ | d XMUZO XMUZ d | one source |
+| XMUD and XMUO, XMVE and XMVF | side by side, no dummies | |
+
+XMVF and XMUO stand under the row's GP track, which runs from GP's spine to XMUO at the row's end. The two paths cross, since the pmos pair's UZ feeds VX on the nmos side through XMUZ and the nmos side's VW and VW8 feed UY through XMVO and XMVO8. In one row one of these links has to span the others, and the order above gives that span to VX, which runs from the nmos pair over the whole pmos group to XMUZO. The arrays of the slew row draw their straps and gate bars only from a net's first contact to its last (`short` of `Array` in `layout/draw.py`), and UY, UZ, VW, VW8 and VX take the lowest tracks of the row's band, two to a track where they don't overlap, with an empty track between (`FAST` in `layout/zander_core.py`). No other row or block uses either option, and the GDS of the bias, the DAC and the comparator is unchanged shape by shape.
+
+The wiring capacitance of the fast nodes is printed by `layout/net_capacitance.py` with the pairs (the sum of every capacitor on the net in the C-only extraction of the drawn core, `make merged` at 524bd33).
+
+| node | wiring (fF) |
+|---|---|
+| UY | 17.59 |
+| UZ | 13.78 |
+| VW | 16.70 |
+| VW8 | 15.69 |
+| VX | 17.93 |
+
+The extracted macro reads 1.7 to 1.9 dB more distortion than its schematic. `signoff sim signoff/zander_macro.toml track --corner C --schematic` at 524bd33 gives -45.58 dBc at tt and -43.42 dBc at ss_cold, against -43.84 and -41.52 dBc on the extracted macro (-45.07 dBc at ff_hot). A scratch copy of the input cell with the five totals above as capacitors to VSS gives -44.64 and -42.14 dBc on the schematic, so the fast nodes account for about 1 to 1.3 dB of it. Row macro_function (at most -40 dBc) is met. At 81a62a4, before the slew paths, it read -47.47, -46.49 and -45.95 dBc.
+
+### Fast nodes at 30 to 38 fF in the first draw
+
+A first draw, not committed, put the slew row between the input row and the summing row, in one pmos and one nmos group, with the handover pairs XMVW and XMVO and XMVW8 and XMVO8 as two arrays, and straps over each array's whole footprint. UY read 36.5 fF, UZ 29.6, VW 34.6, VW8 38.0 and VX 36.9. VW and VW8 ran 60 to 71 um from the handover pairs at one end to the nmos pair and the pmos mirrors at the other. The spines of FL, FR, BL and BR crossed the new row and grew by 6.5 fF each. Moving the row above the summing row brought those four back to their values. Placing the arrays that share the fast nodes next to each other, merging the handover pairs into one array, and drawing the short straps gave 20 to 26 fF. Most of the rest came from risers that climbed across the band beside one another, and from tracks side by side (VW to VW8 about 10 fF). With the fast nodes lowest in the band every node was under 20 fF (19.2 fF at most), and packing them with an empty track between gave the figures above for 0.8 um more height.
