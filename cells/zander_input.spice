@@ -120,7 +120,7 @@ XMUM2 UZ UB VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps
 * XMUD to XMUO also grows with GP through the short channel.
 XMUD UY UY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * at 3.5 um the rising step overshot 19 mV at ff_hot and tracking at ss_cold lost 2.3 dB
-XMUO GP UY VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58
+XMUO GP UY VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * falling excess of the pmos pair, handed to the falling output, 1:1
 XMUZ UZ UZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * matched to XMUZ
@@ -155,14 +155,14 @@ XMVQ8 VW8 VB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 XMVW VW VW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 1:1; at 1:2 tracking at ss_cold lost 4 dB, because the path opens inside the envelope's errors
 XMVO UY VW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* large-error excess handed to UY, 1:2
+* large-error excess handed to UY, 1:5
 XMVW8 VW8 VW8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* twice XMVW8
-XMVO8 UY VW8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* five times XMVW8: at 1:3 the top band at ss_cold read 12.06 V/us on the extracted core
+XMVO8 UY VW8 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
 
 * falling output, GP pulled up; short as on the rising side
 XMVE VX VX VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sized with XMUO on the OFDM segment at ss_cold (design notes)
-XMVF GP VX VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMVF GP VX VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends zander_input
