@@ -27,7 +27,7 @@ BAND_HIGH_V = 1.30
 BANDS = 10
 # bands of VOUT that overlap this span count as the pairs' handover
 HANDOVER_V = (0.8, 1.0)
-RAMP_RATES_V_US = [3, 6, 9]
+RAMP_RATES_V_US = [1.5, 3, 6, 9]
 RAMP_LOW_V = 0.15
 RAMP_HIGH_V = 1.35
 RAMP_HOLD_S = 0.12e-6

@@ -491,6 +491,36 @@ def test_front_end_from_ramps_recovers_a_linear_front_end():
     model.check_parameters({**params, "front_end": front, "slew": slew})
 
 
+def test_front_end_from_ramps_keeps_a_dead_band_below_the_slowest_ramp():
+    # A front end of unit slope within 20 mV of balance and twice that beyond, as with the slew
+    # paths. The slowest ramp must fall inside the dead band, or the transfer there is too strong.
+    params = parameters(pole2=60e6)
+    loop, stage = params["loop"], params["output_stage"]
+    slew = {"vout_v": [0.9], "rise_v_per_us": [12.0], "fall_v_per_us": [12.0]}
+
+    def error_needed(effective, band=0.02):
+        size = abs(effective)
+        return math.copysign(size if size <= band else band + (size - band) / 2, effective)
+
+    def front_end(rates):
+        found = {0.9: []}
+        for rate in rates:
+            for sign in [1, -1]:
+                ramp = sign * rate * 1e6
+                found[0.9].append((error_needed(model.ramp_effective_error(loop, stage, 0.9, ramp)), ramp, ramp))
+        front = bench.front_end_from_ramps(found, loop, stage, slew)
+        return lambda error: float(np.interp(error, front["error_v"], front["effective_v"][0]))
+
+    measured = front_end(bench.RAMP_RATES_V_US)
+    assert min(bench.RAMP_RATES_V_US) == 1.5
+    assert measured(0.01) == pytest.approx(0.01, abs=1e-4)
+    assert measured(-0.01) == pytest.approx(-0.01, abs=1e-4)
+    # beyond the band: 20 mV plus twice the rest
+    assert measured(0.0415) == pytest.approx(0.063, abs=1e-3)
+    # from 3 V/us up the slope from balance is about 1.23 and the dead band is lost
+    assert front_end([3, 6, 9])(0.01) == pytest.approx(0.0123, abs=2e-4)
+
+
 def test_front_end_from_ramps_fails_on_a_ramp_against_its_error():
     params = parameters()
     slew = {"vout_v": [0.9], "rise_v_per_us": [12.0], "fall_v_per_us": [9.0]}
@@ -503,7 +533,7 @@ def test_source_schedule_ramps_at_their_rates(tmp_path):
     schedule = bench.source_schedule()
     times, values = np.array(schedule["points"]).T
     assert np.all(np.diff(times) > 0)
-    assert [rate for rate, _, _ in schedule["ramps"]] == [-3, 3, -6, 6, -9, 9]
+    assert [rate for rate, _, _ in schedule["ramps"]] == [-1.5, 1.5, -3, 3, -6, 6, -9, 9]
     for rate, start, stop in schedule["ramps"]:
         inside = np.linspace(start, stop, 11)
         assert np.diff(np.interp(inside, times, values)) / np.diff(inside) == pytest.approx(rate * 1e6, rel=1e-6)
