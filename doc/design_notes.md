@@ -465,7 +465,7 @@ On the circuit as built the model gives -37.2 dB on the OFDM segment at tt where
 
 ## Front end from closed-loop ramps
 
-The model's front end now takes its large-signal transfer from the closed loop. After the steps of the band rates, the model bench's transient ramps VIN through the source from 1.35 to 0.15 V and back at 3, 6 and 9 V/us, with a hold of 120 ns after each ramp. VFB follows VOUT throughout, so TP and the tail switch move as they do while the output tracks, which the held-VFB pulses could not show. Run on such ramps (between 0.25 and 1.40 V) with a scratch deck at tt, the model with the pulses' transfer needed 80 to 90 mV of error at 9 V/us rising where the transistors needed 92 to 103 mV, and 49 to 59 mV against 51 to 63 mV at 6 V/us.
+The model's front end now takes its large-signal transfer from the closed loop. After the steps of the band rates, the model bench's transient ramps VIN through the source from 1.35 to 0.15 V and back at 1.5, 3, 6 and 9 V/us, with a hold of 120 ns after each ramp (the 1.5 V/us ramps came with the slew paths, see the next section). VFB follows VOUT throughout, so TP and the tail switch move as they do while the output tracks, which the held-VFB pulses could not show. Run on such ramps (between 0.25 and 1.40 V) with a scratch deck at tt, the model with the pulses' transfer needed 80 to 90 mV of error at 9 V/us rising where the transistors needed 92 to 103 mV, and 49 to 59 mV against 51 to 63 mV at 6 V/us.
 
 For each ramp and each level from 0.4 to 1.2 V in steps of 0.1 V, the crossing of VOUT through the 100 mV band about the level gives a rate (the band's width over the time taken) and an error at the pin (its mean over that time). A crossing counts only if it begins at least 30 ns after its ramp and ends before the ramp does, its ramp is slower than the sustained rate of the band at that level, and VOUT kept up with the ramp within 10 %. Each rate that counts is turned into the effective error that holds the model's own VOUT at that rate on a steady ramp, from the model's equations (`ramp_effective_error`), so on a steady ramp the model needs the error that the transistors needed. Beyond the largest error that counts, the transfer goes on along its last slope until it reaches the sustained rate of that level, and holds there, so the front end's own limit meets the slew clamp. The transfer is sampled every 5 mV from -0.5 to 0.5 V and the model holds it beyond. The open-loop pulses, the hold switch and the five transients at fixed levels are gone from the deck, and the bench writes VIN of the one transient into the run folder. The ramps and the pairs that each crossing gave are kept in the parameter file.
 
@@ -507,6 +507,36 @@ At ss_cold the falling boost fires in bursts on the 6 and 9 V/us ramps, so VOUT 
 ### Fast pairs missing near the ends of the ramps
 
 With a settling time of 45 ns or more, the levels near the ends of the ramps lost their 9 V/us crossings and some their 6 V/us ones as well. While the transfer still held at the value of its fastest crossing, the model then read 9 to 16 dB worse than the transistors at tt. Running the transfer on to the sustained rate beyond its last pair removes that failure. At tt the level of 1.2 V keeps only its 3 V/us crossing falling and its 3 and 6 V/us crossings rising, and still reaches its sustained rates.
+
+## Model reads the OFDM segment 3 dB better with the slew paths
+
+With the slew paths in the input cell (revision 26984da, schematic), the model read -35.94 dB on the OFDM segment at ss_cold where the transistors read -32.92 dB, 3.02 dB apart. The two outputs were compared sample by sample on the segment, each against the envelope delayed by its own best delay, and sorted by the envelope's slope and level. Falls agreed within about 0.6 mV at every slope. Rises did not. On rises of 1 to 3 V/us the transistors sat 2.5 mV behind the envelope on average while the model sat on it, and on the steepest rises (above 6 V/us, 83 samples) the transistors ran 8.7 mV ahead against 1.9 mV for the model. These two groups held 39 % of the transistors' error energy, and the model's error on the same samples held an eighth as much. The steep rises from troughs near 0.4 V all showed the same shape: the transistors lagged the model by up to 12 mV between 0.45 and 0.6 V, and near 0.6 to 0.7 V VOUT surged and overshot by up to 34 mV.
+
+Inverting the transistors' VOUT through the model's own loop equations gives the effective error that their front end delivered. While the error grew from rest to about 45 mV it was about 0.9 times the error, where the model's transfer gave 1.1 to 1.3 times. The transfer came from ramps at 3, 6 and 9 V/us, whose slowest already needed 19 to 32 mV of error at ss_cold, beyond the slew paths' dead band of about 9 mV. Between zero and that error the transfer was a straight line, so the model's front end carried the slew paths' current from the first millivolt of error, and the dead band, which holds back the transistors at the start of each rise and lets the paths fire later, was missing.
+
+The model bench now ramps VIN at 1.5 V/us as well, before the 3 V/us ramps. These ramps need 12.2 to 16.0 mV of error rising and 11.4 to 15.0 mV falling at ss_cold (10.8 to 14.1 and 10.1 to 13.6 mV at tt, 9.1 to 12.7 and 8.2 to 11.8 mV at ff_hot), so the transfer has a point inside or at the edge of the dead band at every level. At ss_cold and 0.5 to 1.0 V the rising transfer at 10 mV of error is now 9.2 to 10.5 mV of effective error, against 11.9 to 14.3 mV before, and it steepens beyond. On the segment at ss_cold the model now sits 2.1 mV behind the envelope on rises of 1 to 3 V/us (transistors 2.5 mV) and 6.8 mV ahead on the steepest rises (transistors 8.7 mV). The rms difference between the two outputs' errors fell from 2.81 to 2.15 mV at ss_cold and from 1.16 to 0.99 mV at ff_hot, and stayed at 1.7 mV at tt.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ofdm_transistor_db | -35.77 | -32.92 | -37.14 |
+| ofdm_segment_model_db, before and after | -36.36, -35.63 | -35.94, -33.85 | -38.41, -37.79 |
+| ofdm_agreement_db, before and after | 0.59, 0.14 | 3.02, 0.93 | 1.27, 0.65 |
+| ofdm_err_db (model, whole record), before and after | -37.09, -36.20 | -36.68, -34.40 | -39.16, -38.41 |
+| thd_dbc (model), before and after | -48.31, -47.52 | -45.22, -44.52 | -48.23, -46.78 |
+| thd_transistor_dbc | -46.20 | | |
+| thd_error_db, before and after | 2.11, 1.33 | | |
+
+These figures come from `signoff sim signoff/zander.toml model --corner C --schematic --samples 0`, before at revision 26984da and after at 934972e. The extracted core with the slew paths is not drawn yet, so these rows are to be taken again on it. The transistors' figures did not move, since the deck's OFDM run is unchanged.
+
+The slow ramps add few time points. The blocks deck took 45.4 s of CPU at ss_cold and 45.8 s at tt with the 1.5 V/us ramps, against 46.6 and 47.3 s without them, and 31.7 s against 32.8 s at ff_hot (ngspice alone, rerun in each run folder, the two of a corner one after the other, with a load average of 5 to 6 on the machine). The whole bench took 75 s of CPU at ss_cold, 87 s at ff_hot and 101 s at tt with the sine, against 77, 68 and 90 s before, as `time` read each `signoff sim` run, and these totals move by as much between runs of the same deck.
+
+### Lag of the slew paths' share tried
+
+The part of the transfer above the unit line was passed through a first-order lag on the rising side, with time constants for turning on and off. Run on rising ramps from rest at 0.38 V in a scratch deck at ss_cold, it fitted the transistors worse at every setting (rms difference of VOUT 4.53 mV with no lag, 4.77 to 7.92 mV with 10 to 40 ns on and 10 to 200 ns off). On the segment a slow turn-off brought the figure to 0.48 dB, but the outputs then differed by 4.11 mV rms against 2.99 mV, so the agreement came from errors in other places, and the lag was not kept.
+
+### Wake of the nmos slew pair tried
+
+Probes of the schematic at ss_cold show why the transistors surge near 0.6 V. The nmos slew pair's tail node VT stays below 10 mV up to about 0.47 V of input and reaches 60 mV near 0.6 V. Its diodes carry only the pair's own current, so after a trough they lag the tail, and in the rises from 0.4 V the large-error compare node VW8 fell to within 0.1 V of its on level at 35 to 55 mV of error, short of the 60 mV at which it opens on a steady ramp. This was modelled as a logistic share a of the tail against the input and a diode current m that follows it as dm/dt = m (a - m) / tau, firing the rising path in proportion to a - m, with four parameters fitted by coordinate descent to three rising ramps from rest added to the deck. At ss_cold it brought the segment to 0.52 dB against 0.93 dB without it, but the fit reduced the mismatch on its own ramps only from 4.69 to 4.49 mV, it found no wake at tt and ff_hot, and the rms difference between the outputs' errors on the segment rose from 2.15 to 2.23 mV. It added 1.5 us of transient and about 6 s of fitting, and was withdrawn. Much of the surge is already in the transfer at 0.6 V, whose rising 3 V/us crossing (18.9 mV, against 23 to 29 mV at the neighbouring levels) contains part of it.
 
 ## Held code outside the window at cold and high supply
 
