@@ -17,6 +17,7 @@ import sweeps
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import zander_model  # noqa: E402
+import model as model_bench  # noqa: E402
 
 CONFIG = "signoff/zander.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -332,6 +333,44 @@ def pa_switch(runs, rev):
     save(figure, "pa_switch.png")
 
 
+def source_at(points, times):
+    """VIN of a PWL schedule at the given times."""
+    return numpy.interp(times, [time for time, _ in points], [value for _, value in points])
+
+
+def model_steps(params_path, points, start, stop):
+    """The model's VOUT over a window of the schedule, from its DC state at the window's start."""
+    follower = zander_model.Follower(zander_model.load_parameters(params_path))
+    times = numpy.arange(start, stop, follower.step)
+    return times, numpy.asarray(follower.run(source_at(points, times)))
+
+
+def step_response(runs, rev):
+    schedule = model_bench.source_schedule()
+    start, stop = schedule["fall"][0] - 0.1e-6, schedule["rise"][1]
+    figure, axes = new_figure(2)
+    for run in runs:
+        data = model_bench.read_columns(run.path("model_tran.txt"), 6)
+        figures = read_log(run.path("command.log"), ["slew_rise_v_us", "slew_fall_v_us"])
+        model_times, model_vout = model_steps(run.path("model_params.json"), schedule["points"], start, stop)
+        for axis, (edge_start, edge_stop), name in zip(axes, (schedule["fall"], schedule["rise"]),
+                                                        ("slew_fall_v_us", "slew_rise_v_us")):
+            kept = (data[:, 0] >= edge_start - 20e-9) & (data[:, 0] <= edge_start + 0.2e-6)
+            axis.plot((data[kept, 0] - edge_start) * 1e9, data[kept, 3], color=COLOURS[run.corner],
+                      label=f"{run.corner}: {figures[name]:.1f} V/us")
+            shown = (model_times >= edge_start - 20e-9) & (model_times <= edge_start + 0.2e-6)
+            axis.plot((model_times[shown] - edge_start) * 1e9, model_vout[shown], color=COLOURS[run.corner],
+                      linestyle="--", linewidth=0.9)
+    for axis, title in zip(axes, ("from 1.40 to 0.25", "from 0.25 to 1.40")):
+        axis.set_ylabel("VOUT (V)")
+        axis.set_title(f"VIN {title} V, PA load; transistors solid, model dashed (to 1.35 V)", fontsize=8)
+        axis.legend(fontsize=7, title="least band rate", title_fontsize=7, loc="center right")
+        axis.grid(True, linewidth=0.3)
+    axes[-1].set_xlabel("time from the step (ns)")
+    caption(figure, runs, rev)
+    save(figure, "step_response.png")
+
+
 def sine(run, rev):
     data = read_table(run.path("sine_wave.dat"), ["time", "v(vins)", "v(vout)"])
     figures = read_log(run.path("run.log"), ["thd_dbc"])
@@ -428,14 +467,17 @@ def main():
     hold = [Run("hold", "tt", {"temp": temperature}) for temperature in TEMPERATURES]
     # rows of the PA switching bench are missed today, and its curves show by how much
     pa = [Run("pa_switch", corner, misses=True) for corner in CORNERS]
+    # the model bench's tracking agreement may be missed at a corner, and the steps are still drawn
+    steps = [Run("model", corner, misses=True) for corner in CORNERS]
 
     try:
-        simulate(stb + [wake_run, track] + ac + iqcode + hold + pa)
+        simulate(stb + [wake_run, track] + ac + iqcode + hold + pa + steps)
         closed_loop(ac, rev)
         for level in LEVELS:
             loop_gain(stb, level, rev)
         wake(wake_run, rev)
         pa_switch(pa, rev)
+        step_response(steps, rev)
         sine(track, rev)
         iq_code(iqcode, rev)
         iq_temperature(hold, rev)
