@@ -78,3 +78,14 @@ def test_an_unmeasured_row_or_no_rows_is_not_judged():
     output = (CASES / "plots_sim_unmeasured.log").read_text()
     assert not plots.only_measured_misses(output)
     assert not plots.only_measured_misses("pa_switch tt: build/merged/zander_core.spice is not an extraction of this cell\n")
+
+
+def test_source_between_schedule_points():
+    points = [(0.0, 0.30), (1e-6, 0.30), (2e-6, 1.30)]
+    values = plots.source_at(points, numpy.array([0.5e-6, 1.5e-6, 1.75e-6]))
+    assert values == pytest.approx([0.30, 0.80, 1.05])
+
+
+def test_model_steps_missing_parameters(tmp_path):
+    with pytest.raises(plots.zander_model.ParameterError):
+        plots.model_steps(tmp_path / "absent.json", [(0.0, 0.3), (1e-6, 0.3)], 0.0, 1e-7)
