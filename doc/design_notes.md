@@ -739,3 +739,83 @@ The extracted macro reads 1.7 to 1.9 dB more distortion than its schematic. `sig
 ### Fast nodes at 30 to 38 fF in the first draw
 
 A first draw, not committed, put the slew row between the input row and the summing row, in one pmos and one nmos group, with the handover pairs XMVW and XMVO and XMVW8 and XMVO8 as two arrays, and straps over each array's whole footprint. UY read 36.5 fF, UZ 29.6, VW 34.6, VW8 38.0 and VX 36.9. VW and VW8 ran 60 to 71 um from the handover pairs at one end to the nmos pair and the pmos mirrors at the other. The spines of FL, FR, BL and BR crossed the new row and grew by 6.5 fF each. Moving the row above the summing row brought those four back to their values. Placing the arrays that share the fast nodes next to each other, merging the handover pairs into one array, and drawing the short straps gave 20 to 26 fF. Most of the rest came from risers that climbed across the band beside one another, and from tracks side by side (VW to VW8 about 10 fF). With the fast nodes lowest in the band every node was under 20 fF (19.2 fF at most), and packing them with an empty track between gave the figures above for 0.8 um more height.
+## Slew paths
+
+The front end's current was the limit on every large-signal figure. During a rising step at ss_cold the summing stage pulled GP and GN down by 43 to 47 uA below the handover, 27.6 uA across it and 41 uA above it, against about 4.8 pF of load for each V/us of VOUT. Adaptive tails were weighed first and set aside, because the fold caps the output current whatever the tail carries. Above the handover a rising error cuts XMK2 off, and the pull-down on GP is then the left branch's current through XMD2 (about 45 uA), so a larger nmos tail only pulls FR further down. Below the handover a larger pmos tail does reach GN through XMD2, but it must also pass the bottom mirror, and the handover itself (SD charging from 0.16 to 0.77 V) would still need a keep-alive current. A tail that grows with the error also moves the loop's gain and its compensation.
+
+The slew paths instead drive GP directly, from two small pairs of their own that see VIN minus VFB over the whole common-mode range. The pmos pair (XMUA to XMUC on UT, 3 uA from PB) works while the lower input is below about 0.95 V, and the nmos pair (XMVA to XMVD on VT, 6 uA from NB) while the higher input is above about 0.6 V. Each pair's devices come in copies, one feeding a diode and one a compare node, and every compare node is sunk or sourced at 1.4 times the opposite copy. A node therefore stays off within about 9 mV of balance at ss_cold and passes only the excess. The rising excesses meet in UY, whose diode XMUD drives XMUO to pull GP down, and the falling excesses meet in VX, whose diode XMVE drives XMVF to pull GP up. XMVQ8 sources eight times the INN copy into a third compare node VW8, so that path opens only beyond about 60 mV of error at ss_cold, above the errors of the OFDM envelope, and carries the rise through the top band, where MPO works in triode and its gate-drain capacitance loads GP. The falling boost XMSE stays, because without it the lowest falling band at ss_cold dropped from 20.9 to 7.9 V/us, while the OFDM segment did not move (-33.64 dB either way). No keep-alive current was added to XMSD, since the slew paths carry the rise across the handover (19.0 and 17.9 V/us in the two bands around 0.9 V at ss_cold on the schematic).
+
+The paths add 8.7 uA to the idle supply current at tt on the schematic (0.5427 to 0.5514 mA, row idd), 3 uA in the pmos pair and 6 uA in the nmos pair. With every block extracted row idd reads 0.5444 mA at tt, 8.4 uA above the 0.536 mA before the paths. At rest GP sees at most 0.20 uA from XMVF (ff_hot, 1.3 V) and 0.01 uA from XMUO, and the DC error with the PA load moved by 0.32 mV at most (ff_hot, 1.3 V, -0.09 at 0.35 V) and by 0.02 mV at tt and ss_cold.
+
+### Choosing the dead band and the gains
+
+All variants below ran on the schematic from scratch copies of the model bench's decks: steps of VIN from 1.40 to 0.25 V and back through the source with the PA load, read as the model bench reads its bands, and the OFDM segment of row ofdm_transistor at ss_cold, read as that row reads it. THD is the track bench's 1 MHz sine and the PA droop comes from the PA switching deck at ss_cold. The dead band was 1.25 in every variant of the first table.
+
+| variant | rise tt, ss_cold, ff_hot (V/us) | fall tt, ss_cold, ff_hot (V/us) | OFDM ss_cold (dB) | rise overshoot ff_hot (mV) |
+|---|---|---|---|---|
+| no slew path | 12.0, 7.5, 16.4 | 19.1, 17.6, 13.9 | -30.30 | 0.0 |
+| rising path only, XMUO 7/0.15 | 33.7, 24.3, 44.7 | 19.1, 17.5, 13.9 | | 67.2 |
+| rising path only, XMUO 3.5/0.15 | 23.0, 13.8, 29.9 | 19.1, 17.5, 13.9 | -28.85 | 16.8 |
+| both directions, pair devices L 0.5 | 18.1, 10.4, 23.3 | 24.4, 20.8, 21.3 | -35.08 | 3.7 |
+| as above, nmos path into UY at 1:2 | 20.4, 13.2, 25.2 | 24.4, 20.8, 21.3 | -31.13 | 11.6 |
+| pair devices L 1 | 18.6, 10.9, 24.4 | 25.4, 20.8, 22.8 | -34.53 | 5.4 |
+| L 1, dead band 1.5 | 18.6, 10.9, 24.3 | 25.3, 20.8, 22.8 | -33.69 | 4.4 |
+| L 1, nmos path at 1:2 with a dead band of 2 | 21.8, 14.0, 27.0 | 25.4, 20.8, 22.8 | -31.75 | 14.7 |
+| L 1, large-error path at 8, 1:2, nmos tail 6 uA (chosen, then dead band 1.4) | 23.9, 16.3, 29.0 | 25.2, 20.9, 23.3 | -33.64 | 30.0 |
+| as above, large-error path at 4 | 23.9, 16.3, 29.1 | 25.2, 20.9, 23.3 | -32.90 | 29.0 |
+
+The rising path alone made the rises faster than the falls, and the OFDM segment, which removes one delay for the whole record, then got worse than with no path at all. With both directions the segment reached -35 dB. Every step that made a path open inside the envelope's own errors (5 to 60 mV at ss_cold) cost tracking, because the steep rises then ran ahead of the loop's small-signal delay: at a 1:2 share of the nmos path into UY the steepest rises led the delayed envelope by 15 to 21 mV against 7 to 9 mV. The large-error path at a ratio of eight gives the top band its current at a cost of 0.9 dB on the segment.
+
+The dead band trades the OFDM segment against the sine's distortion, because the 1 MHz sine's errors (15 to 20 mV at its steepest) open the paths a little. The model has no dead band, and at 1.25 the transistors' THD at tt fell 2.7 dB short of the model's, near the 3 dB of row model_agreement. The dead band was set at 1.4.
+
+| dead band | OFDM ss_cold (dB) | THD tt, ss_cold (dBc) | PA droop at 0.9 and 1.3 V, ss_cold (mV) |
+|---|---|---|---|
+| no slew path | -30.30 | -47.98, -46.94 | 50.7, 78.7 |
+| 1.25 | -33.64 | -45.58, -43.42 | 48.9, 68.7 |
+| 1.4 (chosen) | -32.85 | -46.20, -44.02 | 50.6, 76.3 |
+| 1.5 | -32.52 | -46.86, -44.23 | 50.8, 78.2 |
+| 2 | -31.33 | -48.07, -46.19 | 50.9, 78.8 |
+
+### Compare nodes half on at the top of the range
+
+With the pair devices at L 0.5, the nmos pair's compare nodes rested half on at 1.3 V at ss_cold: VW sat at 1.12 V where it should rise to VDD. The compare device on VW had twice the drain voltage of its twin on the diode, and its drain-induced current made up the 25 % of the dead band. XMUO then carried 0.15 to 0.54 uA at rest, which moved the output by up to 0.5 mV at 1.3 V, and with a stronger nmos path the OFDM segment lost 4 dB. At L 1 the nodes rest at the rail.
+
+### On the extracted core
+
+The drawn paths (design notes, "Slew paths in the core's layout") carry 14 to 18 fF of wiring on each of UY, UZ, VW, VW8 and VX. With the sizes chosen on the schematic the extracted core tracked the segment at -29.93 dB at ss_cold, 3 dB worse than the schematic, and the same five capacitances added to the schematic as lumped capacitors cost 1.8 dB on their own. Slower nodes let the paths run on after the error has shrunk, so the steep rises overshot. Weaker outputs gave the delay less to overshoot with. XMUO went from 2.5 to 1.5 um, XMVF from 6 to 4 um, and the large-error share from 1:2 to 1:5 to hold the top band. On the schematic with the lumped capacitances:
+
+| XMUO, XMVF (um), large-error share | OFDM ss_cold (dB) | least rising band ss_cold (V/us) | rise overshoot ff_hot (mV) |
+|---|---|---|---|
+| 2.5, 6, 1:2 | -31.07 | 14.31 | |
+| 2, 5, 1:2 | -32.22 | 13.51 | |
+| 3, 7, 1:2 | -30.10 | 14.94 | |
+| 2, 5, 1:3 | -31.91 | 13.61 | 34.5 |
+| 1.5, 4, 1:3 | -33.17 | 12.61 | 21.4 |
+| 1.5, 4, 1:2 | -33.50 | 11.86 | 15.2 |
+| 1.5, 4, 1:5 | -32.81 | 12.54 | 34.4 |
+| 2.5, 6, 1:2 with half the capacitance | -31.92 | 16.29 | |
+
+A clamp that held each compare node near its threshold at rest (an nmos from NC, a pmos from PC) gained 0.4 dB and let 2.3 uA through XMUO at rest at ff_hot, and was dropped. With every block extracted (`signoff sim signoff/zander.toml model`, revision a129856):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slew_rise (V/us) | 18.39 | 13.22 | 23.56 |
+| slew_rise_handover (V/us) | 21.10 | 15.46 | 28.04 |
+| slew_fall (V/us) | 21.76 | 18.54 | 18.50 |
+| ofdm_transistor (dB) | -35.19 | -31.33 | -36.22 |
+
+The other rows of signoff/zander.toml were run on the same netlists (`signoff sim signoff/zander.toml wake track pa_switch dcerr stb stb_idle offset noise ac idd pd`) and are met as before, except pm_idle_130 at ff_hot (48.5 degrees, as before the paths) and the PA switching rows below. The THD of the sine falls to -43.45 dBc at ss_cold (-46.5 before the paths) and -45.45 dBc at ff_hot.
+
+### PA switching and the slew paths
+
+When the PA's conductance ramps on, VOUT falls fastest in the first 20 ns. MPO then still rests near 300 uA, and with its low gm GP must slew at several V/us across MPO's gate capacitance for MPO to follow the load's current. The front end needs 50 to 60 mV of error for that current, which is the droop. The slew paths open within that time but not fast enough to hold 40 mV, and the error that opens them also shapes the OFDM tracking. Three attempts with the paths, each on the schematic at ss_cold:
+
+| attempt | droop at 0.9 and 1.3 V (mV) | OFDM ss_cold (dB) |
+|---|---|---|
+| no slew path | 50.7, 78.7 | -30.30 |
+| slew paths in both directions, dead band 1.25 | 47.7, 64.5 | -34.53 |
+| both cross shares at 1:2 | 43.3, 57.0 | -30.82 |
+| a large-error path at four times, about 40 mV | 48.7, 67.6 | -32.90 |
+| dead band 2 | 50.9, 78.8 | -31.33 |
+
+No share held 40 mV, and the stronger ones cost the segment 3 to 4 dB. The rise at switch-off at 1.3 V follows the same cause. With every block extracted the rows read 53.1, 55.9 and 46.3 mV at 0.9 V and 87.6, 87.2 and 81.1 mV at 1.3 V (tt, ss_cold, ff_hot) at switch-on, and 54.4, 55.7 and 50.1 mV at 1.3 V at switch-off, and they stay open. A faster idle loop, or a smaller gate on MPO, would move them, and both reach into rows that are met today.
