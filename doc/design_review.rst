@@ -229,6 +229,32 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - minor
      - The timing script prints each count at both corners, and the flow's figure adds them.
      - row flow_violations
+   * - R23
+     - VIN stepped from 0.25 to 1.40 V at ss_cold: GP and GN were pulled down by 43 to 47 uA below
+       the handover, 27.6 uA across it and 41 uA above it, so the rising output sustained 6.9 V/us
+       on the extracted core and the OFDM segment was tracked at -28.3 dB.
+     - blocker
+     - Slew paths: two small pairs of their own (pmos on UT, 3 uA; nmos on VT, 6 uA) see the
+       input error over the whole common-mode range and drive GP directly through XMUO and XMVF
+       beyond a dead band of about 9 mV, with a large-error share beyond about 60 mV for the top
+       band. Adaptive tails were set aside because the fold caps the output current above the
+       handover. XMSE stays for the fall below the handover. The idle supply current rose by
+       8.4 uA. On the extracted core the least band rates are 18.4, 13.2 and 23.6 V/us rising and
+       21.8, 18.5 and 18.5 V/us falling (tt, ss_cold, ff_hot), the least rising band across the
+       handover 21.1, 15.5 and 28.0 V/us, and the segment is tracked at -35.2, -31.3 and -36.2 dB.
+       The PA switching rows stay open (design notes, "PA switching and the slew paths").
+     - rows slew_rise, slew_fall and ofdm_transistor of the model bench at every corner, with
+       ``slew_rise_handover_v_us`` and ``slew_fall_handover_v_us`` printed; rows pa_on_droop,
+       pa_on_rise, pa_on_settle, pa_off_droop, pa_off_rise and pa_off_settle at 0.9 and 1.3 V
+       (bench pa_switch); row idd
+   * - R24
+     - The model read the OFDM segment 3.5 dB better than the transistors at tt, because its front
+       end came from open-loop pulses with VFB held.
+     - major
+     - The front end's transfer comes from closed-loop VIN ramps at 1.5, 3, 6 and 9 V/us in each
+       direction, read as the error at the pin against the rate of VOUT at nine levels. The
+       1.5 V/us ramps put a point inside the slew paths' dead band.
+     - row ofdm_agreement at every corner; row model_agreement at tt
    * - R25
      - On the extracted core BR carried 104.1 fF of wiring against BL's 84.7 fF, INP coupled
        13.08 fF to BR against 6.36 fF from INN to BL, and FR and FL carried 84.1 and 80.1 fF.

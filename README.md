@@ -2,11 +2,11 @@
 
 ZANDER is a SKY130 hard macro that supplies the 2.4 GHz WLAN power amplifier of a wearable chip. It is a rail-to-rail class-AB amplifier used as a unity-gain follower, so the PA supply follows the envelope that a DAC writes to its input. It drives 200 Ohm in parallel with 20 pF from 1.62 to 1.98 V and -20 to 85 C, wakes within 2 us of enable, and its quiescent current is trimmed in production by a SAR controller over a 5-bit current DAC.
 
-The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO (1560/1 um) and MNO (216/0.5 um). A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. The Miller capacitor on GP goes straight to VOUT, and the one on GN through a nulling resistor, which holds the loop's margin with the PA idle. A slew boost pulls GP up while the input is well below VFB, so the falling output is not held to the summing stage's current, and it carries tens of nA at rest. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN. The DAC's reference adds a current that falls with temperature to the beta multiplier's, which rises, so that a code found at 27 C holds Iq over temperature. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
+The amplifier has two stages. A complementary LVT input pair with a tail switch feeds a folded-cascode summing stage, whose two outputs GP and GN drive the output devices MPO (1560/1 um) and MNO (216/0.5 um). A floating translinear (Monticelli) pair between GP and GN holds the quiescent current, biased by two diode stacks whose current I_AB comes from the DAC. The Miller capacitor on GP goes straight to VOUT, and the one on GN through a nulling resistor, which holds the loop's margin with the PA idle. Two slew paths, small pairs of their own that see the input error over the whole common-mode range, pull GP down or up directly once the error passes a dead band of about 9 mV, so the output's rise and fall are not held to the summing stage's current; they add 8.4 uA of idle current and carry tens of nA into GP at rest. A slew boost on BR helps the fall below the pairs' handover. A constant-gm beta multiplier on res_high_po biases everything, starts itself, and gives a pulse PRE at start-up that precharges GP and GN. The DAC's reference adds a current that falls with temperature to the beta multiplier's, which rises, so that a code found at 27 C holds Iq over temperature. For the trim, a replica MPR of a quarter of MPO is compared with a reference current from the tester while CAL is high.
 
 Every block is drawn by a short gdstk script on one shared module of drawing functions, and `layout/zander.py` places the four drawn blocks and wires them into the macro, 423.3 x 381.7 um, with a LEF abstract written by Magic. Each block and the assembled macro pass DRC in KLayout and Magic and LVS in netgen, and are extracted with their capacitance. Every row of `signoff/zander.toml` runs with the core, the bias, the DAC and the comparator extracted (Magic's netlists with their equal parallel transistors merged into one instance each, `layout/merge_extracted.py`) and the macro's top-level wiring as its schematic, with the drawn VDD, VDDO, VOUT and VSS metal of the supply and load currents in series, and row macro_function runs on the whole extracted macro.
 
-A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve, the input stage's large-signal transfer and the output's sustained slew rates in bands of VOUT from simulations of the extracted blocks at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The model bench also runs a fixed 8 us segment of that envelope on the transistors and scores both with the same error. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
+A behavioural model of the follower (`model/zander_model.py`) takes its loop gain, poles, output curve, the input stage's large-signal transfer from closed-loop VIN ramps and the output's sustained slew rates in bands of VOUT from simulations of the extracted blocks at each corner, and predicts the THD of the 1 MHz sine and the tracking error of an OFDM envelope. The model bench also runs a fixed 8 us segment of that envelope on the transistors and scores both with the same error. The SAR controller has its own self-checking testbench and reset test in Icarus, and goes through the stock OpenROAD flow on sky130hd. The macro's reference manual is `doc/datasheet.md`.
 
 ## Block diagram
 

@@ -782,7 +782,7 @@ With the pair devices at L 0.5, the nmos pair's compare nodes rested half on at 
 
 ### On the extracted core
 
-The drawn paths (design notes, "Slew paths in the core's layout") carry 14 to 18 fF of wiring on each of UY, UZ, VW, VW8 and VX. With the sizes chosen on the schematic the extracted core tracked the segment at -29.93 dB at ss_cold, 3 dB worse than the schematic, and the same five capacitances added to the schematic as lumped capacitors cost 1.8 dB on their own. Slower nodes let the paths run on after the error has shrunk, so the steep rises overshot. Weaker outputs gave the delay less to overshoot with. XMUO went from 2.5 to 1.5 um, XMVF from 6 to 4 um, and the large-error share from 1:2 to 1:5 to hold the top band. On the schematic with the lumped capacitances:
+The drawn paths (section "Slew paths in the core's layout") carry 14 to 18 fF of wiring on each of UY, UZ, VW, VW8 and VX. With the sizes chosen on the schematic the extracted core tracked the segment at -29.93 dB at ss_cold, 3 dB worse than the schematic, and the same five capacitances added to the schematic as lumped capacitors cost 1.8 dB on their own. Slower nodes let the paths run on after the error has shrunk, so the steep rises overshot. Weaker outputs gave the delay less to overshoot with. XMUO went from 2.5 to 1.5 um, XMVF from 6 to 4 um, and the large-error share from 1:2 to 1:5 to hold the top band. On the schematic with the lumped capacitances:
 
 | XMUO, XMVF (um), large-error share | OFDM ss_cold (dB) | least rising band ss_cold (V/us) | rise overshoot ff_hot (mV) |
 |---|---|---|---|
