@@ -238,6 +238,10 @@ Each curve names the command, the revision and the netlist of its own run under 
 
 ![Wake at tt](plots/wake.png)
 
+![Full-swing steps of VIN at the three corners, transistors beside the model](plots/step_response.png)
+
+![The PA's load switched on and off over 200 ns at 0.9 and 1.3 V](plots/pa_switch.png)
+
 ![1 MHz sine into the PA load at tt](plots/sine.png)
 
 ![Harmonics of that sine](plots/spectrum.png)
