@@ -36,6 +36,8 @@ KEPT_UP = 0.1
 FRONT_LEVELS_V = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
 FRONT_HALF_WIDTH_V = 0.05
 ERROR_GRID_V = [round(0.005 * step, 4) for step in range(-100, 101)]
+LAG_GRID_S = [step * 2e-9 for step in range(13)]
+LAG_HOLD_S = 0.1e-6
 OFDM_LENGTH_S = 8e-6
 OFDM_LEAD_S = 2e-6
 
@@ -289,6 +291,60 @@ def front_end_from_ramps(found, loop, stage, slew, grid=ERROR_GRID_V):
     return front
 
 
+def dead_band(found):
+    """The least error of the slowest rising ramp over the levels, where the slew paths barely open."""
+    rising = [ramp for triples in found.values() for _, _, ramp in triples if ramp > 0]
+    if not rising:
+        raise BenchError("no rising ramp crossed a level")
+    slowest = min(rising)
+    return min(error for triples in found.values() for error, _, ramp in triples if ramp == slowest)
+
+
+def rising_ramp_error(params, times, vout, schedule, lag, hold=LAG_HOLD_S,
+                      low=zander_model.ENVELOPE_LOW_V, high=zander_model.ENVELOPE_HIGH_V):
+    """rms difference in V between the model's VOUT and the transistors' on the rising ramps.
+
+    The model starts from its DC state in the hold before each ramp and runs to a hold after it,
+    and only samples where the transistors' VOUT lies in the envelope's range count.
+    """
+    trial = json.loads(json.dumps(params))
+    trial["front_end"]["rise_lag_s"] = lag
+    follower = zander_model.Follower(trial)
+    points = np.array(schedule["points"])
+    squares = []
+    for rate, start, stop in schedule["ramps"]:
+        if rate < 0:
+            continue
+        grid = start - hold + follower.step * np.arange(int(round((stop - start + 2 * hold) / follower.step)))
+        if grid[0] < times[0] or grid[-1] > times[-1]:
+            raise BenchError("a rising ramp lies outside the record")
+        measured = np.interp(grid, times, vout)
+        model = follower.run(np.interp(grid, points[:, 0], points[:, 1]))
+        counted = (grid >= start) & (measured >= low) & (measured <= high)
+        squares.extend((model[counted] - measured[counted]) ** 2)
+    if not squares:
+        raise BenchError("no rising ramp reached the envelope's range")
+    return math.sqrt(np.mean(squares))
+
+
+def fit_rise_lag(params, times, vout, schedule, grid=LAG_GRID_S):
+    """The lag of the rising slew paths' share that best fits the transistors' rising ramps.
+
+    The grid's best point is refined by a parabola through it and its neighbours. Returns the lag
+    in s and the rms difference in V at each point of the grid.
+    """
+    errors = [rising_ramp_error(params, times, vout, schedule, lag) for lag in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        return grid[best], errors
+    left, middle, right = errors[best - 1:best + 2]
+    curvature = left - 2 * middle + right
+    if curvature <= 0:
+        return grid[best], errors
+    spacing = grid[best + 1] - grid[best]
+    return grid[best] + spacing * (left - right) / (2 * curvature), errors
+
+
 def deck_levels(deck=DECK):
     """The levels of the loop-gain analyses, as the deck's foreach line lists them (VIN in cV)."""
     found = re.findall(r"^\s*foreach level ((?:\s*\d{3})+)\s*$", Path(deck).read_text(), flags=re.M)
@@ -322,10 +378,11 @@ def extract(folder, corner, schedule=None):
             "fall_v_per_us": [round(value, 4) for value in fall]}
     found = ramp_points(times, pin, vout, schedule["ramps"])
     front = front_end_from_ramps(found, loop, stage, slew)
+    front["dead_band_v"] = round(dead_band(found), 6)
     front["ramps"] = {f"{level:.2f}": [[round(error, 6), round(rate / 1e6, 4), round(ramp / 1e6, 4)]
                                        for error, rate, ramp in triples] for level, triples in found.items()}
 
-    return {
+    params = {
         "generated_by": "benches/model.py, the model bench of signoff/zander.toml",
         "netlist": "every block extracted from its drawn layout (capacitance only), top-level wiring schematic",
         "corner": corner,
@@ -336,6 +393,10 @@ def extract(folder, corner, schedule=None):
         "front_end": front,
         "slew": slew,
     }
+    lag, errors = fit_rise_lag(params, times, vout, schedule)
+    front["rise_lag_s"] = rounded(lag) if lag else 0.0
+    front["rise_lag_fit_ns_mv"] = [[round(value * 1e9, 3), round(error * 1e3, 4)] for value, error in zip(LAG_GRID_S, errors)]
+    return params
 
 
 def prepare(folder):
@@ -443,6 +504,8 @@ def model_figures(folder, corner, running):
     print(f"thd_dbc = {thd:.4f}")
     print(f"ofdm_err_db = {ofdm:.4f}")
     print(f"ofdm_delay_ns = {delay * 1e9:.4f}")
+    print(f"dead_band_mv = {params['front_end']['dead_band_v'] * 1e3:.4f}")
+    print(f"rise_lag_ns = {params['front_end']['rise_lag_s'] * 1e9:.4f}")
     slew = params["slew"]
     for direction in ["rise", "fall"]:
         rates = slew[f"{direction}_v_per_us"]

@@ -21,6 +21,16 @@ output node, where the PA load's 20 pF is, and F holds the load's 200 Ohm. Beyon
 output holds its end value, which is how a clip shows. x0 is the control level that gives
 VOUT = 0.825 V with no error, so the static error at a level is (x0 - F^-1(v)) / A1.
 
+Beyond the dead band of the slew paths (an error of b, rising), the share of G above G(b) is the
+rising slew paths' current, which turns on and off through the wiring of their compare nodes. It
+follows its static value through a first-order lag of tau_rise:
+
+                s' = (G(e) - G(b) - s) / tau_rise    for e > b,   s' = -s / tau_rise   otherwise
+                e_eff = G(min(e, b)) + s              for e > b,   G(e) + s           otherwise
+
+b and tau_rise come from the bench's rising ramps (see fit_rise_lag in the model bench). With
+tau_rise at zero the share is static.
+
 A0, the poles, A2, G and the slew rates vary with VOUT and are interpolated linearly between the
 extracted levels and held beyond them. G is interpolated linearly between its errors and held beyond
 the largest. Each first-order stage is updated by its exact exponential over one step, with
@@ -130,6 +140,10 @@ def check_parameters(params, name="parameters"):
     errors = np.array(front["error_v"], dtype=float) if isinstance(front["error_v"], list) else np.array([])
     if len(errors) < 3 or np.any(np.diff(errors) <= 0) or 0 not in errors or errors[0] >= 0:
         raise ParameterError(f"{name}: front_end.error_v must rise through zero, with errors of each sign")
+    for key in ["dead_band_v", "rise_lag_s"]:
+        if key in front and not (isinstance(front[key], (int, float)) and math.isfinite(front[key])
+                                 and front[key] >= 0):
+            raise ParameterError(f"{name}: front_end.{key} must be a finite number, zero or more")
     for row in front["effective_v"]:
         if not isinstance(row, list) or len(row) != len(errors):
             raise ParameterError(f"{name}: front_end.effective_v must hold a list as long as error_v a level")
@@ -185,6 +199,9 @@ class Follower:
 
         tau = params["source"]["resistance_ohm"] * params["source"]["capacitance_f"]
         self.source_factor = 1 - math.exp(-step / tau)
+        self.dead_band = float(front.get("dead_band_v", 0.0))
+        lag = float(front.get("rise_lag_s", 0.0))
+        self.share_factor = 1 - math.exp(-step / lag) if lag > 0 else 1.0
         self.balance = self.control_of(BALANCE_V)
 
     def output_of(self, control):
@@ -234,9 +251,10 @@ class Follower:
         control_scale, curve_last = self.control_scale, self.curve_last
         balance = self.balance
         errors, transfer = self.front_errors, self.front_transfer
-        last_error = len(errors) - 1
         rise_limit, fall_limit = self.rise_limit, self.fall_limit
         source_factor = self.source_factor
+        dead_band, share_factor = self.dead_band, self.share_factor
+        share = 0.0
 
         for n, drive in enumerate(source):
             pin += (drive - pin) * source_factor
@@ -248,15 +266,15 @@ class Follower:
                 level = level_last
 
             # the input stage carries at most its tail, so the error saturates at Itail/gm1
-            error = pin - vout
+            raw = pin - vout
             shape = transfer[level]
-            k = bisect_right(errors, error)
-            if k == 0:
-                error = shape[0]
-            elif k > last_error:
-                error = shape[last_error]
-            else:
-                error = shape[k - 1] + (shape[k] - shape[k - 1]) * (error - errors[k - 1]) / (errors[k] - errors[k - 1])
+            error = interpolate(errors, shape, raw)
+
+            # rising slew paths' share beyond the dead band, lagging its static value
+            if share_factor < 1:
+                excess = error - interpolate(errors, shape, dead_band) if raw > dead_band else 0.0
+                share += (excess - share) * share_factor
+                error += share - excess
             state += (front_gain[level] * error - state) * front_factor[level]
 
             # the control node cannot leave the curve's range, so the front end never winds up
@@ -283,6 +301,16 @@ class Follower:
             vout += change
             out[n] = vout
         return np.array(out)
+
+
+def interpolate(errors, shape, error):
+    """The transfer shape at an error, held at its end values beyond the grid of errors."""
+    k = bisect_right(errors, error)
+    if k == 0:
+        return shape[0]
+    if k >= len(errors):
+        return shape[-1]
+    return shape[k - 1] + (shape[k] - shape[k - 1]) * (error - errors[k - 1]) / (errors[k] - errors[k - 1])
 
 
 def ramp_effective_error(loop, stage, level, rate):

@@ -686,3 +686,102 @@ def test_deck_levels_are_read_from_the_deck(tmp_path):
     deck.write_text("title\n.control\n.endc\n")
     with pytest.raises(bench.BenchError, match="lists no levels"):
         bench.deck_levels(deck)
+
+
+# lag of the rising slew paths' share
+
+def dead_band_parameters(lag=0.0, band=0.02):
+    """Unit slope within the band of balance and three times beyond, as with the slew paths."""
+    params = parameters(a0=3000.0, pole1=5e3, pole2=60e6)
+    errors = [-0.3, -0.1, -band, 0.0, band, 0.1, 0.3]
+    params["front_end"] = {"vout_v": [0.9], "error_v": errors,
+                           "effective_v": [[-0.3, -0.1, -band, 0.0, band, band + 3 * (0.1 - band),
+                                            band + 3 * (0.3 - band)]],
+                           "dead_band_v": band, "rise_lag_s": lag}
+    params["slew"] = {"vout_v": [0.9], "rise_v_per_us": [40.0], "fall_v_per_us": [40.0]}
+    return params
+
+
+def step_record(params, low, high, length=300e-9):
+    follower = model.Follower(params)
+    times = follower.step * np.arange(int(round(length / follower.step)))
+    return times, follower.run(np.where(times < 20e-9, low, high))
+
+
+def test_no_lag_is_the_static_share():
+    absent = dead_band_parameters()
+    del absent["front_end"]["rise_lag_s"], absent["front_end"]["dead_band_v"]
+    for low, high in [(0.5, 1.0), (1.0, 0.5)]:
+        assert np.array_equal(step_record(absent, low, high)[1], step_record(dead_band_parameters(), low, high)[1])
+
+
+def test_lag_slows_the_rising_step_only():
+    def crossing(params, low, high):
+        times, vout = step_record(params, low, high)
+        return bench.first_crossing(times, vout, (low + high) / 2, high < low)
+
+    rise = [crossing(dead_band_parameters(lag), 0.5, 1.0) for lag in [0.0, 5e-9, 20e-9]]
+    assert rise[0] < rise[1] < rise[2]
+    fall = [crossing(dead_band_parameters(lag), 1.0, 0.5) for lag in [0.0, 20e-9]]
+    assert fall[0] == fall[1]
+
+
+def test_share_follows_its_static_value_through_the_lag():
+    # with the loop fast against the lag, the rising step's current runs as 1 - exp(-t/tau) after
+    # its start, so the output's first 10 mV above the band's share take longer with the lag
+    lag = 10e-9
+    times, fast = step_record(dead_band_parameters(0.0), 0.5, 1.0)
+    _, slow = step_record(dead_band_parameters(lag), 0.5, 1.0)
+    late = (times > 20e-9) & (times < 20e-9 + lag)
+    assert np.all(slow[late] <= fast[late] + 1e-9)
+    assert slow[-1] == pytest.approx(fast[-1], abs=1e-4)
+
+
+@pytest.mark.parametrize("key,value", [("rise_lag_s", -1e-9), ("rise_lag_s", "8 ns"), ("dead_band_v", math.nan)])
+def test_garbled_lag_or_dead_band_fails(key, value):
+    params = dead_band_parameters(5e-9)
+    params["front_end"][key] = value
+    with pytest.raises(model.ParameterError, match=key):
+        model.check_parameters(params)
+
+
+def test_dead_band_is_the_slowest_rising_ramps_least_error():
+    found = {0.5: [(-0.009, -1.4e6, -1.5e6), (0.016, 1.5e6, 1.5e6), (0.03, 3e6, 3e6)],
+             0.9: [(0.012, 1.5e6, 1.5e6), (0.011, 3e6, 3e6), (-0.02, -3e6, -3e6)]}
+    assert bench.dead_band(found) == 0.012
+    found[0.9].reverse()
+    found = dict(reversed(list(found.items())))
+    assert bench.dead_band(found) == 0.012
+
+
+def test_dead_band_fails_without_a_rising_ramp():
+    with pytest.raises(bench.BenchError, match="rising"):
+        bench.dead_band({0.9: [(-0.02, -3e6, -3e6)], 0.5: []})
+
+
+def ramp_record(params, schedule, lag):
+    trial = json.loads(json.dumps(params))
+    trial["front_end"]["rise_lag_s"] = lag
+    follower = model.Follower(trial)
+    times = follower.step * np.arange(int(round(schedule["stop"] / follower.step)) + 1)
+    points = np.array(schedule["points"])
+    return times, follower.run(np.interp(times, points[:, 0], points[:, 1]))
+
+
+def test_fit_rise_lag_recovers_a_known_lag():
+    params = dead_band_parameters()
+    schedule = bench.source_schedule(rates=[3, 9])
+    times, vout = ramp_record(params, schedule, 6e-9)
+    grid = [0.0, 3e-9, 6e-9, 9e-9, 12e-9]
+    lag, errors = bench.fit_rise_lag(params, times, vout, schedule, grid)
+    assert lag == pytest.approx(6e-9, abs=0.5e-9)
+    assert errors[2] == pytest.approx(0.0, abs=1e-6)
+    assert errors[0] > errors[2] < errors[4]
+
+
+def test_rising_ramp_error_fails_outside_the_record():
+    params = dead_band_parameters()
+    schedule = bench.source_schedule(rates=[3])
+    times, vout = ramp_record(params, schedule, 0.0)
+    with pytest.raises(bench.BenchError, match="outside the record"):
+        bench.rising_ramp_error(params, times[times < 3e-6], vout[times < 3e-6], schedule, 0.0)
