@@ -253,7 +253,9 @@ class Follower:
         errors, transfer = self.front_errors, self.front_transfer
         rise_limit, fall_limit = self.rise_limit, self.fall_limit
         source_factor = self.source_factor
+        last_error = len(errors) - 1
         dead_band, share_factor = self.dead_band, self.share_factor
+        band_edge = [interpolate(errors, shape, dead_band) for shape in transfer]
         share = 0.0
 
         for n, drive in enumerate(source):
@@ -268,11 +270,17 @@ class Follower:
             # the input stage carries at most its tail, so the error saturates at Itail/gm1
             raw = pin - vout
             shape = transfer[level]
-            error = interpolate(errors, shape, raw)
+            k = bisect_right(errors, raw)
+            if k == 0:
+                error = shape[0]
+            elif k > last_error:
+                error = shape[last_error]
+            else:
+                error = shape[k - 1] + (shape[k] - shape[k - 1]) * (raw - errors[k - 1]) / (errors[k] - errors[k - 1])
 
             # rising slew paths' share beyond the dead band, lagging its static value
             if share_factor < 1:
-                excess = error - interpolate(errors, shape, dead_band) if raw > dead_band else 0.0
+                excess = error - band_edge[level] if raw > dead_band else 0.0
                 share += (excess - share) * share_factor
                 error += share - excess
             state += (front_gain[level] * error - state) * front_factor[level]
