@@ -220,7 +220,7 @@ The first `signoff sim` of the wake bench for its curve also ran the ten mismatc
 
 ## Behavioural model
 
-The model (`model/zander_model.py`) solves the follower in time with a fixed step of 50 ps. The source's 1 kOhm and 0.5 pF feed a front end of gain A0/A2 with the loop's first pole, whose output is the control node GP. The front end's effective error follows the large-signal transfer measured at each level and levels off where VOUT reaches its sustained rate, so that a large error moves VOUT at the front end's own slew and no faster. The output stage's static transfer from GP to VOUT into 200 Ohm gives the output's target, and VOUT moves towards it through the second pole, with its rate clamped to the sustained rate of the band of VOUT that it is in, rising or falling. The loop gain of the model at each level is then A0 / ((1 + s/w1)(1 + s/w2)). THD is summed over the same 2000 points as the transistor benches, and the OFDM error is taken over a periodic record of 16 symbols after the best fractional delay, against the envelope's rms about its mean.
+The model (`model/zander_model.py`) solves the follower in time with a fixed step of 50 ps. The source's 1 kOhm and 0.5 pF feed a front end of gain A0/A2 with the loop's first pole, whose output is the control node GP. The front end's effective error follows the large-signal transfer measured at each level and levels off where VOUT reaches its sustained rate, so that a large error moves VOUT at the front end's own slew and no faster. Beyond the slew paths' dead band, the rising share of the transfer follows its static value through a first-order lag (see the section on the lag of the rising slew paths). The output stage's static transfer from GP to VOUT into 200 Ohm gives the output's target, and VOUT moves towards it through the second pole, with its rate clamped to the sustained rate of the band of VOUT that it is in, rising or falling. The loop gain of the model at each level is then A0 / ((1 + s/w1)(1 + s/w2)). THD is summed over the same 2000 points as the transistor benches, and the OFDM error is taken over a periodic record of 16 symbols after the best fractional delay, against the envelope's rms about its mean.
 
 The model bench (`benches/model.py`) extracts every parameter at its own corner from one deck on the extracted core. A slow ramp of VIN over 0.30 to 1.35 V gives GP against VOUT in steps of 10 mV, steps of VIN from 1.40 to 0.25 V and back give the band rates, an AC analysis at 11 levels gives the loop gain and A2, and closed-loop ramps of VIN give the front end's large-signal transfer (see the section on the front end from closed-loop ramps). The slew figures are defined in the section on sustained slew below. The inverse loop gain is fitted by c0 + c1 s + c2 s^2, whose roots are the two poles, so the fit holds the in-band gain that sets the harmonics. It reproduces the extracted crossover within 2.1 % at tt (14.1 to 18.7 MHz against 14.2 to 19.0 MHz).
 
@@ -537,6 +537,40 @@ The part of the transfer above the unit line was passed through a first-order la
 ### Wake of the nmos slew pair tried
 
 Probes of the schematic at ss_cold show why the transistors surge near 0.6 V. The nmos slew pair's tail node VT stays below 10 mV up to about 0.47 V of input and reaches 60 mV near 0.6 V. Its diodes carry only the pair's own current, so after a trough they lag the tail, and in the rises from 0.4 V the large-error compare node VW8 fell to within 0.1 V of its on level at 35 to 55 mV of error, short of the 60 mV at which it opens on a steady ramp. This was modelled as a logistic share a of the tail against the input and a diode current m that follows it as dm/dt = m (a - m) / tau, firing the rising path in proportion to a - m, with four parameters fitted by coordinate descent to three rising ramps from rest added to the deck. At ss_cold it brought the segment to 0.52 dB against 0.93 dB without it, but the fit reduced the mismatch on its own ramps only from 4.69 to 4.49 mV, it found no wake at tt and ff_hot, and the rms difference between the outputs' errors on the segment rose from 2.15 to 2.23 mV. It added 1.5 us of transient and about 6 s of fitting, and was withdrawn. Much of the surge is already in the transfer at 0.6 V, whose rising 3 V/us crossing (18.9 mV, against 23 to 29 mV at the neighbouring levels) contains part of it.
+
+## Lag of the rising slew paths on the extracted core
+
+With the slew paths drawn (the core of 18223c3, XMUO 1.5/0.15, XMVF 4/0.15 and XMVO8 2.1/1), the model read the OFDM segment at ss_cold 3.54 dB better than the extracted transistors (-34.86 against -31.33 dB), where it had agreed within 0.93 dB on the schematic with the paths' earlier sizes. The two outputs were compared sample by sample on the bench's own run at ss_cold. The steepest rises (above 6 V/us, 82 samples) held 39 % of the transistors' error energy at 18.1 mV rms, against 4.9 mV for the model. Every steep rise from a trough near 0.35 to 0.5 V had one shape: the transistors fell 13 to 23 mV behind the envelope until VOUT reached about 0.65 V and then surged 16 to 35 mV ahead of it near 0.8 to 0.9 V, while the model stayed within about 11 mV.
+
+The transistors' VOUT was inverted through the model's own loop equations to give the effective error that their front end delivered. While the error grew, this was 10 to 20 % below the static transfer at the same error and level. Once the error had peaked, it stayed above the transfer for 20 to 30 ns (in the rise at 8.0 us of the run, 115 mV against 77 mV of static transfer 10 ns after the peak). The large-signal share of the front end thus follows the error about 8 ns late. The extraction adds 14 to 18 fF of wiring to each of the paths' compare nodes, which slows their turn-on and turn-off.
+
+The model now passes the rising slew paths' share through a first-order lag. Beyond the dead band b, the part of the transfer above its value at b follows its static value with the time constant tau_rise, and it decays with the same time constant once the error falls back inside the band. Both come from the model bench's own transient at the corner. b is the least error of the 1.5 V/us rising crossings over the levels, where the paths have barely opened. For tau_rise, the model runs each rising ramp of the bench from its DC state 100 ns before the ramp to 100 ns after it, for lags from 0 to 24 ns in steps of 2 ns. The lag whose VOUT differs least from the transistors' in rms (over the samples where the transistors' VOUT lies in the envelope's range of 0.35 to 1.3 V) is refined by a parabola through its neighbours. The bench prints both (`model.dead_band_mv`, `model.rise_lag_ns`) and keeps the rms of every lag tried in the parameter file. The falling side stays static, since the falls steeper than 6 V/us hold 6 % of the transistors' error energy at ss_cold.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dead band (mV) | 11.56 | 14.69 | 9.75 |
+| tau_rise (ns) | 5.03 | 7.29 | 3.74 |
+| rms difference on the rising ramps at no lag and at the grid's best lag (mV) | 3.56, 2.57 at 6 ns | 6.49, 4.97 at 8 ns | 2.08, 1.45 at 4 ns |
+| ofdm_transistor_db | -35.19 | -31.33 | -36.22 |
+| ofdm_segment_model_db, before and after | -35.92, -34.33 | -34.86, -32.20 | -37.24, -36.13 |
+| ofdm_agreement_db, before and after | 0.73, 0.86 | 3.54, 0.87 | 1.03, 0.09 |
+| rms difference between the outputs' errors on the segment, before and after (mV) | 1.91, 1.93 | 3.67, 3.37 | 1.20, 0.98 |
+| ofdm_err_db (model, whole record), before and after | -36.31, -34.88 | -35.24, -32.97 | -37.81, -36.74 |
+| thd_dbc (model), before and after | -46.26, -45.69 | -44.50, -43.74 | -45.79, -45.36 |
+| thd_transistor_dbc | -45.47 | | |
+| thd_error_db, before and after | 0.80, 0.23 | | |
+
+Rows ofdm_agreement, model_agreement, thd_model and ofdm are met at every corner where they apply. On the steepest rises at ss_cold the model now lags and surges as the transistors do, at 12.9 mV rms against their 18.1 mV. The figures after come from `signoff sim signoff/zander.toml model --corner C` at revision b7ed96b on the blocks extracted under `build/merged` (the extraction of 18223c3). The figures before come from the same runs with tau_rise set to zero, which gives the model of 18223c3 exactly, and they reproduce that revision's own run at ss_cold.
+
+The segment's figure is steep in the lag. At ss_cold with the dead band at 10 mV and the lag set by hand, the agreement was 2.62, 1.50, 0.20, 1.12 and 2.40 dB at 4, 6, 8, 10 and 12 ns, so the fit must place the lag within about 1 ns. The fit and the share's step in the time loop add about 5.4 s and 3 to 5 s of CPU to each run of the bench. As `time` read each `signoff sim` run, with the machine under load from other simulations, the bench took 219 s of CPU at tt with the sine, 149 s at ss_cold and 141 s at ff_hot at b7ed96b, against 154 s at ss_cold at 18223c3.
+
+### Lag of the share above the small-signal slope
+
+This and the next trial ran the model in a scratch script on the parameters of the model bench's run at ss_cold at 18223c3 (extracted blocks). The first attempt lagged the part of the transfer above its slope at 5 mV of error, as had been tried on the schematic. With 5 to 30 ns on and off, on both sides or on the rising side alone, the agreement at ss_cold stayed between 3.31 and 4.73 dB, and a transport delay of 4 to 12 ns of the same part gave 3.16 to 3.63 dB. Below 0.65 V the transfer lies close to that line even at 50 to 100 mV, where the main pair's compression and the paths' current cancel, so that part holds little of the paths' current. Measured from the dead band's edge, the share holds all of it.
+
+### Transport delay in place of the lag
+
+A transport delay of the share beyond a 10 mV dead band, on the rising side, gave 0.40 dB at 8 ns but 4.72 dB at 12 ns at ss_cold, and it left the outputs' errors 4.07 mV rms apart on the segment. The first-order lag gave 0.20 dB at 8 ns with 3.64 mV, and it was kept.
 
 ## Held code outside the window at cold and high supply
 
