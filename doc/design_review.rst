@@ -253,7 +253,11 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - major
      - The front end's transfer comes from closed-loop VIN ramps at 1.5, 3, 6 and 9 V/us in each
        direction, read as the error at the pin against the rate of VOUT at nine levels. The
-       1.5 V/us ramps put a point inside the slew paths' dead band.
+       1.5 V/us ramps put a point inside the slew paths' dead band, and beyond the dead band the
+       rising share follows its static value through a first-order lag fitted to the bench's own
+       rising ramps (7.3 ns at ss_cold). On the extracted blocks the model and the transistors
+       agree on the segment within 0.86, 0.87 and 0.09 dB (tt, ss_cold, ff_hot), and on the
+       sine's THD at tt within 0.23 dB.
      - row ofdm_agreement at every corner; row model_agreement at tt
    * - R25
      - On the extracted core BR carried 104.1 fF of wiring against BL's 84.7 fF, INP coupled
