@@ -633,6 +633,8 @@ A clean-clone run at 9cd3abf, with all of the above but source stepping, took 25
 ### Enable dip at the crossings with every block extracted
 
 With the bias, the DAC and the comparator extracted as well as the core, the lowest VOUT after EN with the PA idle is -19.1 mV at ff_cold and -16.6 mV at sf_cold, against -3.0 and -13.0 mV with those three as schematics, and wake at the crossings is 0.77, 0.83 and 0.94 us against 0.64, 0.70 and 0.83 us (ff_cold, sf_cold and ff_hot_rc_high). Row enable_dip (at least -20 mV) is met with 0.9 mV to spare at ff_cold. At ff_cold the lowest point comes 37 ns after EN against 27 ns, PRE lasts 0.68 us against 0.55 us, and GN ends PRE 77 mV above its settled level against 10 mV below it; at sf_cold GP is at 1.61 V and GN at 6 mV when PRE ends (R14 in the pending list). Which of the three extracted blocks deepens the dip has not been traced yet.
+
+With the slew paths and the core redrawn for them the dip is -19.79 mV at ff_cold and -16.14 mV at sf_cold (`signoff sim signoff/zander_crossed.toml wake stb pd`, revision a129856), so the row keeps 0.2 mV to spare. In that run GN falls from 1.63 to 0.12 V in the 10 ns before PRE rises, and GP has moved 72 mV from its precharged level at the lowest point, so the dip is still GN's step through CCN rather than a pull of the slew paths on GP.
 - Merged netlists. Magic writes every finger and unit as its own transistor, 1067 in the four leaves, of which 119 have all four terminals on one net. `layout/merge_extracted.py` writes each leaf's extraction with every group of equal parallel transistors (same model, W, L, gate, body, and the same two diffusion nets with the same areas and perimeters) as one instance of m = N and mult = N, and leaves out the transistors that conduct nothing: 246 instances. mult is what the kit's models divide the threshold mismatch by (as 1/sqrt(W L mult)), so that one instance has the spread of N independent units; over 40 seeds at 0.8 V on the gate, a 2/1 nfet alone gave 11.74 uA with a standard deviation of 0.324 uA, and one instance of m = 4 and mult = 4 gave 11.72 uA a unit with 0.164 uA, half of it, as four independent units would. By source stepping, the operating point at tt took 1.5 s with the merged leaves against 5.9 s with Magic's (same Iq to 0.3 nA). With tolerances tightened to reltol 1e-6 the core's bandwidth is 32.1685 MHz on Magic's netlist and 32.1713 MHz on the merged one; at the default tolerances the same two gave 32.317 and 32.167 MHz, and the figure moves as much when only the order of the elements changes, because the operating point is found only within reltol (1e-3), so about 0.5 % on a bandwidth is the solver's and not the netlist's. An average of the junction areas over a group was tried first and dropped for the exact match, so that every junction keeps the geometry that Magic gave it. `make merged` runs `signoff extract` on each leaf's own configuration, which keeps simulating Magic's netlist as it is, and merges the result into `build/merged/`; `signoff/zander.toml` and `signoff/zander_crossed.toml` simulate those files (`extracted`), and the sign-off's pex check compares them with Magic's capacitance. The crossings now run with every block extracted, as `signoff/zander.toml` does.
 
 ## PA switched at burst start
