@@ -278,12 +278,12 @@ These figures of the macro with every block extracted miss rows of the project's
 
 | item | figure | bound |
 |---|---|---|
-| rising slew, least band over 0.35 to 1.3 V | 11.6 at tt, 7.0 at ss_cold | at least 12 V/us |
-| tracking of the OFDM segment on the transistors at ss_cold | -28.9 dB | at most -30 dB |
-| model against transistors on that segment at tt | 3.25 dB | at most 3 dB |
+| droop of VOUT as the PA's 200 Ohm ramps on over 200 ns, 0.9 and 1.3 V | 46.3 to 55.9 mV and 81.1 to 87.6 mV | at most 40 mV |
+| rise of VOUT as the PA's 200 Ohm ramps off over 200 ns, 1.3 V | 50.1 to 55.7 mV | at most 40 mV |
+| DC error with the PA idle at 1.3 V at ff_hot, 10 mismatch samples | up to 12.9 mV | -9 to 9 mV |
 | phase margin with the PA idle at 1.3 V at ff_hot | 48.5 degrees | at least 50 degrees |
 | held code at -20 C and 1.98 V at tt, ss and ff, and at ss, 85 C and 1.62 V (no row, drawn core extracted) | 332.3 to 336.4 uA, and 266.6 uA | 270 to 330 uA |
 
-The stretch row ofdm on the model is met at every corner, but the transistors track the envelope's steepest stretch less well than the model at tt, so the model's tracking figure is an optimistic estimate there.
+The PA switching figures are set in the first 20 ns of the ramp, while MPO still rests at its quiescent current, and the slew paths do not hold them. The transistors track the OFDM segment at -31.3 dB at ss_cold, 1.3 dB inside its row, against -35.2 and -36.2 dB at tt and ff_hot.
 
 The extraction writes every res_high_po of 0.69 and 0.35 um width as the kit's fixed-width device, which gives 5 and 14 % more than the generic device of the cells at the same length, and every segment of a drawn resistor adds the resistance of its heads. Every figure above and in the electrical characteristics is simulated on the extracted blocks and carries this. In the comparator it moves the trip point of MPR's drain from 0.892 to 0.869 V at tt, so the trim at tt lands one code lower on the extracted comparator than on its schematic.
