@@ -110,10 +110,13 @@ def harmonics_dbc(amplitudes):
 
 # runs
 
-def only_measured_misses(output):
-    """True when signoff printed its rows and judged every one, met or missed."""
-    verdicts = re.findall(r"(?m)^row \S+, ([^:]+):", output)
-    return bool(verdicts) and all(verdict.split()[0] in ("met", "missed") for verdict in verdicts)
+def only_measured_misses(output, unmeasured=()):
+    """True when signoff printed its rows and judged every one, met or missed. Rows named in
+    unmeasured may also go unmeasured, as a row of one corner does in a run at another."""
+    verdicts = re.findall(r"(?m)^row (\S+), ([^:]+):", output)
+    return bool(verdicts) and all(verdict.split()[0] in ("met", "missed")
+                                  or (name in unmeasured and verdict.startswith("not measured"))
+                                  for name, verdict in verdicts)
 
 
 def revision():
@@ -125,11 +128,12 @@ def revision():
 class Run:
     """One signoff sim of one bench at one corner, in its own folder."""
 
-    def __init__(self, bench, corner, at=None, misses=False):
+    def __init__(self, bench, corner, at=None, misses=False, unmeasured=()):
         self.bench = bench
         self.corner = corner
         self.at = at or {}
         self.misses = misses
+        self.unmeasured = unmeasured
         suffix = "_".join(f"{name}{value}" for name, value in self.at.items())
         self.out = os.path.join(RUNS, "_".join(filter(None, [bench, corner, suffix])))
         self.folder = None
@@ -151,7 +155,7 @@ class Run:
         folders = [folder for folder in folders if os.path.isdir(folder)]
         output = done.stdout + done.stderr
         judged = done.returncode == 0 or (self.misses and done.returncode == 1
-                                          and only_measured_misses(output))
+                                          and only_measured_misses(output, self.unmeasured))
         if not judged or len(folders) != 1:
             tail = output[-600:]
             raise PlotError(f"{self.shown()} failed or left {len(folders)} runs: {tail}")
@@ -467,8 +471,8 @@ def main():
     hold = [Run("hold", "tt", {"temp": temperature}) for temperature in TEMPERATURES]
     # rows of the PA switching bench are missed today, and its curves show by how much
     pa = [Run("pa_switch", corner, misses=True) for corner in CORNERS]
-    # the model bench's tracking agreement may be missed at a corner, and the steps are still drawn
-    steps = [Run("model", corner, misses=True) for corner in CORNERS]
+    # row model_agreement belongs to tt, so the model bench at the other corners leaves it unmeasured
+    steps = [Run("model", corner, misses=True, unmeasured=("model_agreement",)) for corner in CORNERS]
 
     try:
         simulate(stb + [wake_run, track] + ac + iqcode + hold + pa + steps)

@@ -89,3 +89,11 @@ def test_source_between_schedule_points():
 def test_model_steps_missing_parameters(tmp_path):
     with pytest.raises(plots.zander_model.ParameterError):
         plots.model_steps(tmp_path / "absent.json", [(0.0, 0.3), (1e-6, 0.3)], 0.0, 1e-7)
+
+
+def test_a_row_of_another_corner_may_go_unmeasured():
+    output = (CASES / "plots_sim_unmeasured.log").read_text()
+    name = next(line.split()[1].rstrip(",") for line in output.splitlines()
+                if line.startswith("row ") and "not measured" in line)
+    assert plots.only_measured_misses(output, unmeasured=(name,))
+    assert not plots.only_measured_misses(output, unmeasured=("some_other_row",))
