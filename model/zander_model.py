@@ -267,7 +267,7 @@ class Follower:
             elif level > level_last:
                 level = level_last
 
-            # the input stage carries at most its tail, so the error saturates at Itail/gm1
+            # front end, read off its measured transfer at this level
             raw = pin - vout
             shape = transfer[level]
             k = bisect_right(errors, raw)
