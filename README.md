@@ -97,32 +97,32 @@ The DAC's 138 PMOS unit sources of every group, reference and outputs alike, for
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 70e1c5d, with `../shared` beside the clone and an empty HOME. It took 24.5 minutes on 8 cores and 130 minutes of CPU time (user 7682 s, sys 98 s), within the 30 minutes that CI is planned for but above its aim of about 100 CPU-minutes (in `signoff/pending` as ci_cpu_time); a 2-core machine would need about 70 minutes of its 120. In `signoff/zander.toml` the core, the bias, the DAC and the comparator are their extracted layouts (capacitance only, Magic's netlists with each group of equal parallel transistors as one instance) and the macro's top level is its schematic, with the drawn VDD, VDDO, VOUT and VSS metal as series resistors and the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran on the extracted blocks. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted blocks at the same corner, and the same bench measures the slew and OFDM rows on the transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Rows of the drawn blocks' own configurations come from the block extracted (Magic's netlist as it is) with the rest as schematics, and macro_function from the whole macro extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 85361c1, with `../shared` beside the clone and an empty HOME. It took 35.1 minutes on 8 cores and 193 minutes of CPU time (user 11420 s, sys 139 s), over the 30 minutes that CI is planned for and well above its aim of about 100 CPU-minutes (in `signoff/pending` as ci_cpu_time); a 2-core machine would need about 100 minutes of its 120. In `signoff/zander.toml` the core, the bias, the DAC and the comparator are their extracted layouts (capacitance only, Magic's netlists with each group of equal parallel transistors as one instance) and the macro's top level is its schematic, with the drawn VDD, VDDO, VOUT and VSS metal as series resistors and the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran on the extracted blocks. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted blocks at the same corner, and the same bench measures the slew and OFDM rows on the transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Rows of the drawn blocks' own configurations come from the block extracted (Magic's netlist as it is) with the rest as schematics, and macro_function from the whole macro extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 33.8 | 26.5 | 40.3 | extracted blocks | met |
-| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 32.2 | 25.8 | 38.1 | extracted core | met |
-| pm_035, phase margin at 0.35 V (deg) | at least 50 | 83.4 | 83.1 | 83.4 | extracted blocks | met |
-| pm_130, phase margin at 1.3 V (deg) | at least 50 | 74.7 | 82.3 | 69.4 | extracted blocks | met |
-| pm_090, phase margin at 0.9 V (deg) | at least 50 | 72.7 | 75.8 | 69.8 | extracted blocks | met |
-| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.74 | 0.98 | 0.58 | extracted blocks | met |
-| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 296.1 | 296.1 | 298.1 | extracted blocks, RTL | met |
-| iq_trim_mismatch (uA) | 270 to 330 | 293.4 to 303.2 | 293.9 to 306.1 | 291.6 to 299.2 | extracted blocks, RTL | met |
-| idac_iq_trim, iq_trim in signoff/zander_idac.toml (uA) | 270 to 330 | 305.3 | 296.4 | 304.2 | extracted DAC, RTL | met |
-| comp_iq_trim, iq_trim in signoff/zander_comp.toml (uA) | 270 to 330 | 294.4 | 296.4 | 293.7 | extracted comparator, RTL | met |
-| thd_model, THD on the model (dBc) | at most -40 | -48.1 | -48.0 | -47.2 | model (extracted blocks) | met |
-| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.536 | | | extracted blocks | met |
-| ipd, power-down current (uA) | at most 10 | | | 2.14 | extracted blocks | met |
-| function, track THD of the 1 MHz sine (dBc) | at most -40 | -47.5 | -46.5 | -46.0 | extracted blocks | met |
-| macro_function, the same in signoff/zander_macro.toml (dBc) | at most -40 | -47.5 | -46.5 | -46.0 | extracted macro | met |
-| function_tt, product sequence THD (dBc) | at most -40 | -47.5 | | | extracted blocks, RTL | met |
+| bw, closed-loop bandwidth at 0.9 V (MHz) | at least 8 | 33.2 | 26.0 | 39.9 | extracted blocks | met |
+| core_bw, the same in signoff/zander_core.toml (MHz) | at least 8 | 31.7 | 25.4 | 37.8 | extracted core | met |
+| pm_035, phase margin at 0.35 V (deg) | at least 50 | 83.5 | 83.3 | 83.5 | extracted blocks | met |
+| pm_130, phase margin at 1.3 V (deg) | at least 50 | 75.4 | 82.9 | 69.3 | extracted blocks | met |
+| pm_090, phase margin at 0.9 V (deg) | at least 50 | 73.3 | 76.4 | 70.0 | extracted blocks | met |
+| wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.73 | 0.92 | 0.56 | extracted blocks | met |
+| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 296.1 | 296.1 | 297.8 | extracted blocks, RTL | met |
+| iq_trim_mismatch (uA) | 270 to 330 | 290.4 to 302.6 | 294.5 to 306.8 | 292.0 to 306.4 | extracted blocks, RTL | met |
+| idac_iq_trim, iq_trim in signoff/zander_idac.toml (uA) | 270 to 330 | 305.3 | 296.4 | 303.9 | extracted DAC, RTL | met |
+| comp_iq_trim, iq_trim in signoff/zander_comp.toml (uA) | 270 to 330 | 294.4 | 296.4 | 303.9 | extracted comparator, RTL | met |
+| thd_model, THD on the model (dBc) | at most -40 | -45.7 | -43.7 | -45.4 | model (extracted blocks) | met |
+| idd, supply current, PA idle, CAL low (mA) | at most 0.9 | 0.544 | | | extracted blocks | met |
+| ipd, power-down current (uA) | at most 10 | | | 2.28 | extracted blocks | met |
+| function, track THD of the 1 MHz sine (dBc) | at most -40 | -45.5 | -43.5 | -45.5 | extracted blocks | met |
+| macro_function, the same in signoff/zander_macro.toml (dBc) | at most -40 | -45.5 | -43.5 | -45.5 | extracted macro | met |
+| function_tt, product sequence THD (dBc) | at most -40 | -45.5 | | | extracted blocks, RTL | met |
 | startup, bias after a slow ramp over normal enable | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted bias | met |
 | bias_startup, the same in signoff/zander_bias.toml | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | extracted bias | met |
-| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -6.6 to 6.8 | | | extracted blocks | met (stretch) |
-| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.8 | 18.8 | 19.2 | extracted blocks | met (stretch) |
-| model_agreement, model against transistor THD (dB) | at most 3 | 0.59 | | | model (extracted blocks) | met |
-| ofdm, tracking error on the model (dB), stretch | at most -30 | -37.6 | -31.9 | -38.8 | model (extracted blocks) | met (stretch) |
+| offset, 3 sigma of 20 samples (mV), reported | -9 to 9 | -5.3 to 8.4 | | | extracted blocks | met (stretch) |
+| noise at 1 MHz (nV/rtHz), stretch | at most 50 | 18.8 | 18.8 | 19.1 | extracted blocks | met (stretch) |
+| model_agreement, model against transistor THD (dB) | at most 3 | 0.23 | | | model (extracted blocks) | met |
+| ofdm, tracking error on the model (dB), stretch | at most -30 | -34.9 | -33.0 | -36.7 | model (extracted blocks) | met (stretch) |
 | logic_bench, failed checks of the SAR testbench | 0 | 0 | | | RTL | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | RTL | met |
 | flow_violations, routing, antenna, slew, capacitance and fanout | 0 | 0 | | | routed SAR | met |
@@ -133,26 +133,30 @@ The project adds rows of its own in the same run.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| slew_rise, least rising rate over ten bands of VOUT (V/us) | at least 12 | 11.6 | 7.0 | 15.6 | extracted blocks | missed, pending |
-| slew_fall, least falling rate over ten bands of VOUT (V/us) | at least 12 | 18.2 | 16.5 | 13.0 | extracted blocks | met |
-| ofdm_transistor, transistors on the 8 us OFDM segment (dB) | at most -30 | -34.1 | -28.9 | -36.2 | extracted blocks | missed, pending |
-| ofdm_agreement, model against transistors on that segment (dB) | at most 3 | 3.25 | 1.57 | 2.31 | model (extracted blocks) | missed, pending |
-| pm_idle_035, pm_idle_090, phase margin with the PA idle (deg) | at least 50 | 68.0, 60.2 | 70.1, 63.0 | 66.8, 58.4 | extracted blocks | met |
-| pm_idle_130, the same at 1.3 V (deg) | at least 50 | 51.1 | 56.3 | 48.5 | extracted blocks | missed, pending |
-| pm_idle_cal_090, the same at 0.9 V with CAL high (deg) | at least 50 | 59.8 | 62.9 | 57.9 | extracted blocks | met |
-| dcerr_idle_035, dcerr_idle_090, with the PA idle, 10 samples (mV) | -9 to 9 | -3.3 to 3.5 | -3.9 to 3.4 | -0.4 to 6.4 | extracted blocks | met |
-| dcerr_idle_130, the same at 1.3 V (mV) | -9 to 9 | -1.9 to 6.1 | -3.0 to 5.5 | 3.9 to 11.5 | extracted blocks | missed, pending |
-| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 296.1 | 306.4 | 308.5 | extracted blocks | met |
-| iq_hold_mismatch (uA) | 270 to 330 | 293.4 to 303.2 | 298.3 to 309.7 | 299.3 to 312.9 | extracted blocks | met |
+| slew_rise, least rising rate over ten bands of VOUT (V/us) | at least 12 | 18.4 | 13.2 | 23.6 | extracted blocks | met |
+| slew_fall, least falling rate over ten bands of VOUT (V/us) | at least 12 | 21.8 | 18.5 | 18.5 | extracted blocks | met |
+| ofdm_transistor, transistors on the 8 us OFDM segment (dB) | at most -30 | -35.2 | -31.3 | -36.2 | extracted blocks | met |
+| ofdm_agreement, model against transistors on that segment (dB) | at most 3 | 0.86 | 0.87 | 0.09 | model (extracted blocks) | met |
+| pm_idle_035, pm_idle_090, phase margin with the PA idle (deg) | at least 50 | 68.0, 60.5 | 70.1, 63.4 | 66.9, 58.8 | extracted blocks | met |
+| pm_idle_130, the same at 1.3 V (deg) | at least 50 | 51.7 | 56.9 | 48.5 | extracted blocks | missed, pending |
+| pm_idle_cal_090, the same at 0.9 V with CAL high (deg) | at least 50 | 60.2 | 63.4 | 58.3 | extracted blocks | met |
+| dcerr_idle_035, dcerr_idle_090, with the PA idle, 10 samples (mV) | -9 to 9 | -3.0 to 4.7 | -3.7 to 4.6 | -0.2 to 7.2 | extracted blocks | met |
+| dcerr_idle_130, the same at 1.3 V (mV) | -9 to 9 | -3.1 to 8.6 | -3.8 to 8.2 | 2.4 to 13.1 | extracted blocks | missed, pending |
+| iq_hold, Iq with the code found at 27 C and 1.8 V held at the corner (uA) | 270 to 330 | 296.1 | 306.4 | 308.1 | extracted blocks | met |
+| iq_hold_mismatch (uA) | 270 to 330 | 293.0 to 302.6 | 294.5 to 310.6 | 297.8 to 318.2 | extracted blocks | met |
 | iq_step, larger Iq step beside the landing code (%) | at most 4 | 3.82 | 3.60 | 3.58 | extracted blocks | met |
 | iq_monotonic, backward Iq steps over 32 codes, 5 samples | 0 | | 0 | | extracted blocks | met |
 | crest_gain, dVOUT/dGP at the 1.3 V crest | at least 3 | | 3.69 | | extracted blocks | met |
-| wake_mismatch (us) | at most 2 | 0.73 to 0.76 | 0.96 to 1.01 | 0.57 to 0.58 | extracted blocks | met |
-| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.12 to -0.10 | -0.73 to -0.34 | -0.73 to 0.30 | extracted blocks | met |
+| wake_mismatch (us) | at most 2 | 0.70 to 0.76 | 0.90 to 1.02 | 0.55 to 0.57 | extracted blocks | met |
+| dcerr_035, dcerr_090, dcerr_130, DC error into the PA load (mV) | -2 to 2 | -0.13 to -0.10 | -0.73 to -0.34 | -0.79 to 0.08 | extracted blocks | met |
+| pa_on_droop_090, pa_on_droop_130, VOUT below its level as the PA's 200 Ohm ramps on (mV) | at most 40 | 53.1, 87.6 | 55.9, 87.2 | 46.3, 81.1 | extracted blocks | missed, pending |
+| pa_off_rise_090, pa_off_rise_130, VOUT above its level as it ramps off (mV) | at most 40 | 35.0, 54.4 | 35.7, 55.7 | 32.3, 50.1 | extracted blocks | 090 met, 130 missed, pending |
+| pa_on_rise, pa_off_droop, the opposite excursions at both levels (mV) | at most 40 | 0.5 to 2.1 | 0.4 to 1.5 | 3.9 to 6.3 | extracted blocks | met |
+| pa_on_settle, pa_off_settle, from the ramp's start to within 9 mV (us) | at most 0.5 | 0.21 to 0.22 | 0.21 to 0.22 | 0.20 to 0.21 | extracted blocks | met |
 
-Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (19 at ss_cold, 11 at ff_hot) and are met there: 25.7 and 41.6 MHz, at least 67.2 degrees, 0.98 and 0.58 us, -46.4 and -45.9 dBc.
+Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that the trim finds at each extreme corner (19 at ss_cold, 11 at ff_hot) and are met there: 25.3 and 41.3 MHz, at least 67.3 degrees, 0.92 and 0.56 us, -43.5 and -45.5 dBc.
 
-`signoff/zander_core.toml`, `signoff/zander_bias.toml`, `signoff/zander_idac.toml`, `signoff/zander_comp.toml` and `signoff/zander_macro.toml` end SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched and each locked row met on the extracted block, the macro's LEF true of its layout, and the planted layout faults caught by LVS (the output array's replica pairs drained onto VOUT in the core, and every unit of the DAC's series strings drawn as the string's first device). `signoff/zander_crossed.toml`, now with every block extracted, ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.26 uA (at most 10), phase margin at 0.9 V at ss with low resistors 69.5 degrees, wake 0.77, 0.83 and 0.94 us at ff cold, sf cold and ff with high resistors, the lowest VOUT after enable with the PA idle -19.1 and -16.6 mV at ff cold and sf cold (the design review's bound is -20 mV; -3.0 and -13.0 mV with the bias, the DAC and the comparator as schematics), and the held code at fs and sf, at 85 C and 1.98 V and at -20 C and 1.62 V, 290.5 to 316.1 uA (279.9 to 323.2 uA over ten mismatch samples at each). `signoff/zander.toml` ends SIGNOFF OPEN: its three planted faults are caught (the start-up kick left out of the bias's cell and drawing, by row wake; the NMOS pair's tail mirror given the size of the tail compensation mirror below it, by row thd_model; the SAR's settle counter reloaded one short, by row logic_bench), and the five rows of the project's own that it misses (slew_rise, ofdm_transistor, ofdm_agreement, pm_idle_130 and dcerr_idle_130) stand in `signoff/pending`. Row dcerr_idle_130 was met with Magic's unmerged netlists (8.3 mV at most) and is missed with the merged ones (11.45 mV at ff_hot, mismatch sample 10): the fixed seeds fall differently on the same spread, and at ff_hot the error is about +4.7 mV before mismatch.
+`signoff/zander_core.toml`, `signoff/zander_bias.toml`, `signoff/zander_idac.toml`, `signoff/zander_comp.toml` and `signoff/zander_macro.toml` end SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched and each locked row met on the extracted block, the macro's LEF true of its layout, and the planted layout faults caught by LVS (the output array's replica pairs drained onto VOUT in the core, and every unit of the DAC's series strings drawn as the string's first device). `signoff/zander_crossed.toml`, now with every block extracted, ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.54 uA (at most 10), phase margin at 0.9 V at ss with low resistors 70.1 degrees, wake 0.75, 0.74 and 0.90 us at ff cold, sf cold and ff with high resistors, the lowest VOUT after enable with the PA idle -19.8 and -16.1 mV at ff cold and sf cold (the design review's bound is -20 mV; -3.0 and -13.0 mV with the bias, the DAC and the comparator as schematics), and the held code at fs and sf, at 85 C and 1.98 V and at -20 C and 1.62 V, 290.5 to 315.7 uA (281.9 to 323.0 uA over ten mismatch samples at each). `signoff/zander.toml` ends SIGNOFF OPEN: its three planted faults are caught (the start-up kick left out of the bias's cell and drawing, by row wake; the NMOS pair's tail mirror given the size of the tail compensation mirror below it, by row thd_model; the SAR's settle counter reloaded one short, by row logic_bench), and the five rows of the project's own that it misses (pm_idle_130, dcerr_idle_130, pa_on_droop_090, pa_on_droop_130 and pa_off_rise_130) stand in `signoff/pending`. Row dcerr_idle_130 reads 13.15 mV at ff_hot (mismatch sample 8), where the error is about +6.3 mV before mismatch.
 
 The pending list also holds the review's budget lines that are still missed, each with its figure, and CI's CPU time, and CI prints it. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
 

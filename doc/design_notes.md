@@ -630,6 +630,8 @@ The clean-clone run at c562e18 took 445 CPU-minutes, of which the simulations of
 
 A clean-clone run at 9cd3abf, with all of the above but source stepping, took 25.5 minutes on 8 cores and 142 CPU-minutes, against 67.7 minutes and 445 CPU-minutes at c562e18. The simulations of `signoff/zander.toml` took 85 CPU-minutes (trim 21, iqcode 16, hold 15, wake 12, dcerr_idle 5) and those of `signoff/zander_crossed.toml` 24, now with every block extracted (its hold runs 22). Every figure of signoff/zander.toml without mismatch is within 3 parts in 100,000 of its value at c562e18; the mismatch rows differ because the merged netlists draw one sample for each group, and dcerr_idle_130 at ff_hot went from 8.30 to 11.45 mV at sample 10 (pending). A second run at 70e1c5d, after a change to the merger's reading that leaves its output the same, gave the same figures in 24.5 minutes and 130 CPU-minutes (the simulations of `signoff/zander.toml` 78, of `signoff/zander_crossed.toml` 17). The remaining cost is the operating point: with gmin stepping each takes about 2000 Newton iterations on the merged netlists too, and hold, iqcode and dcerr_idle are operating points one after another.
 
+With the slew paths the clean-clone run at 85361c1 took 35.1 minutes on 8 cores and 193 CPU-minutes (user 11420 s, sys 139 s). The core's extraction holds 30 more devices and five more nodes that rest against a rail, and an operating point of the macro takes about 30 % longer: iqcode at tt ran 125 s of ngspice against 97 s. Every operating point still falls from dynamic to true gmin stepping, as in the hold runs at the crossings. `.option rshunt=1e12` in the fixture gave the same held Iq (296.07 uA at fs_cold) and saved about 10 % of a hold run, too little to keep.
+
 ### Enable dip at the crossings with every block extracted
 
 With the bias, the DAC and the comparator extracted as well as the core, the lowest VOUT after EN with the PA idle is -19.1 mV at ff_cold and -16.6 mV at sf_cold, against -3.0 and -13.0 mV with those three as schematics, and wake at the crossings is 0.77, 0.83 and 0.94 us against 0.64, 0.70 and 0.83 us (ff_cold, sf_cold and ff_hot_rc_high). Row enable_dip (at least -20 mV) is met with 0.9 mV to spare at ff_cold. At ff_cold the lowest point comes 37 ns after EN against 27 ns, PRE lasts 0.68 us against 0.55 us, and GN ends PRE 77 mV above its settled level against 10 mV below it; at sf_cold GP is at 1.61 V and GN at 6 mV when PRE ends (R14 in the pending list). Which of the three extracted blocks deepens the dip has not been traced yet.
