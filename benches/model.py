@@ -3,6 +3,7 @@
 transistors on a fixed segment of the model's OFDM envelope, and at tt compares the model's THD
 with the transistors' on the same sine."""
 
+import copy
 import json
 import math
 import os
@@ -307,7 +308,7 @@ def rising_ramp_error(params, times, vout, schedule, lag, hold=LAG_HOLD_S,
     The model starts from its DC state in the hold before each ramp and runs to a hold after it,
     and only samples where the transistors' VOUT lies in the envelope's range count.
     """
-    trial = json.loads(json.dumps(params))
+    trial = copy.deepcopy(params)
     trial["front_end"]["rise_lag_s"] = lag
     follower = zander_model.Follower(trial)
     points = np.array(schedule["points"])

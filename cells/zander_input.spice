@@ -92,8 +92,8 @@ XMSE1D VSS BL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 * Each pair's devices come in copies, so that every comparison has a device that feeds a diode
 * and one that feeds a compare node. A compare node is sunk or sourced at 1.4 times the opposite
 * side's copy, so it stays off within about 9 mV of balance at ss_cold (13 mV at ff_hot) and
-* conducts only the excess. At rest GP sees tens of nA. L 1 on the pair devices: at L 0.5 their drain-
-* induced current held the compare nodes of the nmos pair half on at 1.3 V at ss_cold.
+* conducts only the excess. At rest GP sees 0.2 uA at most (ff_hot). L 1 on the pair devices: at L
+* 0.5 their drain-induced current held the compare nodes of the nmos pair half on at 1.3 V at ss_cold.
 
 * pmos pair, alive while the lower input is below about 0.95 V
 * 3 uA, the sum of four copies
@@ -116,10 +116,11 @@ XMUM UY UA VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps=
 XMUM2 UZ UB VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * rising output, GP pulled down
-* Short devices keep UY near 20 fF, so the path turns on within a few ns. The gain from
+* Short devices keep UY small (18 fF of wiring drawn), so the path turns on within a few ns. The gain from
 * XMUD to XMUO also grows with GP through the short channel.
 XMUD UY UY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* at 3.5 um the rising step overshot 19 mV at ff_hot and tracking at ss_cold lost 2.3 dB
+* 1.5 um: with the drawn wiring on the compare nodes, 2.5 um ran on after the error shrank and
+* tracking at ss_cold lost 2.4 dB
 XMUO GP UY VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * falling excess of the pmos pair, handed to the falling output, 1:1
 XMUZ UZ UZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

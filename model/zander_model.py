@@ -255,7 +255,7 @@ class Follower:
         source_factor = self.source_factor
         last_error = len(errors) - 1
         dead_band, share_factor = self.dead_band, self.share_factor
-        band_edge = [interpolate(errors, shape, dead_band) for shape in transfer]
+        band_edge = [float(np.interp(dead_band, errors, shape)) for shape in transfer]
         share = 0.0
 
         for n, drive in enumerate(source):
@@ -309,16 +309,6 @@ class Follower:
             vout += change
             out[n] = vout
         return np.array(out)
-
-
-def interpolate(errors, shape, error):
-    """The transfer shape at an error, held at its end values beyond the grid of errors."""
-    k = bisect_right(errors, error)
-    if k == 0:
-        return shape[0]
-    if k >= len(errors):
-        return shape[-1]
-    return shape[k - 1] + (shape[k] - shape[k - 1]) * (error - errors[k - 1]) / (errors[k] - errors[k - 1])
 
 
 def ramp_effective_error(loop, stage, level, rate):
