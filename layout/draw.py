@@ -890,15 +890,15 @@ def gate_route(array, pin_x, left):
     return SHEET["m1"] * far / 0.23 + SHEET["poly"] * finger.width / finger.length / 3
 
 
-def centroids(array):
+def centroids(array, by="device"):
+    """Width-weighted centre of the fingers of each device, or of each gate net with by="gate"."""
     sums = {}
     for x, finger in array.gates:
         if finger.device:
-            total, weight = sums.get(finger.device, (0.0, 0.0))
-            sums[finger.device] = (total + (x + finger.length / 2) * finger.width, weight + finger.width)
-    return {device: total / weight for device, (total, weight) in sums.items()}
-
-
+            key = getattr(finger, by)
+            total, weight = sums.get(key, (0.0, 0.0))
+            sums[key] = (total + (x + finger.length / 2) * finger.width, weight + finger.width)
+    return {key: total / weight for key, (total, weight) in sums.items()}
 
 
 def membership(rows):

@@ -399,14 +399,10 @@ def main():
     report_matching(placed)
     for name in ("XMU_pair", "XMV_pair"):
         array = placed[name][0]
-        sums = {}
-        for x, finger in array.gates:
-            if finger.device:
-                total, count = sums.get(finger.gate, (0.0, 0))
-                sums[finger.gate] = (total + x + finger.length / 2, count + 1)
-        inp, inn = (sums[net][0] / sums[net][1] for net in ("INP", "INN"))
-        print(f"{name}: {sums['INP'][1]} copies on INP, {sums['INN'][1]} on INN, "
-              f"centroids {round(inp - inn, 3) + 0.0:+.3f} um apart")
+        copies = {net: sum(1 for _, f in array.gates if f.device and f.gate == net) for net in ("INP", "INN")}
+        centres = centroids(array, by="gate")
+        print(f"{name}: {copies['INP']} copies on INP, {copies['INN']} on INN, "
+              f"centroids {round(centres['INP'] - centres['INN'], 3) + 0.0:+.3f} um apart")
     stage = info["stage"]
     print("output stage segments (O = MPO pair, R = MPR pair, o and r single fingers):", info["order"])
     centres = centroids(stage)
