@@ -97,7 +97,7 @@ The DAC's 138 PMOS unit sources of every group, reference and outputs alike, for
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 85361c1, with `../shared` beside the clone and an empty HOME. It took 35.1 minutes on 8 cores and 193 minutes of CPU time (user 11420 s, sys 139 s), over the 30 minutes that CI is planned for and well above its aim of about 100 CPU-minutes (in `signoff/pending` as ci_cpu_time); a 2-core machine would need about 100 minutes of its 120. In `signoff/zander.toml` the core, the bias, the DAC and the comparator are their extracted layouts (capacitance only, Magic's netlists with each group of equal parallel transistors as one instance) and the macro's top level is its schematic, with the drawn VDD, VDDO, VOUT and VSS metal as series resistors and the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran on the extracted blocks. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted blocks at the same corner, and the same bench measures the slew and OFDM rows on the transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Rows of the drawn blocks' own configurations come from the block extracted (Magic's netlist as it is) with the rest as schematics, and macro_function from the whole macro extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 18f170e, with `../shared` beside the clone and an empty HOME. It took 37.8 minutes on 8 cores and 197 minutes of CPU time (user 11688 s, sys 143 s), over the 30 minutes that CI is planned for and well above its aim of about 100 CPU-minutes (in `signoff/pending` as ci_cpu_time); a 2-core machine would need about 100 minutes of its 120. Every figure equals that of the run at 85361c1, the revision before the last review's refactoring. In `signoff/zander.toml` the core, the bias, the DAC and the comparator are their extracted layouts (capacitance only, Magic's netlists with each group of equal parallel transistors as one instance) and the macro's top level is its schematic, with the drawn VDD, VDDO, VOUT and VSS metal as series resistors and the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran on the extracted blocks. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted blocks at the same corner, and the same bench measures the slew and OFDM rows on the transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Rows of the drawn blocks' own configurations come from the block extracted (Magic's netlist as it is) with the rest as schematics, and macro_function from the whole macro extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|

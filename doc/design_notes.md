@@ -630,7 +630,7 @@ The clean-clone run at c562e18 took 445 CPU-minutes, of which the simulations of
 
 A clean-clone run at 9cd3abf, with all of the above but source stepping, took 25.5 minutes on 8 cores and 142 CPU-minutes, against 67.7 minutes and 445 CPU-minutes at c562e18. The simulations of `signoff/zander.toml` took 85 CPU-minutes (trim 21, iqcode 16, hold 15, wake 12, dcerr_idle 5) and those of `signoff/zander_crossed.toml` 24, now with every block extracted (its hold runs 22). Every figure of signoff/zander.toml without mismatch is within 3 parts in 100,000 of its value at c562e18; the mismatch rows differ because the merged netlists draw one sample for each group, and dcerr_idle_130 at ff_hot went from 8.30 to 11.45 mV at sample 10 (pending). A second run at 70e1c5d, after a change to the merger's reading that leaves its output the same, gave the same figures in 24.5 minutes and 130 CPU-minutes (the simulations of `signoff/zander.toml` 78, of `signoff/zander_crossed.toml` 17). The remaining cost is the operating point: with gmin stepping each takes about 2000 Newton iterations on the merged netlists too, and hold, iqcode and dcerr_idle are operating points one after another.
 
-With the slew paths the clean-clone run at 85361c1 took 35.1 minutes on 8 cores and 193 CPU-minutes (user 11420 s, sys 139 s). The core's extraction holds 30 more devices and five more nodes that rest against a rail, and an operating point of the macro takes about 30 % longer: iqcode at tt ran 125 s of ngspice against 97 s. Every operating point still falls from dynamic to true gmin stepping, as in the hold runs at the crossings. `.option rshunt=1e12` in the fixture gave the same held Iq (296.07 uA at fs_cold), and the hold runs with and without it took 61 and 70 s on a loaded machine, so it was not kept.
+With the slew paths the clean-clone run at 85361c1 took 35.1 minutes on 8 cores and 193 CPU-minutes (user 11420 s, sys 139 s), and the run at 18f170e 37.8 minutes and 197 CPU-minutes with the same figures. The core's extraction holds 30 more devices and five more nodes that rest against a rail, and an operating point of the macro takes about 30 % longer: iqcode at tt ran 125 s of ngspice against 97 s. Every operating point still falls from dynamic to true gmin stepping, as in the hold runs at the crossings. `.option rshunt=1e12` in the fixture gave the same held Iq (296.07 uA at fs_cold), and the hold runs with and without it took 61 and 70 s on a loaded machine, so it was not kept.
 
 ### Enable dip at the crossings with every block extracted
 
