@@ -100,7 +100,7 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
        and ff_hot (292.7 to 316.0 uA with mismatch), and 276.0 to 322.5 uA at fs and sf hot
        and cold with mismatch (R19). The temperature share reaches 7.4 % at ss and the supply
        share 4.0 % at ff, against 3 % each, so the held code leaves the window at -20 C with
-       1.98 V and at 85 C with 1.62 V, where no row holds it. Both lines are pending.
+       1.98 V and at 85 C with 1.62 V, which misses row 4 with the code held. The lines are pending.
      - iq_hold and iq_hold_mismatch at every corner; iq_hold_crossed and
        iq_hold_crossed_mismatch at the crossings
    * - S2

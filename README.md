@@ -107,8 +107,8 @@ Every figure below comes from one clean-clone run of `.ci/run` (which calls `mak
 | pm_130, phase margin at 1.3 V (deg) | at least 50 | 75.4 | 82.9 | 69.3 | extracted blocks | met |
 | pm_090, phase margin at 0.9 V (deg) | at least 50 | 73.3 | 76.4 | 70.0 | extracted blocks | met |
 | wake, EN to within 9 mV of 0.9 V (us) | at most 2 | 0.73 | 0.92 | 0.56 | extracted blocks | met |
-| iq_trim, Iq after the SAR trim (uA) | 270 to 330 | 296.1 | 296.1 | 297.8 | extracted blocks, RTL | met |
-| iq_trim_mismatch (uA) | 270 to 330 | 290.4 to 302.6 | 294.5 to 306.8 | 292.0 to 306.4 | extracted blocks, RTL | met |
+| iq_trim, Iq after the SAR trim at the corner (uA) | 270 to 330 | 296.1 | 296.1 | 297.8 | extracted blocks, RTL | met with a trim at each corner, missed with the production code held (below) |
+| iq_trim_mismatch (uA) | 270 to 330 | 290.4 to 302.6 | 294.5 to 306.8 | 292.0 to 306.4 | extracted blocks, RTL | met with a trim at each corner |
 | idac_iq_trim, iq_trim in signoff/zander_idac.toml (uA) | 270 to 330 | 305.3 | 296.4 | 303.9 | extracted DAC, RTL | met |
 | comp_iq_trim, iq_trim in signoff/zander_comp.toml (uA) | 270 to 330 | 294.4 | 296.4 | 303.9 | extracted comparator, RTL | met |
 | thd_model, THD on the model (dBc) | at most -40 | -45.7 | -43.7 | -45.4 | model (extracted blocks) | met |
@@ -128,6 +128,8 @@ Every figure below comes from one clean-clone run of `.ci/run` (which calls `mak
 | flow_violations, routing, antenna, slew, capacitance and fanout | 0 | 0 | | | routed SAR | met |
 | flow_setup, worst setup slack over ss and ff (ns) | at least 0 | 17.22 | | | routed SAR | met |
 | flow_hold, worst hold slack over ss and ff (ns) | at least 0 | 0.101 | | | routed SAR | met |
+
+Rows iq_trim and iq_trim_mismatch trim at each corner's own temperature and supply. A part is trimmed once, at 27 C and 1.8 V, and holds its code in the field. With that code held, row 4 is missed where cold meets the high supply or heat the low supply: 335.4, 332.3 and 336.4 uA at -20 C and 1.98 V at tt, ss and ff, and 266.6 uA at ss, 85 C and 1.62 V, against 270 to 330 uA. These figures are not of the run above. They come from the hold bench with the drawn core extracted at revision f9f7ceb (design notes, "Held code outside the window at cold and high supply"). The held Iq moves up to 4.0 % over the supply and up to 7.4 % over temperature, and the two add at these crossings, while rows iq_hold and iq_hold_crossed hold only the crossings where they pull against each other. The miss stands in `signoff/pending`.
 
 The project adds rows of its own in the same run.
 

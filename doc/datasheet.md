@@ -64,6 +64,7 @@ The macro is drawn as four blocks, `zander_core` (the input stage and the class-
 | source at VIN | | 1 kOhm in series, 0.5 pF at the pin | | |
 | PA load, active | | 200 Ohm parallel 20 pF | | |
 | PA load, idle (trim, quiescent and supply current) | | 20 pF | | |
+| VIN during the trim | | 0.9 | | V |
 | digital inputs | | 0 or VDD through 100 Ohm, 1 ns edges | | |
 
 The corners of sign-off are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The beta multiplier makes each transconductance follow 1/R, so the loop bandwidth follows the resistor corner rather than temperature, and these three corners bound the rows. The crossings that keep the thinnest margins (fs at 85 C and 1.98 V for power-down leakage, ss with low resistors for phase margin, and the cold and resistor-high wake cases) run in a configuration of their own, listed under the electrical characteristics.
@@ -72,24 +73,26 @@ The corners of sign-off are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors 
 
 ### Enable and tracking
 
-While EN is low, every block draws only leakage, MPO's gate is pulled to VDDO and VOUT is pulled low. When EN rises, the beta multiplier starts, and once its start-up releases, PRE holds GP and GN at levels taken from the bias while the output is kept low. When PRE ends the loop closes and VOUT slews to VIN. Wake is measured from EN rising until VOUT stays within 1 % of VIN.
+While EN is low, every block draws only leakage, MPO's gate is pulled to VDDO and VOUT is pulled low. When EN rises, the beta multiplier starts, and once its start-up releases, PRE precharges GP and GN towards levels taken from the bias and turns on a clamp from VOUT to VSS. The loop already runs during PRE. It sees VIN far above VFB and pulls GP down against the precharge switch, so VOUT rises toward VIN against the clamp while MPO draws a current well above Iq from VDDO. When PRE ends, VOUT settles to VIN, and where it has not settled before, it can overshoot VIN. Wake is measured from EN rising until VOUT stays within 1 % of VIN.
 
 The follower then tracks VIN. The user ties VFB to VOUT at the load, so the drop in the VOUT metal and the package is inside the loop. The PA load is always sourced, so MNO may cut off at the crest while MPO carries the load current.
 
 ### Production trim
 
-The DAC's code 16 gives 300 uA of output-stage quiescent current at tt. The untrimmed spread over process, supply, temperature and mismatch is covered by the DAC's range, with steps of 2.7 to 3.6 % of Iq. A trim runs at 27 C and 1.8 V with the PA idle (20 pF only):
+The DAC's code 16 gives 300 uA of output-stage quiescent current at tt. The untrimmed spread over process, supply, temperature and mismatch is covered by the DAC's range, with steps of 2.7 to 3.6 % of Iq. A trim runs at 27 C and 1.8 V with the PA idle (20 pF only) and VIN at 0.9 V. Iq is MPO's current with VOUT at 0.9 V, the PA idle and CAL low, as the trim and hold benches read it.
 
 | step | action | time |
 |---|---|---|
-| 1 | raise EN with VIN at the idle level, and wait for the wake | 2 us at most |
+| 1 | raise EN with VIN at 0.9 V, and wait for the wake | 2 us at most |
 | 2 | sink 75 uA from IREF and release rst_n of the SAR | |
 | 3 | pulse start | |
 | 4 | the SAR raises CAL on the third clock after start (which turns on the replica and the comparator and removes the DAC's half step) and tests bit 4 down to bit 0, 32 clocks each. A bit is set, held, and cleared if the synchronised CMP is high | 160 clocks, 4.0 us at 40 MHz |
 | 5 | CAL falls and done rises together, with trim held | |
 | 6 | read trim and store it in the chip's trim register; remove IREF | |
 
-Removing the half step while CAL is high makes the search round to the code whose Iq is nearest 300 uA instead of truncating. In the product sequence at tt of the sign-off run below (bench product, every block extracted and the RTL, which `make` also runs), the search found code 17 in 4.07 us from start to done, and Iq with CAL low was 299.7 uA. The code is held at every temperature and supply afterwards: the DAC's reference sums a current that rises with temperature (the beta multiplier's) and one that falls (a VGS over res_high_po), so Iq at the held code stays within 10 % at the locked corners and at the crossings of fs and sf with heat and the high supply or cold and the low supply (rows iq_hold, iq_hold_mismatch and the crossed rows). Where cold comes with the high supply, or heat with the low supply, it leaves the window (Known limitations).
+Removing the half step while CAL is high centres the comparator's decisions on 300 uA, so the search rounds instead of truncating. Where the comparator has not recovered from an earlier bit's overdrive within the 32 clocks of a bit, as at ss, 27 C and 1.8 V, the search ends one code below the code whose Iq is nearest 300 uA. The level of VIN during the search moves the code, because MPR's drain sits at the comparator's reference while MPO's drain follows VOUT (design notes, "Product sequence lands one code higher than the trim bench"). The product bench runs the search and reads Iq with VIN at 0.825 V, the offset of its sine. In its sequence at tt of the sign-off run below (bench product, every block extracted and the RTL, which `make` also runs), the search found code 17 in 4.07 us from start to done, and Iq with CAL low was 299.7 uA.
+
+The code is held at every temperature and supply afterwards: the DAC's reference sums a current that rises with temperature (the beta multiplier's) and one that falls (a VGS over res_high_po), so Iq at the held code stays within 10 % at the locked corners and at the crossings of fs and sf with heat and the high supply or cold and the low supply (rows iq_hold, iq_hold_mismatch and the crossed rows). The held Iq moves up to 4.0 % over the supply and up to 7.4 % over temperature, and where cold comes with the high supply, or heat with the low supply, the two add and Iq leaves the window. Row 4 is therefore met with a trim at each corner (rows iq_trim and iq_trim_mismatch) and missed with the production code held: 335.4, 332.3 and 336.4 uA at -20 C and 1.98 V at tt, ss and ff, and 266.6 uA at ss, 85 C and 1.62 V (bench hold with the drawn core extracted at revision f9f7ceb, in the design notes under "Held code outside the window at cold and high supply").
 
 ### Power-down
 
@@ -286,7 +289,7 @@ The drawn resistance of the supply and load routes is kept in series in every be
 
 ## Known limitations
 
-These figures of the macro with every block extracted miss rows of the project's own, and stand in `signoff/pending` with the review's budget lines that are still missed (`doc/design_review.rst`):
+These figures miss row 4 or rows of the project's own, and stand in `signoff/pending` with the review's budget lines that are still missed (`doc/design_review.rst`). The held code's figures come from the hold bench with the drawn core extracted at revision f9f7ceb, and the others from the sign-off run above with every block extracted.
 
 | item | figure | bound |
 |---|---|---|
@@ -294,7 +297,7 @@ These figures of the macro with every block extracted miss rows of the project's
 | rise of VOUT as the PA's 200 Ohm ramps off over 200 ns, 1.3 V | 50.1 to 55.7 mV | at most 40 mV |
 | DC error with the PA idle at 1.3 V at ff_hot, 10 mismatch samples | up to 12.9 mV | -9 to 9 mV |
 | phase margin with the PA idle at 1.3 V at ff_hot | 48.5 degrees | at least 50 degrees |
-| held code at -20 C and 1.98 V at tt, ss and ff, and at ss, 85 C and 1.62 V (no row, drawn core extracted) | 332.3 to 336.4 uA, and 266.6 uA | 270 to 330 uA |
+| row 4 with the production code held, at -20 C and 1.98 V at tt, ss and ff, and at ss, 85 C and 1.62 V | 332.3 to 336.4 uA, and 266.6 uA | 270 to 330 uA |
 
 The PA switching figures are set in the first 20 ns of the ramp, while MPO still rests at its quiescent current, and the slew paths do not hold them. The transistors track the OFDM segment at -31.3 dB at ss_cold, 1.3 dB inside its row, against -35.2 and -36.2 dB at tt and ff_hot.
 
