@@ -85,7 +85,7 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - major
      - The tail switch is twice the pair device. Its gate sits on a diode voltage plus a tenth of
        the remaining supply, which stays near 0.9 V. The least phase margin over 0.6 to 1.0 V is
-       63.6 degrees (ff_hot, schematic). gm1 moves 16.5 to 20.8 % over 0.35 to 1.3 V against the
+       63.6 degrees (ff_hot, schematic). gm1 moves 16.6 to 20.2 % over 0.35 to 1.3 V against the
        15 % of the fix (schematic, with the cascodes halved for R18), which stays open in the
        pending list.
      - stb prints each tail's share at 0.9 V; phase margin and gm1 sweeps (make sweeps)
@@ -98,8 +98,8 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
        nine tenths of its current, so Iq follows the NMOS loop and moves less with MPO's drain
        voltage. A die trimmed at 27 C and 1.8 V holds 301.0, 304.4 and 309.0 uA at tt, ss_cold
        and ff_hot (292.7 to 316.0 uA with mismatch), and 276.0 to 322.5 uA at fs and sf hot
-       and cold with mismatch (R19). The temperature share reaches 7.4 % at ss and the supply
-       share 4.0 % at ff, against 3 % each, so the held code leaves the window at -20 C with
+       and cold with mismatch (R19). The temperature share reaches 6.1 % at ss and the supply
+       share 4.1 % at ff, against 3 % each, so the held code leaves the window at -20 C with
        1.98 V and at 85 C with 1.62 V, which misses row 4 with the code held. The lines are pending.
      - iq_hold and iq_hold_mismatch at every corner; iq_hold_crossed and
        iq_hold_crossed_mismatch at the crossings
@@ -117,7 +117,7 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - blocker
      - The class-AB copy of the left branch is replaced by a 12 kOhm res_high_po from LT to LB,
        and the cascodes are 72/0.5 (R18). DC error is 0.8 mV or less at every corner and level.
-       The right cascode XMK2 keeps only 23 mV beyond VDSAT at 0.35 V at ff_hot, and XMS1 97 mV
+       The right cascode XMK2 keeps only 17 mV beyond VDSAT at 0.35 V at ff_hot, and XMS1 98 mV
        at ss_cold (schematic), which stays pending.
      - rows dcerr_035, dcerr_090, dcerr_130; wake_mismatch at every corner
    * - R10
@@ -146,8 +146,8 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - At ss_cold the DAC outputs leave compliance at the codes that ss_cold trims to.
      - minor
      - The outputs lost their cascodes, and each unit is a composite with a wide upper device.
-       The PMOS outputs keep 0.14 V or more beyond VDSAT. The NMOS output keeps only 34 mV at
-       code 19, where ss_cold now trims, and 4 mV at code 31 (schematic), because the PMOS stack
+       The PMOS outputs keep 0.14 V or more beyond VDSAT. The NMOS output keeps only 31 mV at
+       code 19, where ss_cold now trims, and 2 mV at code 31 (schematic), because the PMOS stack
        sets the level of IABN, which stays pending.
      - iqcode prints the lowest IABN and the headroom of IABP
    * - R14
@@ -155,8 +155,8 @@ series) and the other blocks are schematics, unless a figure says schematic. Swe
      - minor
      - GN is precharged from a follower on IABP. At the end of PRE GN is within 0.04 V of its
        level at the three corners. At the crossing sf, 1.62 V, -20 C PRE still ends with GP at
-       VDD and GN at 0 V, because IDAC needs the whole pulse to fall to the DAC reference's VSG
-       and the DAC's outputs stay off until then. This stays pending; wake is 0.72 us there.
+       0.94 V and GN at 6.5 mV, short of GN's 0.53 V. An earlier trace found IDAC taking the
+       whole pulse to fall to the DAC reference's VSG. This stays pending; wake is 0.74 us there.
      - wake prints GP and GN at the end of PRE; wake_crossed row
    * - R15
      - Power-down current at fs, 85 C, 1.98 V is 19.3 uA, mostly MPO's leakage.

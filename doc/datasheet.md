@@ -92,7 +92,7 @@ The DAC's code 16 gives 300 uA of output-stage quiescent current at tt. The untr
 
 Removing the half step while CAL is high centres the comparator's decisions on 300 uA, so the search rounds instead of truncating. Where the comparator has not recovered from an earlier bit's overdrive within the 32 clocks of a bit, as at ss, 27 C and 1.8 V, the search ends one code below the code whose Iq is nearest 300 uA. The level of VIN during the search moves the code, because MPR's drain sits at the comparator's reference while MPO's drain follows VOUT (design notes, "Product sequence lands one code higher than the trim bench"). The product bench runs the search and reads Iq with VIN at 0.825 V, the offset of its sine. In its sequence at tt of the sign-off run below (bench product, every block extracted and the RTL, which `make` also runs), the search found code 17 in 4.07 us from start to done, and Iq with CAL low was 299.7 uA.
 
-The code is held at every temperature and supply afterwards: the DAC's reference sums a current that rises with temperature (the beta multiplier's) and one that falls (a VGS over res_high_po), so Iq at the held code stays within 10 % at the locked corners and at the crossings of fs and sf with heat and the high supply or cold and the low supply (rows iq_hold, iq_hold_mismatch and the crossed rows). The held Iq moves up to 4.0 % over the supply and up to 7.4 % over temperature, and where cold comes with the high supply, or heat with the low supply, the two add and Iq leaves the window. Row 4 is therefore met with a trim at each corner (rows iq_trim and iq_trim_mismatch) and missed with the production code held: 335.4, 332.3 and 336.4 uA at -20 C and 1.98 V at tt, ss and ff, and 266.6 uA at ss, 85 C and 1.62 V (bench hold with the drawn core extracted at revision f9f7ceb, in the design notes under "Held code outside the window at cold and high supply").
+The code is held at every temperature and supply afterwards: the DAC's reference sums a current that rises with temperature (the beta multiplier's) and one that falls (a VGS over res_high_po), so Iq at the held code stays within 10 % at the locked corners and at the crossings of fs and sf with heat and the high supply or cold and the low supply (rows iq_hold, iq_hold_mismatch and the crossed rows). The held Iq moves up to 4.1 % over the supply and up to 6.1 % over temperature, and where cold comes with the high supply, or heat with the low supply, the two add and Iq leaves the window. Row 4 is therefore met with a trim at each corner (rows iq_trim and iq_trim_mismatch) and missed with the production code held: 334.7 uA at ss_cold's process and passives at -20 C and 1.98 V, 267.4 uA at ss with typical passives at 85 C and 1.62 V, and 319.9 to 337.4 uA and 263.2 to 298.4 uA over the fixed-seed mismatch at those two crossings (bench hold at revision 6c7bbc3, every block extracted, in the design notes under "Held code outside the window at cold and high supply").
 
 ### Power-down
 
@@ -289,15 +289,15 @@ The drawn resistance of the supply and load routes is kept in series in every be
 
 ## Known limitations
 
-These figures miss row 4 or rows of the project's own, and stand in `signoff/pending` with the review's budget lines that are still missed (`doc/design_review.rst`). The held code's figures come from the hold bench with the drawn core extracted at revision f9f7ceb, and the others from the sign-off run above with every block extracted.
+These figures miss row 4 or rows of the project's own, and stand in `signoff/pending` with the review's budget lines that are still missed (`doc/design_review.rst`). The held code's figures come from the hold bench at revision 6c7bbc3 and the others from the sign-off run above, both with every block extracted.
 
 | item | figure | bound |
 |---|---|---|
 | droop of VOUT as the PA's 200 Ohm ramps on over 200 ns, 0.9 and 1.3 V | 46.3 to 55.9 mV and 81.1 to 87.6 mV | at most 40 mV |
 | rise of VOUT as the PA's 200 Ohm ramps off over 200 ns, 1.3 V | 50.1 to 55.7 mV | at most 40 mV |
-| DC error with the PA idle at 1.3 V at ff_hot, 10 mismatch samples | up to 12.9 mV | -9 to 9 mV |
+| DC error with the PA idle at 1.3 V at ff_hot, 10 mismatch samples | up to 13.1 mV | -9 to 9 mV |
 | phase margin with the PA idle at 1.3 V at ff_hot | 48.5 degrees | at least 50 degrees |
-| row 4 with the production code held, at -20 C and 1.98 V at tt, ss and ff, and at ss, 85 C and 1.62 V | 332.3 to 336.4 uA, and 266.6 uA | 270 to 330 uA |
+| row 4 with the production code held, at -20 C and 1.98 V and at 85 C and 1.62 V, over process, passives and the fixed-seed mismatch | 319.9 to 337.4 uA, and 263.2 to 298.4 uA | 270 to 330 uA |
 
 The PA switching figures are set in the first 20 ns of the ramp, while MPO still rests at its quiescent current, and the slew paths do not hold them. The transistors track the OFDM segment at -31.3 dB at ss_cold, 1.3 dB inside its row, against -35.2 and -36.2 dB at tt and ff_hot.
 

@@ -576,6 +576,8 @@ A transport delay of the share beyond a 10 mV dead band, on the rising side, gav
 
 The wider MNO and its stack diode XMSN1 made Iq fall faster with temperature at a fixed I_AB, so with the DAC reference's setting 5 the held Iq at -20 and 85 C over 27 C at 1.8 V became 1.067 and 0.939 at tt, 1.071 and 0.926 at ss and 1.058 and 0.982 at ff (1.046 and 0.959, 1.053 and 0.946, 1.034 and 0.998 before). The supply share is -3.9 to +4.0 % from 1.62 to 1.98 V. The rows hold the die only where temperature and supply pull the same way as the locked corners and crossings pair them (-20 C with 1.62 V, 85 C with 1.98 V), and there it stays within 289.7 to 318.1 uA. Where they pull together the held code leaves the window: 335.4, 332.3 and 336.4 uA at -20 C and 1.98 V at tt, ss and ff, and 266.6 uA at ss, 85 C and 1.62 V. Less of the falling share would bring the cold and high-supply die back, but it raises fs at 85 C and 1.98 V (318.1 uA) by about as much, and fs and ss already differ by about 8 % in their rise from 27 to 85 C. The remedy is a smaller supply share, which comes from MPO's drain voltage and the DAC's uncascoded outputs, and stays open with the two budget lines. These figures come from `signoff sim signoff/zander.toml hold` with `--at temp=... --at vdd=...` at revision f9f7ceb, drawn core extracted.
 
+The same runs at revision 6c7bbc3, with every block extracted and the slew paths in the core, give a supply share of -3.9 and +3.9 % at tt, -3.8 and +3.7 % at ss and -4.1 and +4.0 % at ff, and held Iq at -20 and 85 C over 27 C of 1.057 and 0.951 at tt, 1.060 and 0.939 at ss and 1.047 and 0.995 at ff. With the code found at 27 C and 1.8 V held at -20 C and 1.98 V, Iq is 326.9, 334.7 and 327.9 uA at tt, ss_cold and ff_hot (passives as the corner names them), 328.6 uA at sf, 326.5 uA at fs and 327.0 uA at ff with typical passives, and 319.9 to 337.4 uA over ten mismatch samples at each (28 of 60 above 330 uA). Held at 85 C and 1.62 V it is 271.7, 274.7 and 286.1 uA at tt, ss_cold and ff_hot, 272.2 uA at sf, 292.7 uA at fs and 267.4 uA at ss with typical passives, and 263.2 to 298.4 uA with mismatch (16 of 60 below 270 uA). Row 4 with the production code held is therefore missed at both crossings. These figures come from `signoff sim signoff/zander.toml hold --corner tt,ss_cold,ff_hot` and `signoff sim signoff/zander_crossed.toml hold --corner sf_cold,fs_cold,ff_cold` (and `sf_hot,fs_hot,ss_hot`) with `--samples 10 --at temp=... --at vdd=...`.
+
 ## Drawn bias, DAC, comparator and macro
 
 Each leaf is drawn by its own script on the drawing functions of `layout/draw.py`, which the core's script used to hold. Every port rises on a metal3 spine to the leaf's upper edge and is labelled there, so that `layout/zander.py` reaches it from a channel of metal4 tracks. The failures met while drawing are below, with their fixes.
