@@ -129,7 +129,7 @@ Every figure below comes from one clean-clone run of `.ci/run` (which calls `mak
 | flow_setup, worst setup slack over ss and ff (ns) | at least 0 | 17.22 | | | routed SAR | met |
 | flow_hold, worst hold slack over ss and ff (ns) | at least 0 | 0.101 | | | routed SAR | met |
 
-Rows iq_trim and iq_trim_mismatch trim at each corner's own temperature and supply. A part is trimmed once, at 27 C and 1.8 V, and holds its code in the field. With that code held, row 4 is missed where cold meets the high supply or heat the low supply, against 270 to 330 uA: 334.7 uA at ss_cold's process and passives at -20 C and 1.98 V, 267.4 uA at ss with typical passives at 85 C and 1.62 V, and 319.9 to 337.4 uA and 263.2 to 298.4 uA over the fixed-seed mismatch at the two crossings. These figures are not of the run above. They come from the hold bench run by `signoff sim` at those conditions at revision 6c7bbc3, every block extracted (design notes, "Held code outside the window at cold and high supply"). The held Iq moves up to 4.1 % over the supply and up to 6.1 % over temperature, and the two add at these crossings, while rows iq_hold and iq_hold_crossed hold only the crossings where they pull against each other. The miss stands in `signoff/pending`.
+Rows iq_trim and iq_trim_mismatch trim at each corner's own temperature and supply. A part is trimmed once, at 27 C and 1.8 V, and holds its code in the field. With that code held, row 4 is missed where cold meets the high supply or heat the low supply, against 270 to 330 uA: 334.7 uA at ss_cold's process and passives at -20 C and 1.98 V, 267.4 uA at ss with typical passives at 85 C and 1.62 V, and 319.9 to 337.4 uA and 263.2 to 298.4 uA over the fixed-seed mismatch at the two crossings. These figures are not of the run above. They come from the hold bench run by `signoff sim` at those conditions at revision 6c7bbc3, every block extracted (design notes, "Held code outside the window at cold and high supply"). Rows iq_hold and iq_hold_crossed hold only the crossings where supply and temperature pull against each other. The miss stands in `signoff/pending`, and its cause in the datasheet's production trim section.
 
 The project adds rows of its own in the same run.
 

@@ -79,7 +79,7 @@ The follower then tracks VIN. The user ties VFB to VOUT at the load, so the drop
 
 ### Production trim
 
-The DAC's code 16 gives 300 uA of output-stage quiescent current at tt. The untrimmed spread over process, supply, temperature and mismatch is covered by the DAC's range, with steps of 2.7 to 3.6 % of Iq. A trim runs at 27 C and 1.8 V with the PA idle (20 pF only) and VIN at 0.9 V. Iq is MPO's current with VOUT at 0.9 V, the PA idle and CAL low, as the trim and hold benches read it.
+The DAC's code 16 gives 300 uA of output-stage quiescent current at tt. The untrimmed spread over process, supply, temperature and mismatch is covered by the DAC's range, with steps of 2.7 to 3.6 % of Iq. A trim runs at 27 C and 1.8 V with the PA idle (20 pF only). Iq is MPO's current with VOUT at 0.9 V, the PA idle and CAL low, as the trim and hold benches read it.
 
 | step | action | time |
 |---|---|---|
