@@ -97,7 +97,7 @@ The DAC's 138 PMOS unit sources of every group, reference and outputs alike, for
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 18f170e, with `../shared` beside the clone and an empty HOME. It took 37.8 minutes on 8 cores and 197 minutes of CPU time (user 11688 s, sys 143 s), over the 30 minutes that CI is planned for and well above its aim of about 100 CPU-minutes (in `signoff/pending` as ci_cpu_time); a 2-core machine would need about 100 minutes of its 120. Every figure equals that of the run at 85361c1, the revision before the last review's refactoring. In `signoff/zander.toml` the core, the bias, the DAC and the comparator are their extracted layouts (capacitance only, Magic's netlists with each group of equal parallel transistors as one instance) and the macro's top level is its schematic, with the drawn VDD, VDDO, VOUT and VSS metal as series resistors and the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran on the extracted blocks. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted blocks at the same corner, and the same bench measures the slew and OFDM rows on the transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Rows of the drawn blocks' own configurations come from the block extracted (Magic's netlist as it is) with the rest as schematics, and macro_function from the whole macro extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
+Every figure below comes from one clean-clone run of `.ci/run` (which calls `make test`, so `signoff run` on each configuration) at revision 67bea24, with `../shared` beside the clone and an empty HOME. It took 12.0 minutes on 8 cores and 54.9 minutes of CPU time (user 3239 s, sys 54 s), so a 2-core machine needs about 30 of its 120 minutes. Every figure equals that of the run at 18f170e, which took 37.8 minutes and 197 CPU-minutes with no change to the circuits or the benches since; the single ngspice runs are about three times faster on this machine (iqcode at tt 42 s against 125 s), for a reason not traced. In `signoff/zander.toml` the core, the bias, the DAC and the comparator are their extracted layouts (capacitance only, Magic's netlists with each group of equal parallel transistors as one instance) and the macro's top level is its schematic, with the drawn VDD, VDDO, VOUT and VSS metal as series resistors and the SAR RTL co-simulated in the trim and product benches. A configuration holds one netlist of a cell, so rows that the specification sets on the schematic (row 4, offset) also ran on the extracted blocks. Rows thd_model, model_agreement and ofdm come from the model, whose parameters the model bench extracts from the extracted blocks at the same corner, and the same bench measures the slew and OFDM rows on the transistors. logic_bench and logic_reset come from the RTL in Icarus, and the flow rows from the routed SAR. Rows of the drawn blocks' own configurations come from the block extracted (Magic's netlist as it is) with the rest as schematics, and macro_function from the whole macro extracted. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). Mismatch rows use 10 fixed seeds a corner (20 for offset, 5 for iq_monotonic).
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -160,7 +160,7 @@ Rows bw, pm_035, pm_130, pm_090, wake and function run again at the code that th
 
 `signoff/zander_core.toml`, `signoff/zander_bias.toml`, `signoff/zander_idac.toml`, `signoff/zander_comp.toml` and `signoff/zander_macro.toml` end SIGNOFF PASS: zero DRC errors in KLayout and in Magic, LVS matched and each locked row met on the extracted block, the macro's LEF true of its layout, and the planted layout faults caught by LVS (the output array's replica pairs drained onto VOUT in the core, and every unit of the DAC's series strings drawn as the string's first device). `signoff/zander_crossed.toml`, now with every block extracted, ends SIGNOFF PASS at the crossings that keep the thinnest margins: power-down at fs, 85 C, 1.98 V is 7.54 uA (at most 10), phase margin at 0.9 V at ss with low resistors 70.1 degrees, wake 0.75, 0.74 and 0.90 us at ff cold, sf cold and ff with high resistors, the lowest VOUT after enable with the PA idle -19.8 and -16.1 mV at ff cold and sf cold (the design review's bound is -20 mV; -3.0 and -13.0 mV with the bias, the DAC and the comparator as schematics), and the held code at fs and sf, at 85 C and 1.98 V and at -20 C and 1.62 V, 290.5 to 315.7 uA (281.9 to 323.0 uA over ten mismatch samples at each). `signoff/zander.toml` ends SIGNOFF OPEN: its three planted faults are caught (the start-up kick left out of the bias's cell and drawing, by row wake; the NMOS pair's tail mirror given the size of the tail compensation mirror below it, by row thd_model; the SAR's settle counter reloaded one short, by row logic_bench), and the five rows of the project's own that it misses (pm_idle_130, dcerr_idle_130, pa_on_droop_090, pa_on_droop_130 and pa_off_rise_130) stand in `signoff/pending`. Row dcerr_idle_130 reads 13.15 mV at ff_hot (mismatch sample 8), where the error is about +6.3 mV before mismatch.
 
-The pending list also holds the review's budget lines that are still missed, each with its figure, and CI's CPU time, and CI prints it. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
+The pending list also holds the review's budget lines that are still missed, each with its figure, and CI prints it. The design notes (`doc/design_notes.md`) keep each failure met while building, and the review table (`doc/design_review.rst`) keeps each finding with the test or run that covers it.
 
 ## Building and testing
 

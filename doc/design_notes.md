@@ -634,6 +634,8 @@ A clean-clone run at 9cd3abf, with all of the above but source stepping, took 25
 
 With the slew paths the clean-clone run at 85361c1 took 35.1 minutes on 8 cores and 193 CPU-minutes (user 11420 s, sys 139 s), and the run at 18f170e 37.8 minutes and 197 CPU-minutes with the same figures. The core's extraction holds 30 more devices and five more nodes that rest against a rail, and an operating point of the macro takes about 30 % longer: iqcode at tt ran 125 s of ngspice against 97 s. Every operating point still falls from dynamic to true gmin stepping, as in the hold runs at the crossings. `.option rshunt=1e12` in the fixture gave the same held Iq (296.07 uA at fs_cold), and the hold runs with and without it took 61 and 70 s on a loaded machine, so it was not kept.
 
+The clean-clone runs at 6c7bbc3 and 67bea24, whose circuits and benches are those of 18f170e, took 11.2 and 12.0 minutes on 8 cores and 52 and 55 CPU-minutes with the same figures. Each ngspice run was about three times faster than before (iqcode at tt 42 s against 125 s, a hold operating point about 8 s), for a reason that was not traced, so the CI time is met on this machine.
+
 ### Enable dip at the crossings with every block extracted
 
 With the bias, the DAC and the comparator extracted as well as the core, the lowest VOUT after EN with the PA idle is -19.1 mV at ff_cold and -16.6 mV at sf_cold, against -3.0 and -13.0 mV with those three as schematics, and wake at the crossings is 0.77, 0.83 and 0.94 us against 0.64, 0.70 and 0.83 us (ff_cold, sf_cold and ff_hot_rc_high). Row enable_dip (at least -20 mV) is met with 0.9 mV to spare at ff_cold. At ff_cold the lowest point comes 37 ns after EN against 27 ns, PRE lasts 0.68 us against 0.55 us, and GN ends PRE 77 mV above its settled level against 10 mV below it; at sf_cold GP is at 1.61 V and GN at 6 mV when PRE ends (R14 in the pending list). Which of the three extracted blocks deepens the dip has not been traced yet.
